@@ -1,0 +1,34 @@
+PYTHON ?= python3
+SAMPLE ?= ci
+NETLIST = build/netlist/sky130_fd_io__top_gpiov2.sp
+export MPLCONFIGDIR = $(CURDIR)/build/matplotlib
+
+.PHONY: setup models models-all test check bench clean
+
+setup: build/.installed
+
+build/.installed: pyproject.toml
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+$(NETLIST): decks/substitutions.toml build/.installed
+	$(PYTHON) -m ubis_ledger.cli prep --out $@
+
+models: setup $(NETLIST)
+	$(PYTHON) -m ubis_ledger.cli models --sample $(SAMPLE)
+
+models-all:
+	$(MAKE) models SAMPLE=all
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+check: test models
+	signoff run signoff/ubis.toml
+
+bench: setup $(NETLIST)
+	$(PYTHON) -m ubis_ledger.cli bench
+
+clean:
+	rm -rf build

@@ -1,0 +1,16 @@
+* ibis_tran: {label}
+Vvddio vddio 0 {vddio}
+{driver}
+Xdriver pad vddio ku kd ubis_driver
+Vku ku 0 {ku}
+Vkd kd 0 {kd}
+{load}
+* tighter than the defaults: at reltol=1e-3 and trtol=7 a 50 ohm edge moved by 12 ps
+.options reltol=1e-4 trtol={trtol}
+.control
+set filetype=binary
+save {probes}
+tran {tstep} {tstop} 0 {tmax}
+write out.raw {probes}
+.endc
+.end

@@ -1,0 +1,25 @@
+from ubis_ledger.ibis.model import IVTable, Model, Row, Triple, Waveform
+from ubis_ledger.ibis.numbers import Number
+
+
+def number(value):
+    return Number.of(value)
+
+
+def table(points):
+    """An I-V table from (voltage, typ, min, max) tuples."""
+    return IVTable([Row(*(number(v) for v in p)) for p in points])
+
+
+def waveform(r_fixture, v_fixture, points):
+    fixture = {"R_fixture": number(r_fixture), "V_fixture": number(v_fixture)}
+    return Waveform(fixture, [Row(*(number(v) for v in p)) for p in points])
+
+
+def triple(typ, low=None, high=None):
+    return Triple(number(typ), number(low), number(high))
+
+
+def simple_model(tables, ccomp=1e-12, rising=(), falling=()):
+    return Model(name="case", model_type="I/O", c_comp=triple(ccomp), voltage_range=triple(3.3),
+                 tables={k: table(v) for k, v in tables.items()}, rising=list(rising), falling=list(falling))

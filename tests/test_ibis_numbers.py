@@ -1,0 +1,53 @@
+import pytest
+
+from ubis_ledger.ibis import IbisNumberError, Number, parse_number
+
+
+@pytest.mark.parametrize("text, value", [
+    ("1T", 1e12), ("1G", 1e9), ("1M", 1e6), ("1k", 1e3), ("1m", 1e-3),
+    ("1u", 1e-6), ("1n", 1e-9), ("1p", 1e-12), ("1f", 1e-15),
+])
+def test_scale_letters(text, value):
+    assert parse_number(text) == Number(value, text)
+
+
+def test_mega_is_not_milli():
+    assert parse_number("2M").value == 2e6
+    assert parse_number("2m").value == 2e-3
+
+
+@pytest.mark.parametrize("text, value", [
+    ("2.0pF", 2e-12), ("-33.5mA", -0.0335), ("1.5V", 1.5), ("50Ohm", 50.0), ("1.0nH", 1e-9), ("0.5MOhm", 5e5),
+])
+def test_unit_letters(text, value):
+    assert parse_number(text) == Number(value, text)
+
+
+@pytest.mark.parametrize("text, value", [
+    ("-3.65907e-02", -0.0365907), ("1E3", 1000.0), ("+2.5e+1", 25.0), (".5", 0.5), ("5.", 5.0), ("1.5e-3m", 1.5e-6),
+])
+def test_exponent_forms(text, value):
+    assert parse_number(text) == Number(value, text)
+
+
+def test_na():
+    assert parse_number("NA") == Number(None, "NA")
+    assert Number.of(None) == Number(None, "NA")
+
+
+@pytest.mark.parametrize("text", ["1.2.3", "abc", "--1", "", "1e", "1e+", "e5", "1.5x3", "na", "1 V"])
+def test_garbled_numbers_raise(text):
+    with pytest.raises(IbisNumberError) as error:
+        parse_number(text)
+    assert repr(text) in str(error.value)
+
+
+def test_of_rounds_value_to_its_text():
+    number = Number.of(-0.0365907123)
+    assert number == Number(-0.0365907, "-3.65907e-02")
+    assert parse_number(number.text) == number
+    assert Number.of(1.23456, digits=3).text == "1.23e+00"
+
+
+def test_equality_compares_text():
+    assert Number(1.0, "1") != Number(1.0, "1.0")

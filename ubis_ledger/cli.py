@@ -1,0 +1,91 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from .extract.corners import CornerError
+from .extract.modes import CI_SAMPLE, BUILT_MODES
+
+KIT_NETLIST = "libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"
+
+
+def samples(name):
+    if name == "all":
+        return list(BUILT_MODES)
+    if name == "ci":
+        return list(CI_SAMPLE)
+    return [part for part in name.split(",") if part]
+
+
+def command_prep(args):
+    from .extract.corners import kit_dir
+    from .spice.prep import prepare
+    kit = kit_dir(args.kit)
+    result = prepare(kit / KIT_NETLIST, args.substitutions, args.out)
+    print(f"wrote {args.out}: {result['kept']} of {result['total']} subcircuits, "
+          f"{len(result['substitutions'])} substitution(s)")
+    return 0
+
+
+def command_models(args):
+    from .extract.models import extract_all
+    results, wall = extract_all(samples(args.sample), args.corners.split(","), Path(args.build))
+    for name, (path, costs) in sorted(results.items()):
+        cpu = sum(c["cpu_seconds"] for c in costs)
+        print(f"{name}: {path} ({cpu / 60:.1f} CPU minutes)")
+    print(f"models written in {wall / 60:.1f} minutes")
+    return 0
+
+
+def command_playback(args):
+    from .playback.bench import playback_main
+    return playback_main(args)
+
+
+def command_bench(args):
+    from .report.bench import bench_main
+    return bench_main(args)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="ubis", description="IBIS models of the sky130 gpiov2 pad from ngspice runs")
+    verbs = top.add_subparsers(dest="verb", required=True)
+
+    prep = verbs.add_parser("prep", help="write the prepared netlist")
+    prep.add_argument("--kit", default="sky130")
+    prep.add_argument("--substitutions", default="decks/substitutions.toml")
+    prep.add_argument("--out", default="build/netlist/sky130_fd_io__top_gpiov2.sp")
+    prep.set_defaults(func=command_prep)
+
+    models = verbs.add_parser("models", help="extract and write the models")
+    models.add_argument("--sample", default="ci", help="ci, all, or model names joined by commas")
+    models.add_argument("--corners", default="tt,ss,ff")
+    models.add_argument("--build", default="build")
+    models.set_defaults(func=command_models)
+
+    playback = verbs.add_parser("playback", help="play the written models back against the transistors")
+    playback.add_argument("--sample", default="ci")
+    playback.add_argument("--model", help="one model, in place of --sample")
+    playback.add_argument("--corner", default=None, help="default: SIGNOFF_CORNER, else tt")
+    playback.add_argument("--build", default="build")
+    playback.add_argument("--signoff", action="store_true",
+                          help="take the header and netlist from signoff's environment")
+    playback.set_defaults(func=command_playback)
+
+    bench = verbs.add_parser("bench", help="time the sample's steps against the budget")
+    bench.add_argument("--build", default="build")
+    bench.set_defaults(func=command_bench)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        return args.func(args)
+    except (CornerError, FileNotFoundError) as error:
+        print(f"ubis: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

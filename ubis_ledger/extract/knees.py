@@ -1,0 +1,88 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+# Knees whose curvature is below this share of the curve's largest are taken as noise.
+KNEE_SHARE = 0.05
+WINDOW_LOW = 0.1
+WINDOW_HIGH = 0.9
+
+
+@dataclass(frozen=True)
+class Window:
+    low: float
+    high: float
+    knee: float
+
+    def contains(self, x):
+        return (x >= self.low) & (x <= self.high)
+
+
+def curvature(x, y):
+    """Discrete curvature at the inner points of a curve scaled into the unit box."""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    span = x[-1] - x[0]
+    scale = np.max(np.abs(y))
+    if span <= 0 or scale == 0:
+        return np.zeros(max(len(x) - 2, 0))
+    u = (x - x[0]) / span
+    w = y / scale
+    slope = np.diff(w) / np.diff(u)
+    second = 2 * np.diff(slope) / (u[2:] - u[:-2])
+    middle = 0.5 * (slope[1:] + slope[:-1])
+    return np.abs(second) / (1 + middle ** 2) ** 1.5
+
+
+def knee_windows(x, y, share=KNEE_SHARE):
+    """Inflection windows of a curve, as the architecture defines them.
+
+    A knee is a local maximum of the discrete curvature. Its window runs from
+    where the slope has moved 10% of the way across the knee to where it has
+    moved 90%, with the slopes across the knee taken at the curvature minima
+    on either side.
+    """
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if len(x) < 4:
+        return []
+    kappa = curvature(x, y)
+    peak = kappa.max()
+    if peak == 0:
+        return []
+    slope = np.diff(y) / np.diff(x)
+    middle = 0.5 * (x[1:] + x[:-1])
+    windows = []
+    for i in range(len(kappa)):
+        left = kappa[i - 1] if i > 0 else -np.inf
+        right = kappa[i + 1] if i + 1 < len(kappa) else -np.inf
+        if not (kappa[i] >= left and kappa[i] > right and kappa[i] >= share * peak):
+            continue
+        start = i
+        while start > 0 and kappa[start - 1] < kappa[start]:
+            start -= 1
+        stop = i
+        while stop + 1 < len(kappa) and kappa[stop + 1] < kappa[stop]:
+            stop += 1
+        # kappa[k] sits on point k+1, between slope intervals k and k+1
+        before = slope[start]
+        after = slope[stop + 1]
+        if after == before:
+            continue
+        segment = slice(start, stop + 2)
+        progress = (slope[segment] - before) / (after - before)
+        positions = middle[segment]
+        low = _crossing(positions, progress, WINDOW_LOW)
+        high = _crossing(positions, progress, WINDOW_HIGH)
+        if low is None or high is None or high <= low:
+            continue
+        windows.append(Window(low, high, x[i + 1]))
+    return windows
+
+
+def _crossing(positions, progress, level):
+    for k in range(1, len(progress)):
+        a, b = progress[k - 1], progress[k]
+        if (a - level) * (b - level) <= 0 and a != b:
+            return positions[k - 1] + (level - a) / (b - a) * (positions[k] - positions[k - 1])
+    return None

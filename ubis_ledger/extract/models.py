@@ -1,0 +1,104 @@
+import json
+import sys
+import threading
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from ..ibis import write_text
+from ..spice.setup import Setup, kit_header
+from .assemble import build_file, build_model
+from .ccomp import extract_ccomp
+from .corners import corners as kit_corners
+from .dc import Pass, extract_dc
+from .modes import drive_mode
+from .waveforms import extract_waveforms, step_halving
+
+HALVING_CORNER = "tt"
+
+BUILD = Path("build")
+
+
+def corner_file(corner, build=BUILD):
+    return build / "models" / corner.name / f"gpiov2_{corner.name}.ibs"
+
+
+def netlist_path(build=BUILD):
+    return (build / "netlist" / "sky130_fd_io__top_gpiov2.sp").resolve()
+
+
+def extract_corner(mode_names, corner, build=BUILD, quiet=False):
+    """All runs of one corner for the named modes, written as one single-corner file."""
+    netlist = netlist_path(build)
+    if not netlist.exists():
+        raise FileNotFoundError(f"{netlist} is missing; run 'ubis prep' first")
+    setup = Setup(kit_header(corner), netlist, (build / "runs").resolve())
+    out = corner_file(corner, build)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    models = []
+    costs = []
+    for name in mode_names:
+        mode = drive_mode(name)
+        dc = extract_dc(mode, corner, setup, quiet)
+        edges, wave_cost = extract_waveforms(mode, corner, setup, dc.currents, quiet)
+        ccomp, ccomp_cost = extract_ccomp(mode, corner, setup, quiet)
+        halving = None
+        if corner.name == HALVING_CORNER:
+            halving, halving_cost = step_halving(mode, corner, setup, edges, quiet)
+            wave_cost = Pass(wave_cost.name, wave_cost.points + halving_cost.points, wave_cost.runs + 1,
+                             wave_cost.cpu_seconds + halving_cost.cpu_seconds,
+                             wave_cost.wall_seconds + halving_cost.wall_seconds)
+        model = build_model(mode, corner, dc, edges, ccomp)
+        models.append((mode, model, ccomp))
+        costs += [dict(asdict(p), model=name, corner=corner.name) for p in dc.passes + [wave_cost, ccomp_cost]]
+        save_fine_data(out.parent / f"{name}_dc.npz", dc)
+        summary = {"model": name, "corner": corner.name, "ccomp_pf": ccomp.farads * 1e12,
+                   "ccomp_phase_degrees": ccomp.phase_degrees,
+                   "liberty_pad_pf": corner.pad_capacitance_pf, "step_halving": halving,
+                   "windows": {t: [[w.low, w.high] for w in ws] for t, ws in dc.windows.items()}}
+        (out.parent / f"{name}_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+    mode, model, ccomp = models[0]
+    ibis = build_file(out.name, mode, corner, model, ccomp)
+    ibis.models = [m for _, m, _ in models]
+    ibis.selectors[0].entries = [(m.name, f"DM={m.dm} SLOW={m.slow}") for m, _, _ in models]
+    out.write_text(write_text(ibis))
+    (out.parent / "costs.json").write_text(json.dumps(costs, indent=1) + "\n")
+    if not quiet:
+        print(f"wrote {out}", file=sys.stderr, flush=True)
+    return out, costs
+
+
+def save_fine_data(path, dc):
+    arrays = {}
+    for name, (x, y) in dc.tables.items():
+        key = name.replace(" ", "_").lower()
+        arrays[f"{key}_voltage"] = x
+        arrays[f"{key}_current"] = y
+        arrays[f"{key}_windows"] = np.array([[w.low, w.high] for w in dc.windows[name]]).reshape(-1, 2)
+    np.savez(path, **arrays)
+
+
+def extract_all(mode_names, corner_names, build=BUILD, quiet=False):
+    """Corners run side by side; the process-wide run limit keeps the cores shared."""
+    chosen = kit_corners(corner_names)
+    results = {}
+    errors = {}
+
+    def work(corner):
+        try:
+            results[corner.name] = extract_corner(mode_names, corner, build, quiet)
+        except Exception as error:  # reported by corner below
+            errors[corner.name] = error
+
+    start = time.monotonic()
+    threads = [threading.Thread(target=work, args=(c,)) for c in chosen]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        lines = [f"{name}: {error}" for name, error in errors.items()]
+        raise RuntimeError("extraction failed\n" + "\n".join(lines))
+    return results, time.monotonic() - start

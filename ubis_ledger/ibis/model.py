@@ -1,0 +1,123 @@
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .numbers import Number
+
+TABLE_KEYWORDS = ("Pulldown", "Pullup", "GND Clamp", "POWER Clamp")
+REFERENCE_KEYWORDS = ("Pullup Reference", "Pulldown Reference", "POWER Clamp Reference", "GND Clamp Reference")
+FIXTURE_NAMES = ("R_fixture", "V_fixture", "V_fixture_min", "V_fixture_max",
+                 "C_fixture", "L_fixture", "R_dut", "L_dut", "C_dut")
+
+
+@dataclass
+class Triple:
+    typ: Number
+    min: Number
+    max: Number
+
+    def values(self):
+        return self.typ.value, self.min.value, self.max.value
+
+
+@dataclass
+class Row:
+    x: Number
+    typ: Number
+    min: Number
+    max: Number
+
+
+def _column(rows, name):
+    return np.array([np.nan if getattr(r, name).value is None else getattr(r, name).value for r in rows])
+
+
+@dataclass
+class IVTable:
+    rows: list = field(default_factory=list)
+
+    @property
+    def voltage(self):
+        return _column(self.rows, "x")
+
+    def column(self, name):
+        return _column(self.rows, name)
+
+
+@dataclass
+class Waveform:
+    fixture: dict = field(default_factory=dict)
+    rows: list = field(default_factory=list)
+
+    @property
+    def time(self):
+        return _column(self.rows, "x")
+
+    def column(self, name):
+        return _column(self.rows, name)
+
+
+@dataclass
+class Ramp:
+    dv_dt_r: list = field(default_factory=list)
+    dv_dt_f: list = field(default_factory=list)
+    r_load: Number = None
+
+
+@dataclass
+class Model:
+    name: str
+    model_type: str
+    polarity: str = None
+    enable: str = None
+    vinl: Number = None
+    vinh: Number = None
+    vmeas: Number = None
+    vref: Number = None
+    cref: Number = None
+    rref: Number = None
+    c_comp: Triple = None
+    temperature_range: Triple = None
+    voltage_range: Triple = None
+    references: dict = field(default_factory=dict)
+    tables: dict = field(default_factory=dict)
+    ramp: Ramp = None
+    rising: list = field(default_factory=list)
+    falling: list = field(default_factory=list)
+    model_spec: dict = field(default_factory=dict)
+
+
+@dataclass
+class Pin:
+    name: str
+    signal: str
+    model: str
+
+
+@dataclass
+class Component:
+    name: str
+    manufacturer: str = None
+    package: dict = field(default_factory=dict)
+    pins: list = field(default_factory=list)
+
+
+@dataclass
+class ModelSelector:
+    name: str
+    entries: list = field(default_factory=list)
+
+
+@dataclass
+class IbisFile:
+    header: dict = field(default_factory=dict)
+    components: list = field(default_factory=list)
+    selectors: list = field(default_factory=list)
+    models: list = field(default_factory=list)
+    raw_blocks: list = field(default_factory=list)
+
+    def model(self, name):
+        for model in self.models:
+            if model.name == name:
+                return model
+        raise KeyError(f"no [Model] {name}; the file has {', '.join(m.name for m in self.models)}")

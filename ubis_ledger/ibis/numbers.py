@@ -1,0 +1,50 @@
+import math
+import re
+from dataclasses import dataclass
+
+from .errors import IbisNumberError
+
+SCALE_EXPONENTS = {"T": 12, "G": 9, "M": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
+
+# An "e" right after the digits must start an exponent, so "1e" is refused rather than read as 1 with unit "e".
+NUMBER_PATTERN = re.compile(r"""
+    (?P<sign>[+-]?)
+    (?P<mantissa>\d+(?:\.\d*)?|\.\d+)
+    (?:[eE](?P<exponent>[+-]?\d+))?
+    (?![eE])
+    (?P<scale>[TGMkmunpf]?)
+    [A-Za-z]*
+""", re.VERBOSE)
+
+
+@dataclass(frozen=True)
+class Number:
+    value: float | None
+    text: str
+
+    @classmethod
+    def of(cls, value, digits=6):
+        if value is None or math.isnan(value):
+            return cls(None, "NA")
+        if math.isinf(value):
+            raise IbisNumberError(str(value), "cannot be written in an IBIS file")
+
+        # Adding 0.0 turns -0.0 into 0.0, so a zero never prints with a sign.
+        text = f"{float(value) + 0.0:.{digits - 1}e}"
+        return cls(float(text), text)
+
+
+def parse_number(text):
+    if text == "NA":
+        return Number(None, text)
+    match = NUMBER_PATTERN.fullmatch(text)
+    if not match:
+        raise IbisNumberError(text)
+
+    # Shift the decimal exponent by the scale letter and let float() round once,
+    # so that 33.5mA gives the same double as 0.0335.
+    exponent = int(match["exponent"] or 0) + SCALE_EXPONENTS.get(match["scale"], 0)
+    value = float(f"{match['sign']}{match['mantissa']}e{exponent}")
+    if math.isinf(value):
+        raise IbisNumberError(text, "is out of range")
+    return Number(value, text)

@@ -1,0 +1,323 @@
+import json
+import os
+import sys
+import time
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..extract.corners import choose_header
+from ..extract.modes import STATES, drive_mode, pad_fields
+from ..extract.waveforms import MAX_STEP, TIME_STEP, TRUNCATION, out_source
+from ..ibis import parse_file
+from ..spice.deck import pwl_pairs, render_deck
+from ..spice.runner import Run, run_all
+from ..spice.setup import Setup, kit_header, signoff_header
+from .driver import driver_subckt, source_pwl
+from .loads import fixture_load, unseen_loads
+from .offgrid import offgrid_points
+from .switching import fixture_of, solve_switching, waveform_points, waveform_value
+from .timing import time_ratio, worst
+
+LOAD_WINDOW = 30e-9
+OUT_HALF = 50e-12
+# DC states and the table that governs each: (table, axis reference, Ku, Kd)
+DC_CASES = {
+    "Pullup": ("high", "vcc", 1, 0),
+    "Pulldown": ("low", "pad", 0, 1),
+    "GND Clamp": ("tri", "pad", 0, 0),
+    "POWER Clamp": ("tri", "vcc", 0, 0),
+}
+KU_KD = {"high": (1, 0), "low": (0, 1), "tri": (0, 0)}
+
+
+class PlaybackError(Exception):
+    pass
+
+
+@dataclass
+class TimeRow:
+    load: str
+    edge: str
+    t_spice_ps: float
+    t_ibis_ps: float
+    ratio: float
+
+
+@dataclass
+class CurrentRow:
+    table: str
+    state: str
+    pad: float
+    i_spice: float
+    i_ibis: float
+    percent: float
+    local_percent: float
+
+
+@dataclass
+class FixtureRow:
+    edge: str
+    fixture: str
+    percent: float
+
+
+def behaviour_fields(model, column, vddio):
+    return {"vddio": f"{vddio:g}", "driver": driver_subckt(model, column)}
+
+
+def switching_sources(switching):
+    return source_pwl(switching.time, switching.ku), source_pwl(switching.time, switching.kd)
+
+
+def model_column(corner, single_corner):
+    return "typ" if single_corner else corner.column
+
+
+def read_supply(model, column):
+    triple = model.voltage_range
+    if triple is None or getattr(triple, column).value is None:
+        raise PlaybackError(f"[Model] {model.name} has no [Voltage Range] {column} value")
+    return getattr(triple, column).value
+
+
+def read_vmeas(model, column):
+    spec = model.model_spec.get("Vmeas")
+    if spec is not None and getattr(spec, column).value is not None:
+        return getattr(spec, column).value
+    if model.vmeas is not None:
+        return model.vmeas.value
+    raise PlaybackError(f"[Model] {model.name} has no Vmeas")
+
+
+class Bench:
+    def __init__(self, mode, corner, model, column, setup, folder):
+        self.mode, self.corner, self.model, self.column = mode, corner, model, column
+        self.setup, self.folder = setup, folder
+        self.vddio = read_supply(model, column)
+        if abs(self.vddio - corner.vddio) > 1e-9:
+            raise PlaybackError(f"[Model] {model.name} was written for VDDIO {self.vddio} V, "
+                                f"but corner {corner.name} has {corner.vddio} V")
+        self.vmeas = read_vmeas(model, column)
+        self.switching = {edge: solve_switching(model, edge, column, self.vddio) for edge in ("rising", "falling")}
+
+    def label(self, name):
+        return f"{self.mode.name}/{self.corner.name}/{name}"
+
+    def behaviour_tran(self, name, edge, load, window):
+        ku, kd = switching_sources(self.switching[edge])
+        deck = render_deck("ibis_tran.sp", dict(behaviour_fields(self.model, self.column, self.vddio),
+                           label=self.label(name), ku=ku, kd=kd, load=load.text,
+                           probes=f"v({load.probe})", tstep=f"{TIME_STEP:.3g}", tstop=f"{window:.4g}",
+                           tmax=f"{MAX_STEP:.3g}", trtol=f"{TRUNCATION:g}"))
+        run = Run(self.label(name), self.folder / name, deck)
+        run.probe = load.probe
+        return run
+
+    def transistor_tran(self, name, edge, load, window):
+        pad = render_deck("gpiov2_pad.sp", pad_fields(self.mode, self.corner, 0, out_source(edge, self.corner)))
+        probes = "v(pad)" if load.probe == "pad" else f"v(pad) v({load.probe})"
+        deck = render_deck("tran_load.sp", {
+            "label": self.label(name), "header": self.setup.header, "netlist": self.setup.netlist,
+            "pad": pad, "load": load.text, "probes": probes, "tstep": f"{TIME_STEP:.3g}",
+            "tstop": f"{window:.4g}", "tmax": f"{MAX_STEP:.3g}",
+            "trtol": f"{TRUNCATION:g}"})
+        run = Run(self.label(name), self.folder / name, deck)
+        run.probe = load.probe
+        return run
+
+    def dc_points(self):
+        """Off-grid pad voltages per state, each with the table that governs it."""
+        cases = []
+        for table, (state, reference, _, _) in DC_CASES.items():
+            if table not in self.model.tables:
+                raise PlaybackError(f"[Model] {self.model.name} has no [{table}]")
+            rows = self.model.tables[table].voltage
+            for x in offgrid_points(rows):
+                pad = x if reference == "pad" else self.vddio - x
+                cases.append((table, state, round(float(pad), 6)))
+        return cases
+
+    def transistor_dc(self, state, points):
+        levels = STATES[state]
+        pad = render_deck("gpiov2_pad.sp", pad_fields(self.mode, self.corner, levels["oe_n"], levels["out"]))
+        name = f"playback_dc_{state}"
+        deck = render_deck("dc_sweep.sp", {
+            "label": self.label(name), "header": self.setup.header, "netlist": self.setup.netlist,
+            "pad": pad, "points": pwl_pairs(range(len(points)), points), "last": len(points) - 1})
+        return Run(self.label(name), self.folder / name, deck)
+
+    def behaviour_dc(self, state, points):
+        ku, kd = KU_KD[state]
+        name = f"ibis_dc_{state}"
+        deck = render_deck("ibis_dc.sp", dict(behaviour_fields(self.model, self.column, self.vddio),
+                           label=self.label(name), ku=ku, kd=kd,
+                           points=pwl_pairs(range(len(points)), points), last=len(points) - 1))
+        return Run(self.label(name), self.folder / name, deck)
+
+    def fixture_runs(self):
+        runs = {}
+        for edge in ("rising", "falling"):
+            for index, waveform in enumerate(self.model.rising if edge == "rising" else self.model.falling):
+                r, v = fixture_of(waveform, self.column)
+                t, _ = waveform_points(waveform, self.column)
+                runs[("fixture", edge, index)] = self.behaviour_tran(
+                    f"replay_{edge}_{index}", edge, fixture_load(r, v), float(t[-1]))
+        return runs
+
+    def load_runs(self):
+        runs = {}
+        for edge in ("rising", "falling"):
+            for load in unseen_loads(self.vddio):
+                runs[("spice", edge, load.name)] = self.transistor_tran(f"spice_{load.name}_{edge}", edge,
+                                                                       load, LOAD_WINDOW)
+                runs[("ibis", edge, load.name)] = self.behaviour_tran(f"ibis_{load.name}_{edge}", edge,
+                                                                     load, LOAD_WINDOW)
+        return runs
+
+    def dc_runs(self):
+        runs = {}
+        self.cases = self.dc_points()
+        self.state_points = {}
+        for state in KU_KD:
+            points = sorted({p for _, s, p in self.cases if s == state})
+            self.state_points[state] = points
+            runs[("spice_dc", state)] = self.transistor_dc(state, points)
+            runs[("ibis_dc", state)] = self.behaviour_dc(state, points)
+        return runs
+
+    def plan(self, parts=("fixture", "load", "dc")):
+        makers = {"fixture": self.fixture_runs, "load": self.load_runs, "dc": self.dc_runs}
+        self.runs = {}
+        for part in parts:
+            self.runs.update(makers[part]())
+        return list(self.runs.values())
+
+    def fixture_rows(self):
+        rows = []
+        for edge in ("rising", "falling"):
+            for index, waveform in enumerate(self.model.rising if edge == "rising" else self.model.falling):
+                plot = self.runs[("fixture", edge, index)].plots["out.raw"][0]
+                replay = plot["v(pad)"]
+                v = waveform_value(waveform, self.column, plot["time"])
+                swing = abs(v[-1] - v[0])
+                r, fixture_v = fixture_of(waveform, self.column)
+                name = f"{r:g} ohm to {fixture_v:g} V"
+                rows.append(FixtureRow(edge, name, float(np.max(np.abs(replay - v)) / swing * 100)))
+        return rows
+
+    def time_rows(self):
+        rows = []
+        for edge in ("rising", "falling"):
+            for load in unseen_loads(self.vddio):
+                spice = self.runs[("spice", edge, load.name)].plots["out.raw"][0]
+                ibis = self.runs[("ibis", edge, load.name)].plots["out.raw"][0]
+                node = f"v({load.probe})"
+                ratio, t_spice, t_ibis = time_ratio((spice["time"], spice[node]), (ibis["time"], ibis[node]),
+                                                    self.vmeas, edge == "rising", OUT_HALF)
+                rows.append(TimeRow(load.name, edge, t_spice * 1e12, t_ibis * 1e12, ratio))
+        return rows
+
+    def current_rows(self):
+        measured = {}
+        for state in KU_KD:
+            points = self.state_points[state]
+            for kind in ("spice_dc", "ibis_dc"):
+                plot = self.runs[(kind, state)].plots["out.raw"][0]
+                pad = plot["v(pad)"]
+                if len(pad) != len(points) or np.max(np.abs(pad - np.array(points))) > 1e-6:
+                    raise PlaybackError(f"{self.runs[(kind, state)].label}: pad voltages came back wrong")
+                measured[(kind, state)] = dict(zip(points, plot["i(vsense)"]))
+        rows = []
+        for table, state, pad in self.cases:
+            largest = np.max(np.abs(self.model.tables[table].column(self.column)))
+            spice = float(measured[("spice_dc", state)][pad])
+            ibis = float(measured[("ibis_dc", state)][pad])
+            error = abs(ibis - spice)
+            local = error / abs(spice) * 100 if 0 <= pad <= self.vddio and spice != 0 else float("nan")
+            rows.append(CurrentRow(table, state, pad, spice, ibis, error / largest * 100, local))
+        return rows
+
+
+def resolve_corner(name):
+    corner = choose_header(name)
+    checks = {"SIGNOFF_VDD": corner.vccd, "SIGNOFF_VDDIO": corner.vddio, "SIGNOFF_TEMP": corner.temp}
+    for variable, value in checks.items():
+        given = os.environ.get(variable)
+        if given is not None and abs(float(given) - value) > 1e-9:
+            raise PlaybackError(f"{variable}={given} differs from corner {name}'s {value} in the kit's Liberty")
+    return corner
+
+
+def playback_main(args):
+    signoff = args.signoff
+    corner_name = args.corner or os.environ.get("SIGNOFF_CORNER") or "tt"
+    corner = resolve_corner(corner_name)
+    build = Path(args.build)
+    names = [args.model] if args.model else _samples(args.sample)
+    if signoff:
+        header, netlist = signoff_header()
+        folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve() / "runs"
+    else:
+        header = kit_header(corner)
+        netlist = (build / "netlist" / "sky130_fd_io__top_gpiov2.sp").resolve()
+        folder = (build / "playback" / corner.name / "runs").resolve()
+        if not netlist.exists():
+            raise FileNotFoundError(f"{netlist} is missing; run 'ubis prep' first")
+    setup = Setup(header, netlist, folder)
+    path = build / "models" / corner.name / f"gpiov2_{corner.name}.ibs"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; run 'ubis models' first")
+    ibis = parse_file(path)
+
+    start = time.monotonic()
+    benches = []
+    runs = []
+    for name in names:
+        mode = drive_mode(name)
+        bench = Bench(mode, corner, ibis.model(name), "typ", setup, folder / name)
+        runs += bench.plan()
+        benches.append(bench)
+    run_all(runs)
+
+    report = {}
+    for bench in benches:
+        report[bench.mode.name] = {
+            "fixture": [asdict(r) for r in bench.fixture_rows()],
+            "time": [asdict(r) for r in bench.time_rows()],
+            "current": [asdict(r) for r in bench.current_rows()],
+        }
+    out = build / "playback" / corner.name
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "playback.json").write_text(json.dumps(report, indent=1) + "\n")
+    print_report(report, corner, time.monotonic() - start)
+
+    from ..report.histograms import draw_corner
+    draw_corner(report, corner.name, build / "report")
+    return 0
+
+
+def _samples(name):
+    from ..cli import samples
+    return samples(name)
+
+
+def print_report(report, corner, seconds):
+    times = [(m, r) for m, rows in report.items() for r in rows["time"]]
+    currents = [(m, r) for m, rows in report.items() for r in rows["current"]]
+    fixtures = [(m, r) for m, rows in report.items() for r in rows["fixture"]]
+    for model, rows in report.items():
+        t = worst(rows["time"], key=lambda r: r["ratio"])
+        c = worst(rows["current"], key=lambda r: r["percent"])
+        f = worst(rows["fixture"], key=lambda r: r["percent"])
+        print(f"model {model} corner {corner.name}: time ratio {t['ratio']:.3f} ({t['load']}, {t['edge']}), "
+              f"current {c['percent']:.3f}% ([{c['table']}] at {c['pad']:.4f} V), "
+              f"fixture {f['percent']:.3f}% ({f['edge']}, {f['fixture']})")
+    t = worst(times, key=lambda item: item[1]["ratio"])
+    c = worst(currents, key=lambda item: item[1]["percent"])
+    f = worst(fixtures, key=lambda item: item[1]["percent"])
+    print(f"worst fixture replay: {f[1]['percent']:.4f}% of the swing ({f[0]})")
+    print(f"playback of corner {corner.name} took {seconds:.0f} s")
+    print(f"time_ratio = {t[1]['ratio']:.4f}")
+    print(f"current_pct = {c[1]['percent']:.4f}")

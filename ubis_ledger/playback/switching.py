@@ -1,0 +1,80 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+from .driver import ccomp, table_current
+
+
+class SwitchingError(Exception):
+    pass
+
+
+@dataclass
+class Switching:
+    time: np.ndarray
+    ku: np.ndarray
+    kd: np.ndarray
+
+
+FIXTURE_VOLTAGE = {"typ": "V_fixture", "min": "V_fixture_min", "max": "V_fixture_max"}
+
+
+def fixture_of(waveform, column):
+    r = waveform.fixture.get("R_fixture")
+    v = waveform.fixture.get(FIXTURE_VOLTAGE[column]) or waveform.fixture.get("V_fixture")
+    if r is None or v is None or r.value is None or v.value is None:
+        raise SwitchingError(f"a waveform lacks R_fixture or V_fixture for the {column} column")
+    return r.value, v.value
+
+
+def waveform_points(waveform, column):
+    t = waveform.time
+    v = waveform.column(column)
+    if np.any(np.isnan(v)):
+        raise SwitchingError(f"a waveform has NA in its {column} column")
+    return t, v
+
+
+def waveform_value(waveform, column, times):
+    """Pad voltage of a waveform at any times, linear between rows and held beyond them."""
+    t, v = waveform_points(waveform, column)
+    return np.interp(times, t, v)
+
+
+def static_current(model, column, vcc, pad):
+    total = np.zeros_like(pad)
+    for keyword, argument in (("GND Clamp", pad), ("POWER Clamp", vcc - pad)):
+        if keyword in model.tables:
+            total += table_current(model, keyword, column, argument)
+    return total
+
+
+def solve_switching(model, edge, column, vcc):
+    """Ku(t) and Kd(t) of one edge by the two-equation method, C_comp current included.
+
+    For each waveform, the fixture's current into the pad equals
+    Ku*Ipu(Vcc-V) + Kd*Ipd(V) + clamps(V) + C_comp*dV/dt.
+    """
+    waveforms = model.rising if edge == "rising" else model.falling
+    if len(waveforms) != 2:
+        raise SwitchingError(f"[Model] {model.name} has {len(waveforms)} {edge} waveforms; "
+                             "the two-equation method needs two")
+    capacitance = ccomp(model, column)
+    grid = np.unique(np.concatenate([waveform_points(w, column)[0] for w in waveforms]))
+    rows = []
+    for waveform in waveforms:
+        r, v_fixture = fixture_of(waveform, column)
+        pad = waveform_value(waveform, column, grid)
+        slope = np.gradient(pad, grid)
+        load = (v_fixture - pad) / r - static_current(model, column, vcc, pad) - capacitance * slope
+        pullup = table_current(model, "Pullup", column, vcc - pad)
+        pulldown = table_current(model, "Pulldown", column, pad)
+        rows.append((pullup, pulldown, load))
+    (a, b, e), (c, d, f) = rows
+    determinant = a * d - b * c
+    scale = np.maximum(np.abs(a * d), np.abs(b * c))
+    if np.any(np.abs(determinant) <= 1e-9 * scale) or np.any(scale == 0):
+        raise SwitchingError(f"[Model] {model.name} {edge}: the two fixtures give a singular system")
+    ku = (e * d - b * f) / determinant
+    kd = (a * f - e * c) / determinant
+    return Switching(grid, ku, kd)

@@ -1,0 +1,35 @@
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+PANELS = (
+    ("time", "ratio", "time to Vmeas error / allowance", 1.0),
+    ("current", "percent", "DC current error, % of table's largest", 3.0),
+    ("fixture", "percent", "fixture replay error, % of swing", 1.0),
+)
+
+
+def draw_corner(report, corner, folder):
+    """One PNG per model and corner, a histogram for each of the three playback errors."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for model, rows in report.items():
+        figure, axes = plt.subplots(1, 3, figsize=(13, 3.6))
+        for axis, (kind, key, title, bound) in zip(axes, PANELS):
+            values = [row[key] for row in rows[kind]]
+            axis.hist(values, bins=20, color="tab:blue")
+            axis.axvline(bound, color="tab:red", linestyle="--", label=f"bound {bound:g}")
+            axis.set_title(title, fontsize=9)
+            axis.set_ylabel("cases")
+            axis.legend(fontsize=8)
+        figure.suptitle(f"{model}, corner {corner}: playback errors")
+        figure.tight_layout()
+        path = folder / f"playback_{model}_{corner}.png"
+        figure.savefig(path, dpi=90)
+        plt.close(figure)
+        written.append(path)
+    return written

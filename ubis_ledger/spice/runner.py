@@ -1,0 +1,110 @@
+import os
+import re
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor, as_completed
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .raw import RawError, read_raw
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b|.*\btimestep too small|.*\bsimulation\(s\) aborted|"
+                        r".*could not find a valid modelname|.*singular matrix|.*no such vector)", re.I)
+
+
+class RunError(Exception):
+    pass
+
+
+_slots = None
+_slots_lock = threading.Lock()
+
+
+def slots():
+    """One process-wide limit on ngspice processes, so corners may run side by side."""
+    global _slots
+    with _slots_lock:
+        if _slots is None:
+            _slots = threading.BoundedSemaphore(int(os.environ.get("UBIS_WORKERS", os.cpu_count() or 1)))
+        return _slots
+
+
+@dataclass
+class Run:
+    label: str
+    folder: Path
+    deck: str
+    outputs: tuple = ("out.raw",)
+    plots: dict = field(default_factory=dict)
+    seconds: float = 0.0
+
+
+def ngspice_path():
+    path = os.environ.get("NGSPICE", "ngspice")
+    return path
+
+
+def execute(run):
+    """One ngspice process, one thread, in the run's own folder."""
+    folder = Path(run.folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in run.outputs:
+        (folder / name).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(run.deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    start = time.monotonic()
+    try:
+        result = subprocess.run([ngspice_path(), "-b", "deck.sp"], cwd=folder, env=env,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    except FileNotFoundError:
+        raise RunError(f"{run.label}: ngspice was not found (set NGSPICE or install ngspice)")
+    run.seconds = time.monotonic() - start
+    (folder / "ngspice.log").write_text(result.stdout)
+    errors = [line.strip() for line in result.stdout.splitlines() if ERROR_LINE.match(line)]
+    if result.returncode != 0 or errors:
+        detail = errors[0] if errors else f"exit code {result.returncode}"
+        raise RunError(f"{run.label}: ngspice failed ({detail}); see {folder / 'ngspice.log'}")
+    for name in run.outputs:
+        try:
+            run.plots[name] = read_raw(folder / name)
+        except RawError as error:
+            raise RunError(f"{run.label}: ngspice gave no data ({error})")
+    return run
+
+
+def run_all(runs, quiet=False):
+    """Run decks side by side; every run is tried, then all failures are reported together."""
+    runs = list(runs)
+    if not runs:
+        return []
+    done = 0
+    failures = []
+    start = time.monotonic()
+
+    def one(run):
+        with slots():
+            try:
+                return execute(run), None
+            except RunError as error:
+                return run, error
+
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        for future in as_completed([pool.submit(one, run) for run in runs]):
+            run, error = future.result()
+            done += 1
+            if error:
+                failures.append(error)
+            if not quiet:
+                state = "FAILED" if error else f"{run.seconds:6.1f} s"
+                print(f"  [{done}/{len(runs)}] {run.label:<48} {state}   "
+                      f"({time.monotonic() - start:.0f} s so far)", file=sys.stderr, flush=True)
+    if failures:
+        raise RunError("\n".join(str(f) for f in failures))
+    return runs
