@@ -9,8 +9,8 @@ Bdrive drive 0 V=pwl(v(index),
 Vsense drive pad 0
 .control
 set filetype=binary
-save v(pad) i(vsense)
+save v(pad) i(vsense) {probes}
 dc vindex 0 {last} 1
-write out.raw v(pad) i(vsense)
+write out.raw v(pad) i(vsense) {probes}
 .endc
 .end

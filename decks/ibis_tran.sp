@@ -6,7 +6,8 @@ Vku ku 0 {ku}
 Vkd kd 0 {kd}
 {load}
 * tighter than the defaults: at reltol=1e-3 and trtol=7 a 50 ohm edge moved by 12 ps
-.options reltol=1e-4 trtol={trtol}
+* gear, because trapezoidal steps with the lossless line stopped on a too small timestep at ss
+.options reltol=1e-4 trtol={trtol} method=gear
 .control
 set filetype=binary
 save {probes}

@@ -1,3 +1,5 @@
+import textwrap
+
 import numpy as np
 
 from ..ibis.model import (Component, IbisFile, IVTable, Model, ModelSelector, Pin, Ramp, Row,
@@ -13,6 +15,7 @@ SELECTOR = "gpiov2_pad"
 COMPONENT = "sky130_fd_io__top_gpiov2"
 RAMP_LOAD = 50.0
 TABLE_ORDER = ("Pulldown", "Pullup", "GND Clamp", "POWER Clamp")
+NOTE_WIDTH = 76
 
 
 def na():
@@ -43,19 +46,18 @@ def ramp_text(edge):
 
 
 def model_notes(mode, corner, ccomp):
-    return [
-        f"Built by ubis-ledger from ngspice runs of the kit's transistor netlist of",
-        f"{COMPONENT}, drive mode {mode.name} (DM={mode.dm}, SLOW={mode.slow}).",
-        f"Single-corner file: the typ column holds corner {corner.name}",
-        f"({corner.header}: VCCD {corner.vccd:.2f} V, VDDIO {corner.vddio:.2f} V,",
-        f"{corner.temp:g} C). Min and max columns are NA.",
-        "The netlist has no layout parasitics, so C_comp lacks the bond pad's own",
-        f"capacitance ({ccomp.farads * 1e12:.3f} pF here against {corner.pad_capacitance_pf:.3f} pF "
-        "for PAD in",
-        "the kit's Liberty of the same corner).",
+    paragraphs = [
+        f"Built by ubis-ledger from ngspice runs of the kit's transistor netlist of {COMPONENT}, "
+        f"drive mode {mode.name} (DM={mode.dm}, SLOW={mode.slow}).",
+        f"Single-corner file: the typ column holds corner {corner.name} ({corner.header}, VCCD "
+        f"{corner.vccd:.2f} V, VDDIO {corner.vddio:.2f} V, {corner.temp:g} C). Min and max columns are NA.",
+        f"The netlist has no layout parasitics, so C_comp lacks the bond pad's own capacitance "
+        f"({ccomp.farads * 1e12:.3f} pF here against {corner.pad_capacitance_pf:.3f} pF for PAD in the kit's "
+        f"Liberty of the same corner).",
         "Die-level model: the package values are zero because no package is modelled.",
-        "Vinl and Vinh are not given; the input thresholds are not extracted yet.",
+        "Vinl and Vinh are not given, because the input thresholds are not extracted yet.",
     ]
+    return [line for paragraph in paragraphs for line in textwrap.wrap(paragraph, NOTE_WIDTH)]
 
 
 def build_model(mode, corner, dc, edges, ccomp):

@@ -62,7 +62,7 @@ def sweep_range(corner):
     return step_of(corner.vddio - MAX_PAD), step_of(MAX_PAD)
 
 
-def sweep_runs(mode, corner, setup, state, steps, tag):
+def sweep_runs(mode, corner, setup, state, steps, tag, probes=()):
     runs = []
     steps = sorted(steps)
     for index, start in enumerate(range(0, len(steps), SEGMENT_POINTS)):
@@ -76,7 +76,7 @@ def sweep_runs(mode, corner, setup, state, steps, tag):
         pad = render_deck("gpiov2_pad.sp", pad_fields(mode, corner, levels["oe_n"], levels["out"]))
         deck = render_deck("dc_sweep.sp", {
             "label": label, "header": setup.header, "netlist": setup.netlist, "pad": pad,
-            "points": pwl_pairs(xs, ys), "last": len(volts) - 1})
+            "points": pwl_pairs(xs, ys), "last": len(volts) - 1, "probes": " ".join(probes)})
         run = Run(label, setup.root / mode.name / corner.name / f"dc_{tag}_{state}_{index}", deck)
         run.steps = segment
         run.state = state

@@ -2,8 +2,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-# Knees whose curvature is below this share of the curve's largest are taken as noise.
+# Knees whose curvature is below this share of the curve's largest are taken as
+# noise, and so are knees that turn the slope of the unit-box curve by less than
+# TURN_FLOOR (rounding in a straight line turns it by about 1e-13).
 KNEE_SHARE = 0.05
+TURN_FLOOR = 1e-3
 WINDOW_LOW = 0.1
 WINDOW_HIGH = 0.9
 
@@ -67,7 +70,8 @@ def knee_windows(x, y, share=KNEE_SHARE):
         # kappa[k] sits on point k+1, between slope intervals k and k+1
         before = slope[start]
         after = slope[stop + 1]
-        if after == before:
+        turn = abs(after - before) * (x[-1] - x[0]) / np.max(np.abs(y))
+        if turn < TURN_FLOOR:
             continue
         segment = slice(start, stop + 2)
         progress = (slope[segment] - before) / (after - before)

@@ -10,13 +10,14 @@ import numpy as np
 from ..ibis import write_text
 from ..spice.setup import Setup, kit_header
 from .assemble import build_file, build_model
-from .ccomp import extract_ccomp
+from .ccomp import check_ccomp_by_ramp, extract_ccomp
 from .corners import corners as kit_corners
 from .dc import Pass, extract_dc
 from .modes import drive_mode
 from .waveforms import extract_waveforms, step_halving
 
-HALVING_CORNER = "tt"
+# The step-halving run and the second C_comp simulation are made at one corner.
+CHECK_CORNER = "tt"
 
 BUILD = Path("build")
 
@@ -44,12 +45,12 @@ def extract_corner(mode_names, corner, build=BUILD, quiet=False):
         dc = extract_dc(mode, corner, setup, quiet)
         edges, wave_cost = extract_waveforms(mode, corner, setup, dc.currents, quiet)
         ccomp, ccomp_cost = extract_ccomp(mode, corner, setup, quiet)
-        halving = None
-        if corner.name == HALVING_CORNER:
+        halving = ramp = None
+        if corner.name == CHECK_CORNER:
             halving, halving_cost = step_halving(mode, corner, setup, edges, quiet)
-            wave_cost = Pass(wave_cost.name, wave_cost.points + halving_cost.points, wave_cost.runs + 1,
-                             wave_cost.cpu_seconds + halving_cost.cpu_seconds,
-                             wave_cost.wall_seconds + halving_cost.wall_seconds)
+            ramp, ramp_cost = check_ccomp_by_ramp(mode, corner, setup, ccomp, quiet)
+            wave_cost = merge_costs(wave_cost, halving_cost)
+            ccomp_cost = merge_costs(ccomp_cost, ramp_cost)
         model = build_model(mode, corner, dc, edges, ccomp)
         models.append((mode, model, ccomp))
         costs += [dict(asdict(p), model=name, corner=corner.name) for p in dc.passes + [wave_cost, ccomp_cost]]
@@ -57,6 +58,7 @@ def extract_corner(mode_names, corner, build=BUILD, quiet=False):
         summary = {"model": name, "corner": corner.name, "ccomp_pf": ccomp.farads * 1e12,
                    "ccomp_phase_degrees": ccomp.phase_degrees,
                    "liberty_pad_pf": corner.pad_capacitance_pf, "step_halving": halving,
+                   "ccomp_ramp": ramp,
                    "windows": {t: [[w.low, w.high] for w in ws] for t, ws in dc.windows.items()}}
         (out.parent / f"{name}_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     mode, model, ccomp = models[0]
@@ -68,6 +70,11 @@ def extract_corner(mode_names, corner, build=BUILD, quiet=False):
     if not quiet:
         print(f"wrote {out}", file=sys.stderr, flush=True)
     return out, costs
+
+
+def merge_costs(first, second):
+    return Pass(first.name, first.points + second.points, first.runs + second.runs,
+                first.cpu_seconds + second.cpu_seconds, first.wall_seconds + second.wall_seconds)
 
 
 def save_fine_data(path, dc):

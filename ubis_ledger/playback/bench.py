@@ -145,7 +145,8 @@ class Bench:
         name = f"playback_dc_{state}"
         deck = render_deck("dc_sweep.sp", {
             "label": self.label(name), "header": self.setup.header, "netlist": self.setup.netlist,
-            "pad": pad, "points": pwl_pairs(range(len(points)), points), "last": len(points) - 1})
+            "pad": pad, "points": pwl_pairs(range(len(points)), points), "last": len(points) - 1,
+            "probes": ""})
         return Run(self.label(name), self.folder / name, deck)
 
     def behaviour_dc(self, state, points):

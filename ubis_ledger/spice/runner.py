@@ -26,12 +26,19 @@ _slots = None
 _slots_lock = threading.Lock()
 
 
+def workers():
+    """UBIS_WORKERS if set, else the cores this process may run on."""
+    if os.environ.get("UBIS_WORKERS"):
+        return max(1, int(os.environ["UBIS_WORKERS"]))
+    return len(os.sched_getaffinity(0))
+
+
 def slots():
     """One process-wide limit on ngspice processes, so corners may run side by side."""
     global _slots
     with _slots_lock:
         if _slots is None:
-            _slots = threading.BoundedSemaphore(int(os.environ.get("UBIS_WORKERS", os.cpu_count() or 1)))
+            _slots = threading.BoundedSemaphore(workers())
         return _slots
 
 
@@ -46,8 +53,7 @@ class Run:
 
 
 def ngspice_path():
-    path = os.environ.get("NGSPICE", "ngspice")
-    return path
+    return os.environ.get("NGSPICE", "ngspice")
 
 
 def execute(run):

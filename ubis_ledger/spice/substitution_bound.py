@@ -20,9 +20,12 @@ STEP = 0.01
 TERMINALS = ("drain", "source")
 
 # Lowest voltage on the input path's in_h net (OUT_H of XI120, behind the 250 ohm resistor),
-# measured with 24-point full-pad DC sweeps from VDDIO - 11 V to 11 V at each corner. It came
-# out the same in all three states. Above 0 V in_h follows the pad, so its highest is 11 V.
+# written from `python3 -m ubis_ledger.spice.substitution_bound --probe`: 24-point full-pad
+# DC sweeps from VDDIO - 11 V to 11 V in each state at each corner. It came out the same in
+# all three states. Above 0 V in_h follows the pad, so its highest is 11 V.
 IN_H_LOWEST = {"tt": -1.160, "ss": -1.325, "ff": -0.891}
+IN_H = "v(xpad.xipath_q0.in_h)"
+PROBE_POINTS = 24
 
 
 class BoundError(Exception):
@@ -139,14 +142,46 @@ def describe(bound):
             f"substitute {bound.substitute:.3e} A, scaled ESD {bound.esd:.3e} A")
 
 
+def probe_in_h(corner_list, build="build", quiet=False):
+    """Lowest in_h per corner, from full-pad DC sweeps in every state (about 9 CPU minutes)."""
+    from ..extract.dc import LATTICE, step_of, sweep_range, sweep_runs
+    from ..extract.modes import STATES, drive_mode
+    from .setup import Setup
+
+    netlist = (Path(build) / "netlist" / "sky130_fd_io__top_gpiov2.sp").resolve()
+    if not netlist.exists():
+        raise FileNotFoundError(f"{netlist} is missing; run 'ubis prep' first")
+    mode = drive_mode("dm110_fast")
+    runs = []
+    for corner in corner_list:
+        setup = Setup(kit_header(corner), netlist, Path(build).resolve() / "runs" / "esd_probe" / corner.name)
+        first, last = sweep_range(corner)
+        steps = sorted({step_of(v) for v in np.linspace(first * LATTICE, last * LATTICE, PROBE_POINTS)})
+        for state in STATES:
+            for run in sweep_runs(mode, corner, setup, state, steps, "probe", (IN_H,)):
+                run.corner = corner
+                runs.append(run)
+    run_all(runs, quiet)
+    lowest = {}
+    for run in runs:
+        values = run.plots["out.raw"][0][IN_H]
+        lowest[run.corner.name] = min(lowest.get(run.corner.name, np.inf), float(np.min(values)))
+    return lowest
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ubis_ledger.spice.substitution_bound",
                                      description="bound the ESD nfet substitution at device level")
     parser.add_argument("--corners", default="tt,ss,ff")
     parser.add_argument("--build", default="build")
+    parser.add_argument("--probe", action="store_true", help="measure the lowest in_h that IN_H_LOWEST holds")
     args = parser.parse_args(argv)
 
     try:
+        if args.probe:
+            for corner, value in probe_in_h(corners(args.corners.split(",")), args.build).items():
+                print(f"{corner}: lowest in_h {value:.3f} V")
+            return 0
         bounds = measure(corners(args.corners.split(",")), args.build)
     except (BoundError, RunError, CornerError, FileNotFoundError) as error:
         print(f"substitution_bound: {error}", file=sys.stderr)
