@@ -96,3 +96,53 @@ run covers it now. A finding whose part is not built yet names its row in
      - The CI sample is dm110_fast at three corners, and the full set runs
        outside CI.
      - ``make bench`` and the wall time of ``make check`` in the README.
+
+Second review
+-------------
+
+A second reading of the plan found five more cases. Each held for the plan. The
+simulations named here are single operating points of the prepared netlist at
+tt, with the project's pad deck and the load in question.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 28 34
+
+   * - #
+     - Case
+     - Shown by
+     - Answer
+   * - 1
+     - The level rule would grant level 2 while most level-2 checks of IQ
+       Rev. 2.0 (such as 5.3.11, I-V data not counted twice) are not in the
+       rule table, so a model with doubled clamps could carry level 2.
+     - Reading the Rev. 2.0 check list, which has level-2 checks from 3.1.1 to
+       5.4.x, the overshoot checks 5.2.5 to 5.2.8 among them.
+     - Not built yet. The rule goes into ``check:level`` in
+       ``signoff/pending``. The playback bench already compares the tri-state
+       current with the two clamps, which is where doubled clamps show.
+   * - 2
+     - Raw blocks belong to the file, so a subset that drops a model hands its
+       unmodelled keywords to the model before it.
+     - Reading the data model, where only ``IbisFile`` holds raw blocks.
+     - Not built yet, pending as ``file:raw_block_scope``.
+   * - 3
+     - A timing load of 50 ohm to GND never reaches Vmeas for a 5 kohm pull-up.
+     - dm010 and dm111 high into 50 ohm to GND sit at 34 mV. dm110_fast itself
+       sits at 1.52 V, short of its 1.65 V Vmeas.
+     - Fixed for dm110_fast: the timing load is 50 ohm to VDDIO/2 (0.31 V
+       and 2.56 V at tt), and the ``timing_reference`` row of
+       ``signoff/ubis.toml`` checks both edges of the written load at every
+       corner. The 5 kohm models are pending with the rule.
+   * - 4
+     - Comments are dropped on reading, and the round trip cannot see it.
+     - Reading the parser, which drops comment lines inside models.
+     - Not built yet, pending as ``file:comments``.
+   * - 5
+     - No unseen load gives dm101 a falling edge, and the 100 ohm thevenin
+       leaves dm011 and dm010 short of the 10% margin.
+     - dm101 low into 100 ohm to VDDIO/2 sits at 1.650 V. dm011 low sits at
+       1.616 V and dm010 high at 1.684 V, 34 mV from Vmeas.
+     - Not built yet. The loads go into the rows of dm101, dm011 and dm010 in
+       ``signoff/pending``. The load check already stops the bench on such a
+       load.

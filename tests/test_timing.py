@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from ubis_ledger.playback.bench import vmeas_margins
 from ubis_ledger.playback.timing import TimingError, allowance, crossing, time_ratio, worst
 
 START = 50e-12
@@ -88,3 +89,11 @@ def test_worst_refuses_a_missing_figure():
         worst([{"ratio": 0.1}, {"ratio": float("nan")}], key=lambda r: r["ratio"])
     with pytest.raises(ValueError):
         worst([], key=lambda r: r)
+
+
+def test_vmeas_margins_on_both_edges_and_the_wrong_side():
+    assert vmeas_margins([0.3, 2.5], 1.65, True) == pytest.approx((1.35 / 2.2, 0.85 / 2.2))
+    assert vmeas_margins([2.5, 0.3], 1.65, False) == pytest.approx((0.85 / 2.2, 1.35 / 2.2))
+    # a pull-up into 50 ohm to ground that stops at 1.52 V never reaches Vmeas
+    assert vmeas_margins([0.0, 1.52], 1.65, True)[1] < 0
+    assert vmeas_margins([1.65, 1.65], 1.65, True) == (-1.0, -1.0)

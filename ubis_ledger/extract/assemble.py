@@ -14,6 +14,9 @@ ROWS_PER_WINDOW = 10
 SELECTOR = "gpiov2_pad"
 COMPONENT = "sky130_fd_io__top_gpiov2"
 RAMP_LOAD = 50.0
+# The timing load is 50 ohm to VDDIO/2: into 50 ohm to GND the pull-up of
+# dm110_fast stops at 1.52 V at tt, short of Vmeas (second review, case 3).
+REFERENCE_LOAD = 50.0
 TABLE_ORDER = ("Pulldown", "Pullup", "GND Clamp", "POWER Clamp")
 NOTE_WIDTH = 76
 
@@ -77,9 +80,9 @@ def build_model(mode, corner, dc, edges, ccomp):
         polarity="Non-Inverting",
         enable="Active-Low",
         vmeas=Number.of(corner.vddio / 2),
-        vref=Number.of(0.0),
+        vref=Number.of(corner.vddio / 2),
         cref=Number.of(0.0),
-        rref=Number.of(RAMP_LOAD),
+        rref=Number.of(REFERENCE_LOAD),
         c_comp=single(ccomp.farads),
         temperature_range=single(corner.temp),
         voltage_range=single(corner.vddio),
@@ -87,7 +90,7 @@ def build_model(mode, corner, dc, edges, ccomp):
         ramp=Ramp([ramp_text(ramp_rise), "NA", "NA"], [ramp_text(ramp_fall), "NA", "NA"], Number.of(RAMP_LOAD)),
         rising=rising,
         falling=falling,
-        model_spec={"Vmeas": single(corner.vddio / 2)},
+        model_spec={"Vmeas": single(corner.vddio / 2), "Vref": single(corner.vddio / 2)},
     )
 
 

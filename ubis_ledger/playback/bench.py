@@ -15,19 +15,19 @@ from ..spice.deck import pwl_pairs, render_deck
 from ..spice.runner import Run, run_all
 from ..spice.setup import Setup, kit_header, signoff_header
 from .driver import driver_subckt, source_pwl
-from .loads import fixture_load, unseen_loads
+from .loads import Load, fixture_load, unseen_loads
 from .offgrid import offgrid_points
 from .switching import fixture_of, solve_switching, waveform_points, waveform_value
 from .timing import time_ratio, worst
 
 LOAD_WINDOW = 30e-9
 OUT_HALF = 50e-12
-# DC states and the table that governs each: (table, axis reference, Ku, Kd)
+# The DC state each table governs, and whether its axis is the pad or Vcc minus the pad
 DC_CASES = {
-    "Pullup": ("high", "vcc", 1, 0),
-    "Pulldown": ("low", "pad", 0, 1),
-    "GND Clamp": ("tri", "pad", 0, 0),
-    "POWER Clamp": ("tri", "vcc", 0, 0),
+    "Pullup": ("high", "vcc"),
+    "Pulldown": ("low", "pad"),
+    "GND Clamp": ("tri", "pad"),
+    "POWER Clamp": ("tri", "vcc"),
 }
 KU_KD = {"high": (1, 0), "low": (0, 1), "tri": (0, 0)}
 
@@ -54,6 +54,14 @@ class CurrentRow:
     i_ibis: float
     percent: float
     local_percent: float
+
+
+@dataclass
+class ReferenceRow:
+    edge: str
+    before: float
+    after: float
+    margin: float
 
 
 @dataclass
@@ -130,7 +138,7 @@ class Bench:
     def dc_points(self):
         """Off-grid pad voltages per state, each with the table that governs it."""
         cases = []
-        for table, (state, reference, _, _) in DC_CASES.items():
+        for table, (state, reference) in DC_CASES.items():
             if table not in self.model.tables:
                 raise PlaybackError(f"[Model] {self.model.name} has no [{table}]")
             rows = self.model.tables[table].voltage
@@ -167,6 +175,25 @@ class Bench:
                     f"replay_{edge}_{index}", edge, fixture_load(r, v), float(t[-1]))
         return runs
 
+    def reference_load(self):
+        """The timing load the file itself names: Rref to Vref, with Cref."""
+        names = {"Rref": self.model.rref, "Vref": self.model.vref, "Cref": self.model.cref}
+        missing = [k for k, v in names.items() if v is None or v.value is None]
+        if missing:
+            raise PlaybackError(f"[Model] {self.model.name} has no {', '.join(missing)}")
+        spec = self.model.model_spec.get("Vref")
+        vref = getattr(spec, self.column).value if spec is not None else None
+        vref = self.model.vref.value if vref is None else vref
+        text = (f"Rref pad reference {self.model.rref.value:g}\nVref reference 0 {vref:g}\n"
+                f"Cref pad 0 {self.model.cref.value:g}")
+        return Load("reference", text, "pad")
+
+    def reference_runs(self):
+        window = max(float(waveform_points(w, self.column)[0][-1]) for w in self.model.rising + self.model.falling)
+        load = self.reference_load()
+        return {("reference", edge): self.behaviour_tran(f"reference_{edge}", edge, load, window)
+                for edge in ("rising", "falling")}
+
     def load_runs(self):
         runs = {}
         for edge in ("rising", "falling"):
@@ -188,8 +215,9 @@ class Bench:
             runs[("ibis_dc", state)] = self.behaviour_dc(state, points)
         return runs
 
-    def plan(self, parts=("fixture", "load", "dc")):
-        makers = {"fixture": self.fixture_runs, "load": self.load_runs, "dc": self.dc_runs}
+    def plan(self, parts=("fixture", "reference", "load", "dc")):
+        makers = {"fixture": self.fixture_runs, "reference": self.reference_runs, "load": self.load_runs,
+                  "dc": self.dc_runs}
         self.runs = {}
         for part in parts:
             self.runs.update(makers[part]())
@@ -206,6 +234,15 @@ class Bench:
                 r, fixture_v = fixture_of(waveform, self.column)
                 name = f"{r:g} ohm to {fixture_v:g} V"
                 rows.append(FixtureRow(edge, name, float(np.max(np.abs(replay - v)) / swing * 100)))
+        return rows
+
+    def reference_rows(self):
+        """How far each edge's levels lie from Vmeas in the written timing load, as shares of the swing."""
+        rows = []
+        for edge in ("rising", "falling"):
+            plot = self.runs[("reference", edge)].plots["out.raw"][0]
+            before, after = vmeas_margins(plot["v(pad)"], self.vmeas, edge == "rising")
+            rows.append(ReferenceRow(edge, before, after, min(before, after)))
         return rows
 
     def time_rows(self):
@@ -239,6 +276,19 @@ class Bench:
             local = error / abs(spice) * 100 if 0 <= pad <= self.vddio and spice != 0 else float("nan")
             rows.append(CurrentRow(table, state, pad, spice, ibis, error / largest * 100, local))
         return rows
+
+
+def vmeas_margins(voltage, vmeas, rising):
+    """How far the first and last levels lie on their own sides of Vmeas, as shares of the swing.
+
+    A level on the wrong side gives a negative share.
+    """
+    start, end = float(voltage[0]), float(voltage[-1])
+    swing = abs(end - start)
+    if swing == 0:
+        return -1.0, -1.0
+    sense = 1 if rising else -1
+    return sense * (vmeas - start) / swing, sense * (end - vmeas) / swing
 
 
 def resolve_corner(name):
@@ -286,6 +336,7 @@ def playback_main(args):
     for bench in benches:
         report[bench.mode.name] = {
             "fixture": [asdict(r) for r in bench.fixture_rows()],
+            "reference": [asdict(r) for r in bench.reference_rows()],
             "time": [asdict(r) for r in bench.time_rows()],
             "current": [asdict(r) for r in bench.current_rows()],
         }
@@ -312,13 +363,18 @@ def print_report(report, corner, seconds):
         t = worst(rows["time"], key=lambda r: r["ratio"])
         c = worst(rows["current"], key=lambda r: r["percent"])
         f = worst(rows["fixture"], key=lambda r: r["percent"])
+        m = worst(rows["reference"], key=lambda r: -r["margin"])
         print(f"model {model} corner {corner.name}: time ratio {t['ratio']:.3f} ({t['load']}, {t['edge']}), "
               f"current {c['percent']:.3f}% ([{c['table']}] at {c['pad']:.4f} V), "
-              f"fixture {f['percent']:.3f}% ({f['edge']}, {f['fixture']})")
+              f"fixture {f['percent']:.3f}% ({f['edge']}, {f['fixture']}), "
+              f"timing load margin {m['margin']:.3f} ({m['edge']})")
+    references = [(m, r) for m, rows in report.items() for r in rows["reference"]]
     t = worst(times, key=lambda item: item[1]["ratio"])
     c = worst(currents, key=lambda item: item[1]["percent"])
     f = worst(fixtures, key=lambda item: item[1]["percent"])
+    r = worst(references, key=lambda item: -item[1]["margin"])
     print(f"worst fixture replay: {f[1]['percent']:.4f}% of the swing ({f[0]})")
     print(f"playback of corner {corner.name} took {seconds:.0f} s")
     print(f"time_ratio = {t[1]['ratio']:.4f}")
     print(f"current_pct = {c[1]['percent']:.4f}")
+    print(f"reference_margin = {r[1]['margin']:.4f}")
