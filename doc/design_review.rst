@@ -44,10 +44,14 @@ run covers it now. A finding whose part is not built yet names its row in
    * - 4
      - A 10 mV DC sweep of the whole range costs 4 to 5 CPU hours.
      - high
-     - A 100 mV coarse pass finds the knees and a 10 mV fine pass covers only
-       the windows that lack ten points. Knees narrower than 90 mV get 5 mV and
-       then 2.5 mV.
-     - ``make bench`` and the costs in the README.
+     - A 100 mV coarse pass finds the knees and a 10 mV fine pass fills only
+       the windows that lack ten points (5 mV or 2.5 mV for narrower knees).
+       True DC turned out to need gmin stepping at every point at ff, about
+       4 s a point, so both passes are quasi-static ramp pairs, each state
+       checked against true DC at ten points within 0.1% of its table's
+       largest current. The playback bench uses the same pair and check.
+     - ``make bench``, the costs in the README, and the ten-point check in
+       every ``ubis models`` and playback run.
    * - 5
      - A 22 ns window ends the rising edge 15% short of its DC level, and a
        200 ps step moves the crossing by 28 ps.

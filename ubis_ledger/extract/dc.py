@@ -7,22 +7,28 @@ from ..spice.deck import pwl_pairs, render_deck
 from ..spice.runner import Run, run_all
 from .knees import knee_windows
 from .modes import STATES, pad_fields
+from .ramp import VALIDATION_SHARE, compare_with_dc, ramp_currents, ramp_run, validation_volts
 
 # Voltages are whole multiples of 2.5 mV. The coarse pass steps 100 mV and the
 # fine pass 10 mV. A knee narrower than ten 10 mV rows gets 5 mV, then 2.5 mV.
+# Both passes are quasi-static ramp pairs, because true DC needs gmin stepping
+# at every point at ff (about 4 s a point); ten true DC points per state check them.
 LATTICE = 0.0025
 COARSE_STEP = 40
 FINE_STEPS = (4, 2, 1)
 SEGMENT_POINTS = 200
 ROWS_PER_WINDOW = 10
-MAX_PAD = 11.0
 
 # Table axes are shared by all corners and fixed by the largest supply (5.5 V).
+# The clamps reach 8 V past their rail, because the [Pullup] rows put the pad
+# at VDDIO - 11 V (-8 V at ss) and the [Pulldown] rows at 11 V (VDDIO + 8 V
+# at ss); a clamp read beyond its last row there was 3.5% of the [Pullup]
+# table's largest current off at ss.
 AXES = {
     "Pulldown": (-5.5, 11.0, "pad"),
     "Pullup": (-5.5, 11.0, "vcc"),
-    "GND Clamp": (-5.5, 5.5, "pad"),
-    "POWER Clamp": (-5.5, 0.0, "vcc"),
+    "GND Clamp": (-8.0, 5.5, "pad"),
+    "POWER Clamp": (-8.0, 0.0, "vcc"),
 }
 TABLE_STATES = {
     "Pulldown": ("low", "tri"),
@@ -50,19 +56,43 @@ class Pass:
 
 
 @dataclass
+class Validation:
+    state: str
+    points: int
+    worst_share: float
+    worst_pad: float
+    scale: float
+
+
+@dataclass
 class DCResult:
     currents: dict
     tables: dict
     windows: dict
     passes: list = field(default_factory=list)
+    validations: list = field(default_factory=list)
 
 
 def sweep_range(corner):
-    """Pad steps from VDDIO - 11 V to 11 V, so every table axis is filled at this corner."""
-    return step_of(corner.vddio - MAX_PAD), step_of(MAX_PAD)
+    """First and last pad steps that fill every table axis at this corner."""
+    lows, highs = [], []
+    for low, high, reference in AXES.values():
+        if reference == "pad":
+            lows.append(low)
+            highs.append(high)
+        else:
+            lows.append(corner.vddio - high)
+            highs.append(corner.vddio - low)
+    return step_of(min(lows)), step_of(max(highs))
+
+
+def state_pad(mode, corner, state):
+    levels = STATES[state]
+    return render_deck("gpiov2_pad.sp", pad_fields(mode, corner, levels["oe_n"], levels["out"]))
 
 
 def sweep_runs(mode, corner, setup, state, steps, tag, probes=()):
+    """True DC at listed pad steps, each point starting from the last."""
     runs = []
     steps = sorted(steps)
     for index, start in enumerate(range(0, len(steps), SEGMENT_POINTS)):
@@ -72,16 +102,38 @@ def sweep_runs(mode, corner, setup, state, steps, tag, probes=()):
         xs = list(range(len(volts))) if len(volts) > 1 else [0, 1]
         ys = volts if len(volts) > 1 else volts * 2
         label = f"{mode.name}/{corner.name}/dc_{tag}_{state}_{index}"
-        levels = STATES[state]
-        pad = render_deck("gpiov2_pad.sp", pad_fields(mode, corner, levels["oe_n"], levels["out"]))
         deck = render_deck("dc_sweep.sp", {
-            "label": label, "header": setup.header, "netlist": setup.netlist, "pad": pad,
+            "label": label, "header": setup.header, "netlist": setup.netlist,
+            "pad": state_pad(mode, corner, state),
             "points": pwl_pairs(xs, ys), "last": len(volts) - 1, "probes": " ".join(probes)})
         run = Run(label, setup.root / mode.name / corner.name / f"dc_{tag}_{state}_{index}", deck)
         run.steps = segment
         run.state = state
         runs.append(run)
     return runs
+
+
+def ramp_runs(mode, corner, setup, state, steps, tag):
+    """Quasi-static ramp pairs through listed pad steps."""
+    runs = []
+    steps = sorted(steps)
+    for index, start in enumerate(range(0, len(steps), SEGMENT_POINTS)):
+        segment = steps[start:start + SEGMENT_POINTS]
+        if len(segment) == 1:
+            segment = sorted({segment[0], segment[0] + 1})
+        name = f"ramp_{tag}_{state}_{index}"
+        run = ramp_run(f"{mode.name}/{corner.name}/{name}", setup.root / mode.name / corner.name / name,
+                       setup, state_pad(mode, corner, state), [s * LATTICE for s in segment])
+        run.steps = segment
+        run.state = state
+        runs.append(run)
+    return runs
+
+
+def collect_ramps(runs, currents):
+    for run in runs:
+        for step, value in zip(run.steps, ramp_currents(run)):
+            currents[run.state][step] = float(value)
 
 
 def collect(runs, currents):
@@ -149,41 +201,82 @@ def extract_dc(mode, corner, setup, quiet=False):
 
     runs = []
     for state in STATES:
-        runs += sweep_runs(mode, corner, setup, state, coarse, "coarse")
-    passes.append(_timed_pass("coarse", runs, currents, setup, quiet))
+        runs += ramp_runs(mode, corner, setup, state, coarse, "coarse")
+    passes.append(_timed_pass("coarse", runs, currents, quiet))
 
-    for round_number, fine_step in enumerate(FINE_STEPS + (None,), start=1):
-        tables = {name: table_curve(name, currents, corner) for name in AXES}
-        windows = {name: knee_windows(*tables[name]) for name in AXES}
-        short = [(name, w) for name, found in windows.items() for w in found
-                 if np.count_nonzero(w.contains(tables[name][0])) < ROWS_PER_WINDOW]
-        if not short:
-            return DCResult(currents, tables, windows, passes)
-        if fine_step is None:
-            break
-        margin = COARSE_STEP if round_number == 1 else 2 * fine_step
-        wanted = {state: set() for state in STATES}
-        for name, window in short:
+    # Knees are found on the 100 mV pass. On 2.5 to 10 mV points the simulator's
+    # own scatter (up to about 7e-5 A in the enabled states at tt) makes
+    # curvature maxima of its own, which are no knees of the pad.
+    tables = {name: table_curve(name, currents, corner) for name in AXES}
+    windows = {name: knee_windows(*tables[name]) for name in AXES}
+    wanted = {state: set() for state in STATES}
+    for name, found in windows.items():
+        for window in found:
+            if np.count_nonzero(window.contains(tables[name][0])) >= ROWS_PER_WINDOW:
+                continue
+            step = fine_step(window)
             low, high = to_pad_steps(name, window.low, window.high, corner)
-            start = max(first, (low - margin) // fine_step * fine_step)
-            for step in range(start, min(last, high + margin) + 1, fine_step):
+            start = max(first, low // step * step)
+            for point in range(start, min(last, high + step) + 1, step):
                 for state in TABLE_STATES[name]:
-                    if step not in currents[state]:
-                        wanted[state].add(step)
-        runs = []
-        for state, steps in wanted.items():
-            if steps:
-                runs += sweep_runs(mode, corner, setup, state, steps, f"fine{round_number}")
-        if runs:
-            passes.append(_timed_pass(f"fine{round_number}", runs, currents, setup, quiet))
-    detail = ", ".join(f"[{n}] {w.low:.4f} to {w.high:.4f} V" for n, w in short)
-    raise ExtractionError(f"{mode.name}/{corner.name}: down to a {LATTICE * 1e3:g} mV lattice these windows "
-                          f"still hold fewer than {ROWS_PER_WINDOW} points: {detail}")
+                    if point not in currents[state]:
+                        wanted[state].add(point)
+    runs = []
+    for state, steps in wanted.items():
+        if steps:
+            runs += ramp_runs(mode, corner, setup, state, steps, "fine")
+    if runs:
+        passes.append(_timed_pass("fine", runs, currents, quiet))
+
+    tables = {name: table_curve(name, currents, corner) for name in AXES}
+    short = [f"[{n}] {w.low:.4f} to {w.high:.4f} V" for n, found in windows.items() for w in found
+             if np.count_nonzero(w.contains(tables[n][0])) < ROWS_PER_WINDOW]
+    if short:
+        raise ExtractionError(f"{mode.name}/{corner.name}: these windows hold fewer than {ROWS_PER_WINDOW} "
+                              f"points after the fine pass: {', '.join(short)}")
+    result = DCResult(currents, tables, windows, passes)
+    validate(mode, corner, setup, result, quiet)
+    return result
 
 
-def _timed_pass(name, runs, currents, setup, quiet):
+def fine_step(window):
+    """The coarsest fine lattice step that puts ten points in a window."""
+    for step in FINE_STEPS:
+        if (window.high - window.low) / (step * LATTICE) >= ROWS_PER_WINDOW:
+            return step
+    raise ExtractionError(f"a knee window of {(window.high - window.low) * 1e3:.1f} mV is too narrow for "
+                          f"{ROWS_PER_WINDOW} points on the {FINE_STEPS[-1] * LATTICE * 1e3:g} mV lattice")
+
+
+def _timed_pass(name, runs, currents, quiet):
     start = time.monotonic()
     run_all(runs, quiet)
-    collect(runs, currents)
+    collect_ramps(runs, currents)
     points = sum(len(r.steps) for r in runs)
     return Pass(name, points, len(runs), sum(r.seconds for r in runs), time.monotonic() - start)
+
+
+# The tables each state feeds; the ramp must hold to 0.1% of the smallest of their largest currents.
+STATE_TABLES = {"tri": ("GND Clamp", "POWER Clamp"), "high": ("Pullup",), "low": ("Pulldown",)}
+
+
+def validate(mode, corner, setup, result, quiet):
+    """True DC at ten points of each state against the ramp pair."""
+    start = time.monotonic()
+    runs = []
+    for state in STATES:
+        points = [step_of(v) for v in validation_volts(np.array(sorted(result.currents[state])) * LATTICE)]
+        runs += sweep_runs(mode, corner, setup, state, points, "check")
+    run_all(runs, quiet)
+    measured = {state: {} for state in STATES}
+    collect(runs, measured)
+    for state, values in measured.items():
+        steps = sorted(values)
+        scale = min(np.max(np.abs(result.tables[t][1])) for t in STATE_TABLES[state])
+        share, worst = compare_with_dc([result.currents[state][s] for s in steps], [values[s] for s in steps], scale)
+        result.validations.append(Validation(state, len(steps), share, steps[worst] * LATTICE, scale))
+        if share > VALIDATION_SHARE:
+            raise ExtractionError(f"{mode.name}/{corner.name}: the {state} ramp pair is {share:.2%} of "
+                                  f"{scale:.4g} A from true DC at {steps[worst] * LATTICE:.4f} V")
+    result.passes.append(Pass("dc_check", sum(len(r.steps) for r in runs), len(runs),
+                              sum(r.seconds for r in runs), time.monotonic() - start))

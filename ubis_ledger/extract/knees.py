@@ -7,6 +7,7 @@ import numpy as np
 # TURN_FLOOR (rounding in a straight line turns it by about 1e-13).
 KNEE_SHARE = 0.05
 TURN_FLOOR = 1e-3
+PROMINENCE = 0.5
 WINDOW_LOW = 0.1
 WINDOW_HIGH = 0.9
 
@@ -43,7 +44,9 @@ def knee_windows(x, y, share=KNEE_SHARE):
     A knee is a local maximum of the discrete curvature. Its window runs from
     where the slope has moved 10% of the way across the knee to where it has
     moved 90%, with the slopes across the knee taken at the curvature minima
-    on either side.
+    on either side. A maximum counts only if the curvature falls to half its
+    height or less on both sides before a higher one, so that simulator noise
+    riding on a knee does not split it into many.
     """
     x = np.asarray(x, float)
     y = np.asarray(y, float)
@@ -61,12 +64,10 @@ def knee_windows(x, y, share=KNEE_SHARE):
         right = kappa[i + 1] if i + 1 < len(kappa) else -np.inf
         if not (kappa[i] >= left and kappa[i] > right and kappa[i] >= share * peak):
             continue
-        start = i
-        while start > 0 and kappa[start - 1] < kappa[start]:
-            start -= 1
-        stop = i
-        while stop + 1 < len(kappa) and kappa[stop + 1] < kappa[stop]:
-            stop += 1
+        start = _base(kappa, i, -1)
+        stop = _base(kappa, i, 1)
+        if start is None or stop is None:
+            continue
         # kappa[k] sits on point k+1, between slope intervals k and k+1
         before = slope[start]
         after = slope[stop + 1]
@@ -77,15 +78,33 @@ def knee_windows(x, y, share=KNEE_SHARE):
         progress = (slope[segment] - before) / (after - before)
         positions = middle[segment]
         low = _crossing(positions, progress, WINDOW_LOW)
-        high = _crossing(positions, progress, WINDOW_HIGH)
+        high = _crossing(positions, progress, WINDOW_HIGH, last=True)
         if low is None or high is None or high <= low:
             continue
         windows.append(Window(low, high, x[i + 1]))
     return windows
 
 
-def _crossing(positions, progress, level):
-    for k in range(1, len(progress)):
+def _base(kappa, i, direction):
+    """The curvature minimum beside a maximum, past the point where it falls to half.
+
+    None when the curvature rises above the maximum first, or never falls to
+    half before the end of the curve.
+    """
+    half = PROMINENCE * kappa[i]
+    k = i
+    while kappa[k] > half:
+        k += direction
+        if not 0 <= k < len(kappa) or kappa[k] > kappa[i]:
+            return None
+    while 0 <= k + direction < len(kappa) and kappa[k + direction] < kappa[k]:
+        k += direction
+    return k
+
+
+def _crossing(positions, progress, level, last=False):
+    order = range(len(progress) - 1, 0, -1) if last else range(1, len(progress))
+    for k in order:
         a, b = progress[k - 1], progress[k]
         if (a - level) * (b - level) <= 0 and a != b:
             return positions[k - 1] + (level - a) / (b - a) * (positions[k] - positions[k - 1])

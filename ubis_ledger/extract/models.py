@@ -59,6 +59,7 @@ def extract_corner(mode_names, corner, build=BUILD, quiet=False):
                    "ccomp_phase_degrees": ccomp.phase_degrees,
                    "liberty_pad_pf": corner.pad_capacitance_pf, "step_halving": halving,
                    "ccomp_ramp": ramp,
+                   "ramp_against_dc": [asdict(v) for v in dc.validations],
                    "windows": {t: [[w.low, w.high] for w in ws] for t, ws in dc.windows.items()}}
         (out.parent / f"{name}_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
     mode, model, ccomp = models[0]

@@ -13,8 +13,12 @@ RAMP = 100e-12
 TIME_STEP = 10e-12
 MAX_STEP = 100e-12
 TRUNCATION = 1.0
-WINDOW = 100e-9
-WINDOW_DOUBLINGS = 2
+# Where the fixture pulls the pad the way it is going, the pad settles in a
+# couple of nanoseconds (1.4 ns at tt); where the driver must pull against the
+# fixture it takes about 70 ns. Each window doubles until the pad has settled.
+WINDOW_WITH_FIXTURE = 25e-9
+WINDOW_AGAINST_FIXTURE = 100e-9
+WINDOW_DOUBLINGS = 3
 SETTLE_SHARE = 0.01
 WAVEFORM_ROWS = 1000
 ROWS_ACROSS_EDGE = 10
@@ -42,6 +46,11 @@ class Edge:
 def fixtures(mode, corner):
     """The 50 ohm fixtures of a strong push-pull edge."""
     return [Fixture("gnd", FIXTURE_OHMS, 0.0), Fixture("vddio", FIXTURE_OHMS, corner.vddio)]
+
+
+def first_window(edge, fixture):
+    with_fixture = (edge == "rising") == (fixture.v_fixture > 0)
+    return WINDOW_WITH_FIXTURE if with_fixture else WINDOW_AGAINST_FIXTURE
 
 
 def out_source(edge, corner):
@@ -95,7 +104,8 @@ def transition_window(time_points, voltage, start_level, end_level):
 
 def extract_waveforms(mode, corner, setup, currents, quiet=False):
     start = time.monotonic()
-    pending = [(edge, fixture, WINDOW) for edge in ("rising", "falling") for fixture in fixtures(mode, corner)]
+    pending = [(edge, fixture, first_window(edge, fixture))
+               for edge in ("rising", "falling") for fixture in fixtures(mode, corner)]
     edges = []
     runs_made = []
     for attempt in range(WINDOW_DOUBLINGS + 1):

@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from ..extract.corners import choose_header
-from ..extract.modes import STATES, drive_mode, pad_fields
+from ..extract.dc import state_pad
+from ..extract.modes import drive_mode, pad_fields
+from ..extract.ramp import VALIDATION_SHARE, compare_with_dc, ramp_currents, ramp_run, validation_volts
 from ..extract.waveforms import MAX_STEP, TIME_STEP, TRUNCATION, out_source
 from ..ibis import parse_file
 from ..spice.deck import pwl_pairs, render_deck
@@ -20,7 +22,7 @@ from .offgrid import offgrid_points
 from .switching import fixture_of, solve_switching, waveform_points, waveform_value
 from .timing import time_ratio, worst
 
-LOAD_WINDOW = 30e-9
+LOAD_WINDOW = 20e-9
 OUT_HALF = 50e-12
 # The DC state each table governs, and whether its axis is the pad or Vcc minus the pad
 DC_CASES = {
@@ -62,6 +64,14 @@ class ReferenceRow:
     before: float
     after: float
     margin: float
+
+
+@dataclass
+class CheckRow:
+    state: str
+    points: int
+    percent: float
+    worst_pad: float
 
 
 @dataclass
@@ -148,14 +158,22 @@ class Bench:
         return cases
 
     def transistor_dc(self, state, points):
-        levels = STATES[state]
-        pad = render_deck("gpiov2_pad.sp", pad_fields(self.mode, self.corner, levels["oe_n"], levels["out"]))
-        name = f"playback_dc_{state}"
+        """A fresh quasi-static ramp pair through the off-grid points."""
+        name = f"spice_ramp_{state}"
+        return ramp_run(self.label(name), self.folder / name, self.setup,
+                        state_pad(self.mode, self.corner, state), points)
+
+    def transistor_check(self, state, points):
+        """True DC at ten of the off-grid points, to hold the ramp pair to."""
+        name = f"spice_dc_check_{state}"
+        chosen = validation_volts(points)
         deck = render_deck("dc_sweep.sp", {
             "label": self.label(name), "header": self.setup.header, "netlist": self.setup.netlist,
-            "pad": pad, "points": pwl_pairs(range(len(points)), points), "last": len(points) - 1,
-            "probes": ""})
-        return Run(self.label(name), self.folder / name, deck)
+            "pad": state_pad(self.mode, self.corner, state), "points": pwl_pairs(range(len(chosen)), chosen),
+            "last": len(chosen) - 1, "probes": ""})
+        run = Run(self.label(name), self.folder / name, deck)
+        run.chosen = chosen
+        return run
 
     def behaviour_dc(self, state, points):
         ku, kd = KU_KD[state]
@@ -212,6 +230,7 @@ class Bench:
             points = sorted({p for _, s, p in self.cases if s == state})
             self.state_points[state] = points
             runs[("spice_dc", state)] = self.transistor_dc(state, points)
+            runs[("spice_check", state)] = self.transistor_check(state, points)
             runs[("ibis_dc", state)] = self.behaviour_dc(state, points)
         return runs
 
@@ -257,16 +276,36 @@ class Bench:
                 rows.append(TimeRow(load.name, edge, t_spice * 1e12, t_ibis * 1e12, ratio))
         return rows
 
+    def dc_values(self, kind, state, points):
+        run = self.runs[(kind, state)]
+        plot = run.plots["out.raw"][0]
+        pad = plot["v(pad)"]
+        if len(pad) != len(points) or np.max(np.abs(pad - np.array(points))) > 1e-6:
+            raise PlaybackError(f"{run.label}: pad voltages came back wrong")
+        return plot["i(vsense)"]
+
+    def check_rows(self):
+        """The ramp pair against true DC, as a share of the smallest governing table's largest current."""
+        rows = []
+        for state in KU_KD:
+            check = self.runs[("spice_check", state)]
+            ramp = dict(zip(self.state_points[state], ramp_currents(self.runs[("spice_dc", state)])))
+            dc = self.dc_values("spice_check", state, check.chosen)
+            tables = [t for t, (s, _) in DC_CASES.items() if s == state]
+            scale = min(np.max(np.abs(self.model.tables[t].column(self.column))) for t in tables)
+            share, worst = compare_with_dc([ramp[p] for p in check.chosen], dc, scale)
+            rows.append(CheckRow(state, len(check.chosen), share * 100, float(check.chosen[worst])))
+            if share > VALIDATION_SHARE:
+                raise PlaybackError(f"{check.label}: the ramp pair is {share:.2%} of {scale:.4g} A from true DC "
+                                    f"at {check.chosen[worst]:.4f} V, so it cannot stand in for DC")
+        return rows
+
     def current_rows(self):
         measured = {}
         for state in KU_KD:
             points = self.state_points[state]
-            for kind in ("spice_dc", "ibis_dc"):
-                plot = self.runs[(kind, state)].plots["out.raw"][0]
-                pad = plot["v(pad)"]
-                if len(pad) != len(points) or np.max(np.abs(pad - np.array(points))) > 1e-6:
-                    raise PlaybackError(f"{self.runs[(kind, state)].label}: pad voltages came back wrong")
-                measured[(kind, state)] = dict(zip(points, plot["i(vsense)"]))
+            measured[("spice_dc", state)] = dict(zip(points, ramp_currents(self.runs[("spice_dc", state)])))
+            measured[("ibis_dc", state)] = dict(zip(points, self.dc_values("ibis_dc", state, points)))
         rows = []
         for table, state, pad in self.cases:
             largest = np.max(np.abs(self.model.tables[table].column(self.column)))
@@ -289,6 +328,45 @@ def vmeas_margins(voltage, vmeas, rising):
         return -1.0, -1.0
     sense = 1 if rising else -1
     return sense * (vmeas - start) / swing, sense * (end - vmeas) / swing
+
+
+PENDING = Path("signoff/pending")
+
+
+def listed_misses(model, corner, path=PENDING):
+    """Time cases that signoff/pending lists as known misses, keyed playback:MODEL/CORNER/time/LOAD_EDGE."""
+    if not path.exists():
+        raise PlaybackError(f"{path} is missing")
+    misses = set()
+    prefix = f"playback:{model}/{corner}/"
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#") or not words[0].startswith(prefix):
+            continue
+        parts = words[0][len(prefix):].split("/")
+        if len(parts) != 2 or parts[0] != "time" or len(words) < 4:
+            raise PlaybackError(f"{path}: cannot read the row {line.strip()!r}")
+        misses.add(parts[1])
+    return misses
+
+
+def split_misses(rows, misses):
+    """Rows the gate judges, and rows listed as misses; a listed case that now passes is an error."""
+    judged, listed = [], []
+    found = set()
+    for row in rows:
+        case = f"{row['load']}_{row['edge']}"
+        if case in misses:
+            found.add(case)
+            if row["ratio"] <= 1.0:
+                raise PlaybackError(f"the listed miss {case} now passes (ratio {row['ratio']:.3f}); "
+                                    "remove its row from signoff/pending")
+            listed.append(row)
+        else:
+            judged.append(row)
+    if found != misses:
+        raise PlaybackError(f"signoff/pending lists {', '.join(sorted(misses - found))}, which the bench never ran")
+    return judged, listed
 
 
 def resolve_corner(name):
@@ -334,11 +412,15 @@ def playback_main(args):
 
     report = {}
     for bench in benches:
+        times, listed = split_misses([asdict(r) for r in bench.time_rows()],
+                                     listed_misses(bench.mode.name, corner.name))
         report[bench.mode.name] = {
+            "time": times,
+            "listed_misses": listed,
             "fixture": [asdict(r) for r in bench.fixture_rows()],
             "reference": [asdict(r) for r in bench.reference_rows()],
-            "time": [asdict(r) for r in bench.time_rows()],
             "current": [asdict(r) for r in bench.current_rows()],
+            "dc_check": [asdict(r) for r in bench.check_rows()],
         }
     out = build / "playback" / corner.name
     out.mkdir(parents=True, exist_ok=True)
@@ -373,7 +455,16 @@ def print_report(report, corner, seconds):
     c = worst(currents, key=lambda item: item[1]["percent"])
     f = worst(fixtures, key=lambda item: item[1]["percent"])
     r = worst(references, key=lambda item: -item[1]["margin"])
+    checks = [(m, r) for m, rows in report.items() for r in rows["dc_check"]]
+    k = worst(checks, key=lambda item: item[1]["percent"])
+    for model, rows in report.items():
+        for miss in rows["listed_misses"]:
+            print(f"listed miss, not judged here: {model} {corner.name} {miss['load']} {miss['edge']}: "
+                  f"time ratio {miss['ratio']:.3f} (t_spice {miss['t_spice_ps']:.1f} ps, "
+                  f"t_ibis {miss['t_ibis_ps']:.1f} ps), see signoff/pending")
     print(f"worst fixture replay: {f[1]['percent']:.4f}% of the swing ({f[0]})")
+    print(f"transistor ramp pair against true DC: {k[1]['percent']:.4f}% of the governing table's largest "
+          f"current at worst ({k[0]}, {k[1]['state']} at {k[1]['worst_pad']:.4f} V)")
     print(f"playback of corner {corner.name} took {seconds:.0f} s")
     print(f"time_ratio = {t[1]['ratio']:.4f}")
     print(f"current_pct = {c[1]['percent']:.4f}")

@@ -20,7 +20,8 @@ def draw_corner(report, corner, folder):
     for model, rows in report.items():
         figure, axes = plt.subplots(1, 3, figsize=(13, 3.6))
         for axis, (kind, key, title, bound) in zip(axes, PANELS):
-            values = [row[key] for row in rows[kind]]
+            # listed misses are measured too, so they are drawn with the rest
+            values = [row[key] for row in rows[kind] + (rows.get("listed_misses", []) if kind == "time" else [])]
             axis.hist(values, bins=20, color="tab:blue")
             axis.axvline(bound, color="tab:red", linestyle="--", label=f"bound {bound:g}")
             axis.set_title(title, fontsize=9)

@@ -46,9 +46,9 @@ def fields_in(name):
     return sorted(set(FIELD.findall(template)))
 
 
-def pwl_pairs(xs, ys, per_line=4):
+def pwl_pairs(xs, ys, per_line=4, digits=9):
     """Pairs for a pwl() argument list, broken into continuation lines."""
-    items = [f"{x:.9g}, {y:.9g}" for x, y in zip(xs, ys)]
+    items = [f"{x:.{digits}g}, {y:.{digits}g}" for x, y in zip(xs, ys)]
     lines = []
     for start in range(0, len(items), per_line):
         lines.append(", ".join(items[start:start + per_line]))

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from ..extract.corners import CornerError, corners
-from ..extract.dc import MAX_PAD
+from ..extract.dc import LATTICE, sweep_range
 from .deck import pwl_pairs, render_deck
 from .raw import RawError, read_raw
 from .runner import Run, RunError, run_all
@@ -21,8 +21,8 @@ TERMINALS = ("drain", "source")
 
 # Lowest voltage on the input path's in_h net (OUT_H of XI120, behind the 250 ohm resistor),
 # written from `python3 -m ubis_ledger.spice.substitution_bound --probe`: 24-point full-pad
-# DC sweeps from VDDIO - 11 V to 11 V in each state at each corner. It came out the same in
-# all three states. Above 0 V in_h follows the pad, so its highest is 11 V.
+# DC sweeps over each corner's extraction range in each state. It came out the same in all
+# three states. Above 0 V in_h follows the pad, so its highest is the highest pad voltage.
 IN_H_LOWEST = {"tt": -1.160, "ss": -1.325, "ff": -0.891}
 IN_H = "v(xpad.xipath_q0.in_h)"
 PROBE_POINTS = 24
@@ -57,7 +57,7 @@ def bias_sets(corner):
     if corner.name not in IN_H_LOWEST:
         raise BoundError(f"no measured in_h range for corner {corner.name}")
     first = int(np.floor(IN_H_LOWEST[corner.name] / STEP))
-    last = int(round(MAX_PAD / STEP))
+    last = int(round(sweep_range(corner)[1] * LATTICE / STEP))
     in_h = np.arange(first, last + 1) * STEP
     zero = np.zeros_like(in_h)
     supply = np.full_like(in_h, corner.vddio)
@@ -144,7 +144,7 @@ def describe(bound):
 
 def probe_in_h(corner_list, build="build", quiet=False):
     """Lowest in_h per corner, from full-pad DC sweeps in every state (about 9 CPU minutes)."""
-    from ..extract.dc import LATTICE, step_of, sweep_range, sweep_runs
+    from ..extract.dc import step_of, sweep_runs
     from ..extract.modes import STATES, drive_mode
     from .setup import Setup
 
