@@ -39,7 +39,8 @@ def test_bias_sets_cover_both_instances():
     half = len(sets.names) // 2
     assert sets.names[0] == "Xggnfet1_q0" and sets.names[-1] == "Xggnfet6_q0"
     np.testing.assert_allclose(sets.drain[:half], sets.source[half:])
-    assert sets.drain[0] <= -1.16 and sets.drain[half - 1] == pytest.approx(11.0)
+    # tt sweeps the pad from -8 V to VDDIO + 8 V
+    assert sets.drain[0] <= -1.178 and sets.drain[half - 1] == pytest.approx(11.3)
     assert np.all(sets.drain[half:] == 3.3) and not np.any(sets.gate) and not np.any(sets.body)
 
 

@@ -4,7 +4,16 @@ import sys
 from pathlib import Path
 
 from .extract.corners import CornerError
-from .extract.modes import CI_SAMPLE, BUILT_MODES
+from .extract.dc import ExtractionError
+from .extract.modes import BUILT_MODES, CI_SAMPLE, ModeError
+from .ibis.errors import IbisError
+from .playback.bench import PlaybackError
+from .spice.deck import DeckError
+from .spice.prep import PrepError
+from .spice.runner import RunError
+
+ERRORS = (CornerError, DeckError, ExtractionError, FileNotFoundError, IbisError, ModeError, PlaybackError,
+          PrepError, RunError, RuntimeError)
 
 KIT_NETLIST = "libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"
 
@@ -47,6 +56,13 @@ def command_bench(args):
     return bench_main(args)
 
 
+def command_report(args):
+    from .report.sample import write_report
+    out = write_report(args.build, args.out, args.model, args.run)
+    print(f"wrote {out}")
+    return 0
+
+
 def parser():
     top = argparse.ArgumentParser(prog="ubis", description="IBIS models of the sky130 gpiov2 pad from ngspice runs")
     verbs = top.add_subparsers(dest="verb", required=True)
@@ -75,6 +91,13 @@ def parser():
     bench = verbs.add_parser("bench", help="time the sample's steps against the budget")
     bench.add_argument("--build", default="build")
     bench.set_defaults(func=command_bench)
+
+    report = verbs.add_parser("report", help="write the sample's short results report from the build")
+    report.add_argument("--build", default="build")
+    report.add_argument("--model", default="dm110_fast")
+    report.add_argument("--run", default="make check", help="the command whose build is reported")
+    report.add_argument("--out", default="doc/sample_report.md")
+    report.set_defaults(func=command_report)
     return top
 
 
@@ -82,7 +105,7 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         return args.func(args)
-    except (CornerError, FileNotFoundError) as error:
+    except ERRORS as error:
         print(f"ubis: {error}", file=sys.stderr)
         return 2
 

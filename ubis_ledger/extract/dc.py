@@ -16,7 +16,7 @@ from .ramp import VALIDATION_SHARE, compare_with_dc, ramp_currents, ramp_run, va
 LATTICE = 0.0025
 COARSE_STEP = 40
 FINE_STEPS = (4, 2, 1)
-SEGMENT_POINTS = 200
+SEGMENT_POINTS = 250
 ROWS_PER_WINDOW = 10
 
 # Table axes are shared by all corners and fixed by the largest supply (5.5 V).

@@ -23,7 +23,7 @@ TERMINALS = ("drain", "source")
 # written from `python3 -m ubis_ledger.spice.substitution_bound --probe`: 24-point full-pad
 # DC sweeps over each corner's extraction range in each state. It came out the same in all
 # three states. Above 0 V in_h follows the pad, so its highest is the highest pad voltage.
-IN_H_LOWEST = {"tt": -1.160, "ss": -1.325, "ff": -0.891}
+IN_H_LOWEST = {"tt": -1.178, "ss": -1.325, "ff": -1.052}
 IN_H = "v(xpad.xipath_q0.in_h)"
 PROBE_POINTS = 24
 

@@ -1,0 +1,101 @@
+import json
+import subprocess
+from datetime import datetime, timezone
+from pathlib import Path
+
+CORNERS = ("tt", "ss", "ff")
+
+
+def load(path):
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; run make check (or make models and ubis playback) first")
+    return json.loads(path.read_text())
+
+
+def command_output(command):
+    try:
+        return subprocess.run(command, capture_output=True, text=True, check=True).stdout
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise RuntimeError(f"'{' '.join(command)}' failed: {error}")
+
+
+def run_facts():
+    commit = command_output(["git", "rev-parse", "--short", "HEAD"]).strip()
+    dirty = command_output(["git", "status", "--porcelain", "--untracked-files=no"]).strip()
+    ngspice = next((line.strip("* ").strip() for line in command_output(["ngspice", "--version"]).splitlines()
+                    if "ngspice-" in line), "unknown")
+    date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
+    return commit + (" with local changes" if dirty else ""), ngspice, date
+
+
+def write_report(build, out, model, run_name):
+    build = Path(build)
+    commit, ngspice, date = run_facts()
+    lines = [
+        f"# {model} sample results",
+        "",
+        f"Written by `ubis report` from the build of `{run_name}`, at commit {commit}, with {ngspice}, "
+        f"on {date}. Run the same to renew it.",
+        "",
+        "## Playback",
+        "",
+        "Time figures are the difference in time to Vmeas over max(5%, 2 ps), so 1.0 is the bound. Currents "
+        "are shares of the largest current of the table that governs the point, whose bound is 3%. The fixture "
+        "replay is a share of the swing, held to 1% by the project's tests. The timing-load margin is the least "
+        "distance of the levels before and after an edge from Vmeas in the file's own timing load, as a share "
+        "of the swing (at least 0.1). The last column compares the transistor ramp pair with true DC at ten "
+        "points a state, as a share of the governing table's largest current (at most 0.1%).",
+        "",
+        "| Corner | Time ratio | Current (%) | Fixture (%) | Timing-load margin | Ramp against DC (%) |",
+        "|---|---|---|---|---|---|",
+    ]
+    misses = []
+    for corner in CORNERS:
+        rows = load(build / "playback" / corner / "playback.json")[model]
+        t = max(rows["time"], key=lambda r: r["ratio"])
+        c = max(rows["current"], key=lambda r: r["percent"])
+        f = max(rows["fixture"], key=lambda r: r["percent"])
+        m = min(rows["reference"], key=lambda r: r["margin"])
+        k = max(rows["dc_check"], key=lambda r: r["percent"])
+        lines.append(f"| {corner} | {t['ratio']:.3f} ({t['load']}, {t['edge']}) | {c['percent']:.3f} "
+                     f"([{c['table']}] at {c['pad']:.3f} V) | {f['percent']:.3f} | {m['margin']:.3f} | "
+                     f"{k['percent']:.4f} |")
+        misses += [(corner, r) for r in rows.get("listed_misses", [])]
+    lines += ["", "## Listed misses", ""]
+    if misses:
+        lines += ["These cases miss the time bound. They stand in `signoff/pending` and are left out of the "
+                  "figures above.", "", "| Corner | Load | Edge | Transistor (ps) | Model (ps) | Time ratio |",
+                  "|---|---|---|---|---|---|"]
+        lines += [f"| {corner} | {r['load']} | {r['edge']} | {r['t_spice_ps']:.1f} | {r['t_ibis_ps']:.1f} | "
+                  f"{r['ratio']:.3f} |" for corner, r in misses]
+    else:
+        lines.append("None.")
+
+    lines += ["", "## C_comp", "",
+              "C_comp is Im(Y)/(2 pi f) of the pad at 10 MHz with OE_N high, biased at VDDIO/2. The netlist has "
+              "no layout parasitics, so the bond pad's own capacitance is missing from it.", "",
+              "| Corner | C_comp (pF) | Phase (degrees) | Liberty PAD (pF) | C_comp less Liberty (pF) |",
+              "|---|---|---|---|---|"]
+    summaries = {corner: load(build / "models" / corner / f"{model}_summary.json") for corner in CORNERS}
+    for corner, s in summaries.items():
+        lines.append(f"| {corner} | {s['ccomp_pf']:.4f} | {s['ccomp_phase_degrees']:.2f} | "
+                     f"{s['liberty_pad_pf']:.4f} | {s['ccomp_pf'] - s['liberty_pad_pf']:.4f} |")
+    checked = [(c, s) for c, s in summaries.items() if s.get("step_halving")]
+    lines += ["", "## Checks made at one corner", ""]
+    for corner, s in checked:
+        h, r = s["step_halving"], s["ccomp_ramp"]
+        lines += [f"At {corner}, halving both step limits moved the {h['edge']} edge into the {h['fixture']} "
+                  f"fixture by {h['moved_ps']:.3f} ps, {h['share_of_allowance']:.4f} of its {h['allowance_ps']:.1f} ps "
+                  f"allowance (the limit is 0.1). A slow ramp across the bias gave C_comp = {r['ramp_pf']:.4f} pF "
+                  f"against {r['ac_pf']:.4f} pF from the AC run, {r['difference_share']:.2%} apart.", ""]
+
+    lines += ["## Extraction cost", "",
+              "Run seconds are each ngspice process's wall time, one thread each.", "",
+              "| Corner | Pass | Points | Runs | Run seconds |", "|---|---|---|---|---|"]
+    for corner in CORNERS:
+        for cost in load(build / "models" / corner / "costs.json"):
+            lines.append(f"| {corner} | {cost['name']} | {cost['points']} | {cost['runs']} | "
+                         f"{cost['cpu_seconds']:.0f} |")
+    lines += ["", "Histograms of the three playback errors per corner are drawn under `build/report/`."]
+    Path(out).write_text("\n".join(lines) + "\n")
+    return out

@@ -13,6 +13,45 @@ kit netlist --ubis prep--> build/netlist --decks--> ngspice runs --raw--> NumPy 
   --reduce--> build/models/CORNER/gpiov2_CORNER.ibs --playback--> errors per corner
 ```
 
+## Method
+
+`ubis prep` keeps the subcircuit closure of the pad from the kit's
+`sky130_fd_io.spice` and applies `decks/substitutions.toml`, whose one row
+replaces the ESD nfet that the kit's model cannot simulate at its size. The row
+gives the measured device-level bound of that change.
+
+For each corner, `ubis models` measures the pad current in three states
+(tri-state, driving high, driving low) over a pad range that fills every table
+axis. A 100 mV pass finds the knees of each table, and a 10 mV pass fills the
+knee windows that lack ten points (5 mV or 2.5 mV for narrower knees). Both
+passes are quasi-static ramp pairs, up and down at 0.25 V/us and averaged,
+because true DC needs gmin stepping at every point at ff. Ten true DC points per
+state check each pair, and extraction stops if they differ by more than 0.1% of
+the table's largest current. [Pullup] and [Pulldown] are the driving currents
+less the tri-state current, and the tri-state current is split between the two
+clamps at VDDIO.
+
+Each edge is its own transient into 50 ohm to GND and to VDDIO, from its DC
+operating point, run until the pad is within 1% of its DC level. C_comp comes
+from an AC run at 10 MHz. At tt a step-halving run and a slow-ramp C_comp run
+check both. Tables are cut to 100 rows and waveforms to 1000 rows, with ten rows
+in every knee window and across every transition.
+
+Playback reads the written file back, solves Ku and Kd by the two-equation
+method, and checks four things against the transistors at each corner.
+
+| Check | Bound |
+|---|---|
+| Time to Vmeas on three unseen loads (10 pF, a 1 ns line into 5 pF, 100 ohm to VDDIO/2), both edges | max(5%, 2 ps) |
+| DC current at points between table rows, in all three states | 3% of the governing table's largest current |
+| Replay of the extraction fixtures | 1% of the swing |
+| Both edges cross Vmeas in the file's own timing load (50 ohm to VDDIO/2) | 10% of the swing on each side |
+
+A case that misses its bound stands in `signoff/pending` by name with its
+measured figure, is printed, and is left out of the sign-off figure. The
+latest figures, C_comp against the kit's Liberty, and the cost of each pass are
+in `doc/sample_report.md`.
+
 ## Commands
 
 | Command | What it does |
