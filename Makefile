@@ -24,7 +24,9 @@ models-all:
 test: setup
 	$(PYTHON) -m pytest -q
 
-check: test models
+# The sample comes first, because tests/test_sample.py checks what it wrote.
+check: models
+	$(PYTHON) -m pytest -q
 	signoff run signoff/ubis.toml
 
 bench: setup $(NETLIST)

@@ -5,7 +5,6 @@ import numpy as np
 from ..ibis.model import (Component, IbisFile, IVTable, Model, ModelSelector, Pin, Ramp, Row,
                           Triple, Waveform)
 from ..ibis.numbers import Number
-from .dc import AXES
 from .reduce import reduce_rows
 
 IBIS_VERSION = "5.1"

@@ -1,6 +1,5 @@
 import json
 import os
-import sys
 import time
 from dataclasses import asdict, dataclass
 from pathlib import Path
@@ -87,10 +86,6 @@ def behaviour_fields(model, column, vddio):
 
 def switching_sources(switching):
     return source_pwl(switching.time, switching.ku), source_pwl(switching.time, switching.kd)
-
-
-def model_column(corner, single_corner):
-    return "typ" if single_corner else corner.column
 
 
 def read_supply(model, column):
@@ -405,6 +400,7 @@ def playback_main(args):
     runs = []
     for name in names:
         mode = drive_mode(name)
+        # each corner's file is single-corner for now, with its data under typ
         bench = Bench(mode, corner, ibis.model(name), "typ", setup, folder / name)
         runs += bench.plan()
         benches.append(bench)
