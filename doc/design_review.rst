@@ -150,3 +150,46 @@ tt, with the project's pad deck and the load in question.
      - Not built yet. The loads go into the rows of dm101, dm011 and dm010 in
        ``signoff/pending``. The load check already stops the bench on such a
        load.
+
+Found while building the first cells
+------------------------------------
+
+These came up in the runs of the first issue and changed the design or stand
+as listed misses.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 30 34
+
+   * - Finding
+     - Shown by
+     - Answer
+   * - True DC needs dynamic gmin stepping at every point at ff, about 4 s a
+       point even at 10 mV steps, so a coarse pass alone took about 10 CPU
+       minutes a state.
+     - 21-point DC sweeps of the pad at ff, tri-state and driving high.
+     - Quasi-static ramp pairs with a ten-point true DC check per state, in
+       extraction and in playback.
+   * - A knee search on 2.5 to 10 mV ramp points finds scores of knees made of
+       simulator scatter (up to about 7e-5 A in the enabled states at tt).
+     - The knee windows of the fine data at tt, ss and ff.
+     - Knees are found on the 100 mV pass, and the fine pass only fills them.
+   * - With reltol 1e-3 and trtol 7 a fast 50 ohm edge crossed Vmeas 12 ps
+       later than with tighter limits, a quarter of its allowance, and held
+       only five time points across its transition.
+     - The rising edge into 50 ohm to VDDIO at tt with three sets of limits.
+     - Transient decks use reltol 1e-4 and trtol 1.
+   * - A lossless line with trapezoidal integration stopped on a too small
+       timestep at ss.
+     - The transistor run of the line load at ss.
+     - Playback decks use gear integration.
+   * - Clamps read beyond their last row at -8 V and 11 V put the enabled-high
+       current 3.5% of the [Pullup] table's largest current off at ss.
+     - The DC playback at ss.
+     - The clamp axes reach 8 V past their rail, and each corner sweeps far
+       enough to fill them (ff up to 13.5 V).
+   * - On the 100 ohm termination to VDDIO/2 both drivers are off for about
+       0.5 ns during the falling edge, and the pad rests on Vmeas, so 7 mV
+       decide the crossing. The model crosses 205 ps early at ss.
+     - The thevenin load at ss.
+     - Listed in ``signoff/pending`` with its figure.

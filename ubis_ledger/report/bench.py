@@ -14,6 +14,9 @@ BUDGET = {
 }
 
 
+DC_PASSES = ("coarse", "fine", "dc_check")
+
+
 def children_cpu():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
@@ -41,7 +44,7 @@ def bench_main(args):
         costs += json.loads(path.read_text())
     run_seconds = {"dc": 0.0, "rest": 0.0}
     for cost in costs:
-        run_seconds["dc" if cost["name"].startswith(("coarse", "fine")) else "rest"] += cost["cpu_seconds"]
+        run_seconds["dc" if cost["name"] in DC_PASSES else "rest"] += cost["cpu_seconds"]
     share = run_seconds["dc"] / max(sum(run_seconds.values()), 1e-9)
     rows.append(("DC extraction", cpu * share, wall * share))
     rows.append(("Waveforms and C_comp", cpu * (1 - share), wall * (1 - share)))
