@@ -22,8 +22,10 @@ def command_output(command):
 def run_facts():
     commit = command_output(["git", "rev-parse", "--short", "HEAD"]).strip()
     dirty = command_output(["git", "status", "--porcelain", "--untracked-files=no"]).strip()
-    ngspice = next((line.strip("* ").strip() for line in command_output(["ngspice", "--version"]).splitlines()
-                    if "ngspice-" in line), "unknown")
+    words = command_output(["ngspice", "--version"]).split()
+    ngspice = next((word for word in words if word.startswith("ngspice-")), None)
+    if ngspice is None:
+        raise RuntimeError("ngspice --version printed no version")
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d")
     return commit + (" with local changes" if dirty else ""), ngspice, date
 
@@ -84,8 +86,8 @@ def write_report(build, out, model, run_name):
     lines += ["", "## Checks made at one corner", ""]
     for corner, s in checked:
         h, r = s["step_halving"], s["ccomp_ramp"]
-        lines += [f"At {corner}, halving both step limits moved the {h['edge']} edge into the {h['fixture']} "
-                  f"fixture by {h['moved_ps']:.3f} ps, {h['share_of_allowance']:.4f} of its {h['allowance_ps']:.1f} ps "
+        lines += [f"At {corner}, halving both step limits moved the {h['edge']} edge into 50 ohm to "
+                  f"{h['fixture'].upper()} by {h['moved_ps']:.3f} ps, {h['share_of_allowance']:.4f} of its {h['allowance_ps']:.1f} ps "
                   f"allowance (the limit is 0.1). A slow ramp across the bias gave C_comp = {r['ramp_pf']:.4f} pF "
                   f"against {r['ac_pf']:.4f} pF from the AC run, {r['difference_share']:.2%} apart.", ""]
 

@@ -68,6 +68,28 @@ The CI sample is the dm110_fast model (DM=110, SLOW=0) at the tt, ss and ff
 corners. Each corner is written as its own file for now, with that corner's
 data in the typ column.
 
+## Cost
+
+`make bench` at commit c66e4a4 on 2026-12-20, held to six cores with taskset,
+measured the CI sample's steps beside the architecture's budget.
+
+| Step | CPU minutes | Wall minutes | Budget, CPU minutes |
+|---|---|---|---|
+| DC extraction | 22.2 | 4.3 | 15 |
+| Waveforms and C_comp | 15.6 | 3.0 | 12 |
+| Playback, three corners | 33.7 | 7.9 | 20 |
+| Unit tests | 0.1 | 0.1 | 2 |
+| Total | 71.6 | 15.3 | 49 |
+
+All three steps that simulate are over their share. We cut work where it cost
+no accuracy: ramp pairs in place of true DC (about 4 s a point at ff), windows
+of 25 ns for the edges that the fixture helps, and 20 ns for the playback loads.
+What is left comes from the tighter transient limits that the step-halving run
+asked for and from the true DC checks of the ramp pairs. The budget's 10
+minutes for faults are not spent yet, since the faults are not built. A clean
+`.ci/run` at commit 8a41570, held to two cores with taskset, spent 2106 s
+(35 minutes) in `make check` and ended in SIGNOFF PASS.
+
 ## What the machine needs
 
 | Need | Where it comes from |
