@@ -193,3 +193,10 @@ as listed misses.
        decide the crossing. The model crosses 205 ps early at ss.
      - The thevenin load at ss.
      - Listed in ``signoff/pending`` with its figure.
+   * - The error relative to the local current between 0 and VDDIO is not far
+       tighter than the 3% bound near 0 V. It is 3.2% at tt and 7.0% at ss
+       at 0.051 V on [Pulldown], where the current is a few milliamperes,
+       because the reduction weighs every error against the table's largest
+       current and leaves rows sparse there.
+     - The DC playback at tt, ss and ff.
+     - Reported in ``doc/sample_report.md``, not a bound.

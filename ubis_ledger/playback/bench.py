@@ -307,7 +307,9 @@ class Bench:
             spice = float(measured[("spice_dc", state)][pad])
             ibis = float(measured[("ibis_dc", state)][pad])
             error = abs(ibis - spice)
-            local = error / abs(spice) * 100 if 0 <= pad <= self.vddio and spice != 0 else float("nan")
+            # relative to the local current only where a driver carries it
+            driving = state != "tri" and 0 <= pad <= self.vddio and spice != 0
+            local = error / abs(spice) * 100 if driving else float("nan")
             rows.append(CurrentRow(table, state, pad, spice, ibis, error / largest * 100, local))
         return rows
 

@@ -42,14 +42,17 @@ def write_report(build, out, model, run_name):
         "## Playback",
         "",
         "Time figures are the difference in time to Vmeas over max(5%, 2 ps), so 1.0 is the bound. Currents "
-        "are shares of the largest current of the table that governs the point, whose bound is 3%. The fixture "
+        "are shares of the largest current of the table that governs the point, whose bound is 3%, and the "
+        "local column gives the same errors of the driving states between 0 and VDDIO as shares of the current "
+        "there. The fixture "
         "replay is a share of the swing, held to 1% by the project's tests. The timing-load margin is the least "
         "distance of the levels before and after an edge from Vmeas in the file's own timing load, as a share "
         "of the swing (at least 0.1). The last column compares the transistor ramp pair with true DC at ten "
         "points a state, as a share of the governing table's largest current (at most 0.1%).",
         "",
-        "| Corner | Time ratio | Current (%) | Fixture (%) | Timing-load margin | Ramp against DC (%) |",
-        "|---|---|---|---|---|---|",
+        "| Corner | Time ratio | Current (%) | Local current, 0 to VDDIO (%) | Fixture (%) | Timing-load margin "
+        "| Ramp against DC (%) |",
+        "|---|---|---|---|---|---|---|",
     ]
     misses = []
     for corner in CORNERS:
@@ -59,9 +62,13 @@ def write_report(build, out, model, run_name):
         f = max(rows["fixture"], key=lambda r: r["percent"])
         m = min(rows["reference"], key=lambda r: r["margin"])
         k = max(rows["dc_check"], key=lambda r: r["percent"])
+        local = [r for r in rows["current"] if r["state"] != "tri" and r["local_percent"] == r["local_percent"]]
+        if not local:
+            raise RuntimeError(f"{corner}: no driving-state point between 0 and VDDIO")
+        n = max(local, key=lambda r: r["local_percent"])
         lines.append(f"| {corner} | {t['ratio']:.3f} ({t['load']}, {t['edge']}) | {c['percent']:.3f} "
-                     f"([{c['table']}] at {c['pad']:.3f} V) | {f['percent']:.3f} | {m['margin']:.3f} | "
-                     f"{k['percent']:.4f} |")
+                     f"([{c['table']}] at {c['pad']:.3f} V) | {n['local_percent']:.3f} ([{n['table']}] at "
+                     f"{n['pad']:.3f} V) | {f['percent']:.3f} | {m['margin']:.3f} | {k['percent']:.4f} |")
         misses += [(corner, r) for r in rows.get("listed_misses", [])]
     lines += ["", "## Listed misses", ""]
     if misses:

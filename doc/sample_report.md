@@ -4,13 +4,13 @@ Written by `ubis report` from the build of `.ci/run on a clean clone, held to tw
 
 ## Playback
 
-Time figures are the difference in time to Vmeas over max(5%, 2 ps), so 1.0 is the bound. Currents are shares of the largest current of the table that governs the point, whose bound is 3%. The fixture replay is a share of the swing, held to 1% by the project's tests. The timing-load margin is the least distance of the levels before and after an edge from Vmeas in the file's own timing load, as a share of the swing (at least 0.1). The last column compares the transistor ramp pair with true DC at ten points a state, as a share of the governing table's largest current (at most 0.1%).
+Time figures are the difference in time to Vmeas over max(5%, 2 ps), so 1.0 is the bound. Currents are shares of the largest current of the table that governs the point, whose bound is 3%, and the local column gives the same errors of the driving states between 0 and VDDIO as shares of the current there. The fixture replay is a share of the swing, held to 1% by the project's tests. The timing-load margin is the least distance of the levels before and after an edge from Vmeas in the file's own timing load, as a share of the swing (at least 0.1). The last column compares the transistor ramp pair with true DC at ten points a state, as a share of the governing table's largest current (at most 0.1%).
 
-| Corner | Time ratio | Current (%) | Fixture (%) | Timing-load margin | Ramp against DC (%) |
-|---|---|---|---|---|---|
-| tt | 0.153 (thevenin, rising) | 0.151 ([Pullup] at -7.251 V) | 0.362 | 0.403 | 0.0147 |
-| ss | 0.300 (line, falling) | 0.623 ([Pullup] at -7.851 V) | 0.315 | 0.384 | 0.0263 |
-| ff | 0.421 (thevenin, rising) | 0.169 ([Pullup] at 6.239 V) | 0.450 | 0.443 | 0.0056 |
+| Corner | Time ratio | Current (%) | Local current, 0 to VDDIO (%) | Fixture (%) | Timing-load margin | Ramp against DC (%) |
+|---|---|---|---|---|---|---|
+| tt | 0.153 (thevenin, rising) | 0.151 ([Pullup] at -7.251 V) | 3.200 ([Pulldown] at 0.051 V) | 0.362 | 0.403 | 0.0147 |
+| ss | 0.300 (line, falling) | 0.623 ([Pullup] at -7.851 V) | 7.031 ([Pulldown] at 0.051 V) | 0.315 | 0.384 | 0.0263 |
+| ff | 0.421 (thevenin, rising) | 0.169 ([Pullup] at 6.239 V) | 0.795 ([Pullup] at 5.449 V) | 0.450 | 0.443 | 0.0056 |
 
 ## Listed misses
 
