@@ -39,8 +39,8 @@ def command_models(args):
     from .extract.models import extract_all
     results, wall = extract_all(samples(args.sample), args.corners.split(","), Path(args.build))
     for name, (path, costs) in sorted(results.items()):
-        cpu = sum(c["cpu_seconds"] for c in costs)
-        print(f"{name}: {path} ({cpu / 60:.1f} CPU minutes)")
+        minutes = sum(c["run_seconds"] for c in costs) / 60
+        print(f"{name}: {path} ({minutes:.1f} minutes of ngspice runs)")
     print(f"models written in {wall / 60:.1f} minutes")
     return 0
 

@@ -51,7 +51,7 @@ class Pass:
     name: str
     points: int
     runs: int
-    cpu_seconds: float
+    run_seconds: float
     wall_seconds: float
 
 

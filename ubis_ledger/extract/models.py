@@ -75,7 +75,7 @@ def extract_corner(mode_names, corner, build=BUILD, quiet=False):
 
 def merge_costs(first, second):
     return Pass(first.name, first.points + second.points, first.runs + second.runs,
-                first.cpu_seconds + second.cpu_seconds, first.wall_seconds + second.wall_seconds)
+                first.run_seconds + second.run_seconds, first.wall_seconds + second.wall_seconds)
 
 
 def save_fine_data(path, dc):

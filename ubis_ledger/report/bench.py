@@ -44,7 +44,7 @@ def bench_main(args):
         costs += json.loads(path.read_text())
     run_seconds = {"dc": 0.0, "rest": 0.0}
     for cost in costs:
-        run_seconds["dc" if cost["name"] in DC_PASSES else "rest"] += cost["cpu_seconds"]
+        run_seconds["dc" if cost["name"] in DC_PASSES else "rest"] += cost["run_seconds"]
     share = run_seconds["dc"] / max(sum(run_seconds.values()), 1e-9)
     rows.append(("DC extraction", cpu * share, wall * share))
     rows.append(("Waveforms and C_comp", cpu * (1 - share), wall * (1 - share)))
@@ -71,6 +71,6 @@ def bench_main(args):
     print("DC passes, from the runs' own times:")
     for cost in costs:
         print(f"  {cost['model']} {cost['corner']} {cost['name']}: {cost['points']} points in {cost['runs']} runs, "
-              f"{cost['cpu_seconds'] / 60:.1f} run minutes")
+              f"{cost['run_seconds'] / 60:.1f} run minutes")
     print("The signoff faults (10 CPU minutes in the budget) are not built yet and are not timed.")
     return 0

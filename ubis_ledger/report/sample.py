@@ -104,7 +104,7 @@ def write_report(build, out, model, run_name):
     for corner in CORNERS:
         for cost in load(build / "models" / corner / "costs.json"):
             lines.append(f"| {corner} | {cost['name']} | {cost['points']} | {cost['runs']} | "
-                         f"{cost['cpu_seconds']:.0f} |")
+                         f"{cost['run_seconds']:.0f} |")
     lines += ["", "Histograms of the three playback errors per corner are drawn under `build/report/`."]
     Path(out).write_text("\n".join(lines) + "\n")
     return out
