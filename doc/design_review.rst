@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding of the design review of the first plan changed the design.
+The plan was reviewed before the first issue, and each finding below changed it.
 This table says, for each finding, how the design answers it and which test or
 run covers it now. A finding whose part is not built yet names its row in
 ``signoff/pending``.
