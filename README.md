@@ -87,8 +87,8 @@ of 25 ns for the edges that the fixture helps, and 20 ns for the playback loads.
 What is left comes from the tighter transient limits that the step-halving run
 asked for and from the true DC checks of the ramp pairs. The budget's 10
 minutes for faults are not spent yet, since the faults are not built. A clean
-`.ci/run` at commit 8a41570, held to two cores with taskset, spent 2106 s
-(35 minutes) in `make check` and ended in SIGNOFF PASS.
+`.ci/run` at commit b60ad42, held to two cores with taskset, spent 1859 s
+(31 minutes) in `make check` and ended in SIGNOFF PASS.
 
 ## What the machine needs
 

@@ -1,6 +1,6 @@
 # dm110_fast sample results
 
-Written by `ubis report` from the build of `.ci/run on a clean clone, held to two cores`, at commit 8a41570, with ngspice-45, on 2026-12-20. Run the same to renew it.
+Written by `ubis report` from the build of `.ci/run on a clean clone, held to two cores`, at commit b60ad42, with ngspice-45, on 2026-12-20. Run the same to renew it.
 
 ## Playback
 
@@ -40,20 +40,20 @@ Run seconds are each ngspice process's wall time, one thread each.
 
 | Corner | Pass | Points | Runs | Run seconds |
 |---|---|---|---|---|
-| tt | coarse | 582 | 3 | 249 |
-| tt | fine | 157 | 3 | 96 |
-| tt | dc_check | 30 | 3 | 75 |
-| tt | waveforms | 4430 | 5 | 259 |
+| tt | coarse | 582 | 3 | 230 |
+| tt | fine | 157 | 3 | 82 |
+| tt | dc_check | 30 | 3 | 56 |
+| tt | waveforms | 4430 | 5 | 242 |
 | tt | ccomp | 216 | 2 | 35 |
-| ss | coarse | 573 | 3 | 255 |
-| ss | fine | 201 | 3 | 122 |
-| ss | dc_check | 30 | 3 | 61 |
-| ss | waveforms | 4329 | 5 | 291 |
-| ss | ccomp | 1 | 1 | 14 |
-| ff | coarse | 648 | 3 | 306 |
-| ff | fine | 140 | 3 | 107 |
-| ff | dc_check | 30 | 3 | 168 |
-| ff | waveforms | 3835 | 4 | 247 |
-| ff | ccomp | 1 | 1 | 17 |
+| ss | coarse | 573 | 3 | 232 |
+| ss | fine | 201 | 3 | 104 |
+| ss | dc_check | 30 | 3 | 52 |
+| ss | waveforms | 4329 | 5 | 275 |
+| ss | ccomp | 1 | 1 | 13 |
+| ff | coarse | 648 | 3 | 234 |
+| ff | fine | 140 | 3 | 83 |
+| ff | dc_check | 30 | 3 | 146 |
+| ff | waveforms | 3835 | 4 | 246 |
+| ff | ccomp | 1 | 1 | 16 |
 
 Histograms of the three playback errors per corner are drawn under `build/report/`.
