@@ -25,7 +25,7 @@ def test_unmatched_brace_fails():
 
 def test_every_deck_template_renders_with_its_own_fields():
     for name in ("dc_sweep.sp", "tran_fixture.sp", "ac_ccomp.sp", "tran_load.sp", "ibis_tran.sp",
-                 "ibis_dc.sp", "gpiov2_pad.sp"):
+                 "ibis_dc.sp", "gpiov2_pad.sp", "dc_ramp.sp", "tran_ccomp.sp", "esd_bound.sp"):
         fields = {field: "x" for field in fields_in(name)}
         text = render_deck(name, fields)
         assert text.startswith("* ")

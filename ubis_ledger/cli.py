@@ -5,6 +5,7 @@ from pathlib import Path
 from .extract.corners import CornerError
 from .extract.dc import ExtractionError
 from .extract.modes import BUILT_MODES, CI_SAMPLE, ModeError
+from .extract.ramp import RampError
 from .ibis.errors import IbisError
 from .playback.bench import PlaybackError
 from .spice.deck import DeckError
@@ -12,7 +13,7 @@ from .spice.prep import PrepError
 from .spice.runner import RunError
 
 ERRORS = (CornerError, DeckError, ExtractionError, FileNotFoundError, IbisError, ModeError, PlaybackError,
-          PrepError, RunError, RuntimeError)
+          PrepError, RampError, RunError, RuntimeError)
 
 KIT_NETLIST = "libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"
 

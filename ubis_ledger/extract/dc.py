@@ -37,6 +37,10 @@ TABLE_STATES = {
     "POWER Clamp": ("tri",),
 }
 
+# The tables each state governs; its ramp pair must hold to 0.1% of the
+# smallest of their largest currents.
+STATE_TABLES = {"tri": ("GND Clamp", "POWER Clamp"), "high": ("Pullup",), "low": ("Pulldown",)}
+
 
 class ExtractionError(Exception):
     pass
@@ -254,10 +258,6 @@ def _timed_pass(name, runs, currents, quiet):
     collect_ramps(runs, currents)
     points = sum(len(r.steps) for r in runs)
     return Pass(name, points, len(runs), sum(r.seconds for r in runs), time.monotonic() - start)
-
-
-# The tables each state feeds; the ramp must hold to 0.1% of the smallest of their largest currents.
-STATE_TABLES = {"tri": ("GND Clamp", "POWER Clamp"), "high": ("Pullup",), "low": ("Pulldown",)}
 
 
 def validate(mode, corner, setup, result, quiet):

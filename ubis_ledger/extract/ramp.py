@@ -2,12 +2,12 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..spice.deck import pwl_pairs, render_deck
+from ..spice.deck import render_deck, source_pwl
 from ..spice.runner import Run
 
-# 0.25 V/us keeps the pad's capacitive current near a quarter microampere, and
-# the up and down ramps cancel it. Each listed voltage is a pwl corner, so ngspice puts a
-# time point on it and no current is interpolated.
+# At 0.25 V/us the pad's capacitive current is a fraction of a microampere, and
+# the up and down ramps cancel it. Each listed voltage is a pwl corner, so
+# ngspice puts a time point on it and no current is interpolated.
 RATE = 0.25e6
 HOLD = 4e-6
 TIME_STEP = 1e-9
@@ -46,7 +46,7 @@ def printed(times):
 def ramp_source(ramp):
     times = np.concatenate([[0.0], ramp.up_times, ramp.down_times[::-1], [ramp.stop]])
     values = np.concatenate([[ramp.volts[0]], ramp.volts, ramp.volts[::-1], [ramp.volts[0]]])
-    return pwl_pairs(times, values, per_line=4, digits=12).replace(",", "")
+    return source_pwl(times, values, digits=12)
 
 
 def ramp_run(label, folder, setup, pad, volts):

@@ -7,15 +7,15 @@ from pathlib import Path
 import numpy as np
 
 from ..extract.corners import choose_header
-from ..extract.dc import state_pad
+from ..extract.dc import STATE_TABLES, state_pad
 from ..extract.modes import drive_mode, pad_fields
 from ..extract.ramp import VALIDATION_SHARE, compare_with_dc, ramp_currents, ramp_run, validation_volts
 from ..extract.waveforms import MAX_STEP, TIME_STEP, TRUNCATION, out_source
 from ..ibis import parse_file
-from ..spice.deck import pwl_pairs, render_deck
+from ..spice.deck import pwl_pairs, render_deck, source_pwl
 from ..spice.runner import Run, run_all
 from ..spice.setup import Setup, kit_header, signoff_header
-from .driver import driver_subckt, source_pwl
+from .driver import driver_subckt
 from .loads import Load, fixture_load, unseen_loads
 from .offgrid import offgrid_points
 from .switching import fixture_of, solve_switching, waveform_points, waveform_value
@@ -286,8 +286,7 @@ class Bench:
             check = self.runs[("spice_check", state)]
             ramp = dict(zip(self.state_points[state], ramp_currents(self.runs[("spice_dc", state)])))
             dc = self.dc_values("spice_check", state, check.chosen)
-            tables = [t for t, (s, _) in DC_CASES.items() if s == state]
-            scale = min(np.max(np.abs(self.model.tables[t].column(self.column))) for t in tables)
+            scale = min(np.max(np.abs(self.model.tables[t].column(self.column))) for t in STATE_TABLES[state])
             share, worst = compare_with_dc([ramp[p] for p in check.chosen], dc, scale)
             rows.append(CheckRow(state, len(check.chosen), share * 100, float(check.chosen[worst])))
             if share > VALIDATION_SHARE:

@@ -67,9 +67,3 @@ def driver_subckt(model, column="typ", name=SUBCKT):
     lines.append(f"Ccomp pad 0 {ccomp(model, column):.9g}")
     lines.append(f".ends {name}")
     return "\n".join(lines)
-
-
-def source_pwl(times, values):
-    pairs = [f"{t:.9g} {v:.9g}" for t, v in zip(times, values)]
-    lines = [" ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
-    return "pwl(\n+ " + "\n+ ".join(lines) + ")"

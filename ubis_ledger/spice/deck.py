@@ -46,10 +46,17 @@ def fields_in(name):
     return sorted(set(FIELD.findall(template)))
 
 
-def pwl_pairs(xs, ys, per_line=4, digits=9):
+def pwl_pairs(xs, ys, per_line=4):
     """Pairs for a pwl() argument list, broken into continuation lines."""
-    items = [f"{x:.{digits}g}, {y:.{digits}g}" for x, y in zip(xs, ys)]
+    items = [f"{x:.9g}, {y:.9g}" for x, y in zip(xs, ys)]
     lines = []
     for start in range(0, len(items), per_line):
         lines.append(", ".join(items[start:start + per_line]))
     return (",\n+ ").join(lines)
+
+
+def source_pwl(times, values, digits=9):
+    """A pwl() of time and value pairs for an independent source, in continuation lines."""
+    pairs = [f"{t:.{digits}g} {v:.{digits}g}" for t, v in zip(times, values)]
+    lines = [" ".join(pairs[i:i + 4]) for i in range(0, len(pairs), 4)]
+    return "pwl(\n+ " + "\n+ ".join(lines) + ")"
