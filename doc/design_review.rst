@@ -192,11 +192,70 @@ as listed misses.
        0.5 ns during the falling edge, and the pad rests on Vmeas, so 7 mV
        decide the crossing. The model crosses 205 ps early at ss.
      - The thevenin load at ss.
-     - Listed in ``signoff/pending`` with its figure.
+     - Listed in ``signoff/pending`` with its figure, until the repair below
+       found its cause.
    * - The error relative to the local current between 0 and VDDIO is not far
        tighter than the 3% bound near 0 V. It is 3.2% at tt and 7.0% at ss
        at 0.051 V on [Pulldown], where the current is a few milliamperes,
        because the reduction weighs every error against the table's largest
        current and leaves rows sparse there.
      - The DC playback at tt, ss and ff.
-     - Reported in ``doc/sample_report.md``, not a bound.
+     - Reported in ``doc/sample_report.md``. The repair below found most of it
+       in a clamp read beyond its rows.
+
+Found in the repair of the switching coefficients
+-------------------------------------------------
+
+The review of the first cells found a negative Ku in the dead time at ss and a
+drawn load whose falling edge crossed Vmeas 316 ps early at tt. These runs
+found the causes. All were made at the build of that repair, with the
+project's pad deck.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 30 34
+
+   * - Finding
+     - Shown by
+     - Answer
+   * - After the pull-up turned off at ss, Ku went to -0.0066, so on 100 ohm
+       to Vmeas the model rested below Vmeas and crossed 205 ps early. The
+       [POWER Clamp] ended at VDDIO, and every pad below VDDIO read it with
+       the slope of its last reduced interval, a phantom -0.168 mA at 0 V
+       that the solve paid back with Ku.
+     - The written ss file solved again with one zero row added to [POWER
+       Clamp] at 11 V: the least Ku after the pull-up turns off went from
+       -0.0066 to -0.0001. The raw waveforms gave the same Ku as the reduced
+       ones, so the waveform rows were not the cause.
+     - Both clamps run on to 11 V with the split's value, and the reduction
+       holds every fine point of every table between 0 and VDDIO to 1% of its
+       current or the ramp-pair scatter. The ss thevenin case passes.
+   * - The 7.0% local error at ss at 0.051 V on [Pulldown] was 0.165 mA of
+       the same phantom and 0.072 mA of interpolation between the rows at 0
+       and 0.1 V. The ramp pair agrees with true DC to 0.2 uA from 0 to 0.25 V,
+       while the low state's ten-point scatter at ss is 0.127 mA.
+     - True DC and a ramp pair every 5 mV from 0 to 0.3 V, driving low at ss.
+     - The clamp fix. The figure and the scatter stand in
+       ``doc/sample_report.md``.
+   * - On loads that move the pad faster than the 50 ohm fixtures, the model
+       crosses early. 19 of the 23 pull-down units share the gate PD_H[3],
+       which the pre-driver charges through a pfet held at a bias voltage, and
+       the pad's fall pulls that gate back through the gate-drain
+       capacitance.
+     - Falling edges at tt into 50 ohm to VDDIO, into the drawn load, and with
+       the pad held at 1.65 V. At 5 ns PD_H[3] stands at 1.324, 1.136 and
+       1.487 V. The pad admittance driving low at 1.65 V shows the slow gate as
+       Im(Y)/(2 pi f) of 164 pF at 1 MHz, 42 pF at 10 MHz, 1.2 pF at 100 MHz
+       and 0.52 pF at 1 GHz, against a flat 0.606 pF in tri-state.
+     - Not a fault of the extraction. The drawn load is a fixed case at tt and
+       its falling edge is a listed miss. C_comp is not the cause, since 0.9 and
+       1.2 pF in place of 0.606 pF bring that figure only to 1.16 and 1.06 and
+       raise the thevenin figures to 0.2 to 0.34.
+   * - Near the start of each edge the coefficient of the driver that turns on
+       dips, to about -0.05 for Ku on rising and -0.02 for Kd on falling edges.
+     - The gates of the driver that turns off swing by 3.3 V in about 0.5 ns,
+       and the pad follows through the gate-drain capacitance before the other
+       driver conducts. Into 50 ohm to GND the rising pad dips to -23 mV at
+       1 ns, and into 50 ohm to VDDIO the falling pad rises to 3.351 V.
+     - Real, so Ku and Kd are not limited. The bench reports the least Ku and
+       Kd of every edge.

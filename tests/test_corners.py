@@ -1,9 +1,11 @@
 import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from ubis_ledger.extract.corners import CornerError, choose_header, corners, read_header
+from ubis_ledger.extract.dc import AXES, step_of, table_curve
 
 LIMITS = Path(__file__).parents[1] / "signoff" / "ubis.limits.toml"
 
@@ -39,3 +41,31 @@ def test_header_without_operating_conditions_fails(tmp_path):
     path.write_text('library (x) {\n voltage_map("VCCD", 1.8);\n voltage_map("VDDIO", 3.3);\n}\n')
     with pytest.raises(CornerError, match="operating_conditions"):
         read_header(path)
+
+
+def pad_span(table, vddio):
+    low, high, reference = AXES[table]
+    return (low, high) if reference == "pad" else (vddio - high, vddio - low)
+
+
+def test_clamps_cover_every_pad_voltage_a_driver_table_reaches():
+    for corner in corners():
+        spans = [pad_span(table, corner.vddio) for table in ("Pullup", "Pulldown")]
+        lowest, highest = min(s[0] for s in spans), max(s[1] for s in spans)
+        for clamp in ("GND Clamp", "POWER Clamp"):
+            low, high = pad_span(clamp, corner.vddio)
+            assert low <= lowest + 1e-9 and high >= highest - 1e-9, f"{corner.name} [{clamp}]"
+
+
+def test_clamp_split_adds_up_to_the_tri_state_current_on_both_sides_of_vddio():
+    corner = choose_header("tt")
+    vcc = step_of(corner.vddio)
+    steps = range(step_of(-8.0), step_of(11.3) + 1, 40)
+    tri = {s: 1e-6 * s + (0.5 if s > vcc else -0.25) * 1e-3 for s in list(steps) + [vcc]}
+    currents = {"tri": tri, "high": tri, "low": tri}
+    gnd = table_curve("GND Clamp", currents, corner)
+    power = table_curve("POWER Clamp", currents, corner)
+    for pad in (-4.0, 1.0, 3.3, 6.0, 10.0):
+        total = np.interp(pad, *gnd) + np.interp(corner.vddio - pad, *power)
+        assert total == pytest.approx(tri[step_of(pad)], rel=1e-9, abs=1e-15), pad
+    assert np.interp(0.0, *power) == 0.0 and np.interp(5.0, *power) == 0.0

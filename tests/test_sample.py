@@ -6,10 +6,12 @@ import pytest
 from ubis_ledger.extract.corners import choose_header
 from ubis_ledger.extract.dc import AXES
 from ubis_ledger.extract.modes import CI_SAMPLE, drive_mode
+from ubis_ledger.extract.models import read_fine_data
 from ubis_ledger.ibis import parse_file
 from ubis_ledger.playback.bench import Bench
 from ubis_ledger.playback.driver import driver_subckt, table_current
 from ubis_ledger.playback.switching import waveform_points
+from ubis_ledger.report.sample import local_rows
 from ubis_ledger.spice.runner import Run, execute, run_all
 
 BUILD = Path(__file__).parents[1] / "build" / "models"
@@ -25,11 +27,7 @@ def written(corner):
 
 
 def fine_windows(corner, model, table):
-    path = BUILD / corner / f"{model}_dc.npz"
-    if not path.exists():
-        pytest.fail(f"{path} is missing; 'make models' writes it with the model")
-    data = np.load(path)
-    return data[table.replace(" ", "_").lower() + "_windows"]
+    return read_fine_data(BUILD / corner / f"{model}_dc.npz")[table][2]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -95,3 +93,12 @@ def test_written_pullup_into_50_ohm_matches_the_load_line(tmp_path):
                       "op", "write out.raw v(pad)", ".endc", ".end"])
     simulated = execute(Run("load line", tmp_path / "op", deck)).plots["out.raw"][0]["v(pad)"][0]
     assert abs(simulated - by_hand) / by_hand < 0.005
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", CI_SAMPLE)
+def test_written_tables_hold_the_local_bound_between_0_and_vddio(corner, name):
+    rows = local_rows(BUILD.parent, corner, name)
+    assert {r["table"] for r in rows} == {"Pulldown", "Pullup", "GND Clamp", "POWER Clamp"}
+    for row in rows:
+        assert row["ratio"] <= 1.0, f"[{row['table']}] at {row['at']:.3f} V: {row['ratio']:.3f} of its allowance"

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from helpers import simple_model, waveform
-from ubis_ledger.playback.switching import SwitchingError, solve_switching
+from ubis_ledger.playback.switching import Switching, SwitchingError, least_coefficients, solve_switching
 
 VCC = 3.3
 TABLES = {
@@ -48,3 +48,23 @@ def test_one_waveform_is_not_enough():
     model = simple_model(TABLES, ccomp=0.0, rising=edge_waveforms(np.ones(5), np.zeros(5), times)[:1])
     with pytest.raises(SwitchingError, match="needs two"):
         solve_switching(model, "rising", "typ", VCC)
+
+
+def switching(ku, kd):
+    return Switching(np.array([0.0, 1e-9]), np.array(ku), np.array(kd))
+
+
+def test_least_coefficients_in_both_orders():
+    first = least_coefficients(switching([-0.02, -0.01], [0.3, -0.05]))
+    assert first["ku"] == (-0.02, 0.0)
+    assert first["kd"] == (-0.05, 1e-9)
+    second = least_coefficients(switching([-0.01, -0.02], [-0.05, 0.3]))
+    assert second["ku"] == (-0.02, 1e-9)
+    assert second["kd"] == (-0.05, 0.0)
+
+
+def test_least_coefficients_of_a_garbled_table_fail():
+    with pytest.raises(SwitchingError, match="not numbers"):
+        least_coefficients(switching([0.0, np.nan], [0.0, 0.0]))
+    with pytest.raises(SwitchingError, match="empty"):
+        least_coefficients(Switching(np.array([]), np.array([]), np.array([])))

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from .extract.corners import CornerError
 from .extract.dc import ExtractionError
-from .extract.modes import BUILT_MODES, CI_SAMPLE, ModeError
+from .extract.modes import ModeError, samples
 from .extract.ramp import RampError
 from .ibis.errors import IbisError
 from .playback.bench import PlaybackError
@@ -16,14 +16,6 @@ ERRORS = (CornerError, DeckError, ExtractionError, FileNotFoundError, IbisError,
           PrepError, RampError, RunError, RuntimeError)
 
 KIT_NETLIST = "libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"
-
-
-def samples(name):
-    if name == "all":
-        return list(BUILT_MODES)
-    if name == "ci":
-        return list(CI_SAMPLE)
-    return [part for part in name.split(",") if part]
 
 
 def command_prep(args):

@@ -5,7 +5,8 @@ import numpy as np
 from ..ibis.model import (Component, IbisFile, IVTable, Model, ModelSelector, Pin, Ramp, Row,
                           Triple, Waveform)
 from ..ibis.numbers import Number
-from .reduce import reduce_rows
+from .dc import GOVERNING_STATE
+from .reduce import local_allowance, reduce_rows
 
 IBIS_VERSION = "5.1"
 TABLE_ROWS = 100
@@ -29,12 +30,20 @@ def single(value):
     return Triple(Number.of(value), na(), na())
 
 
-def reduced_tables(dc):
+def reduced_tables(dc, corner):
+    """Each table cut to its rows, with every fine point between 0 and VDDIO held to 1% of its current or
+    the ramp-pair scatter of its state, whichever is larger.
+
+    The clamps are held there too. They carry only leakage between the rails, which a share of their
+    largest current (amperes) never sees, and a row too few there left a phantom current that the
+    switching solve paid back in Ku and Kd.
+    """
     tables = {}
     for name in TABLE_ORDER:
         x, y = dc.tables[name]
         windows = [(w.low, w.high) for w in dc.windows[name]]
-        rows = reduce_rows(x, [y], windows, TABLE_ROWS, ROWS_PER_WINDOW)
+        allowance = local_allowance(x, y, 0.0, corner.vddio, dc.scatter(GOVERNING_STATE[name]))
+        rows = reduce_rows(x, [y], windows, TABLE_ROWS, ROWS_PER_WINDOW, [allowance])
         tables[name] = (x[rows], y[rows])
     return tables
 
@@ -64,7 +73,7 @@ def model_notes(mode, corner, ccomp):
 
 def build_model(mode, corner, dc, edges, ccomp):
     tables = {}
-    for name, (x, y) in reduced_tables(dc).items():
+    for name, (x, y) in reduced_tables(dc, corner).items():
         tables[name] = IVTable([Row(Number.of(a), Number.of(b), na(), na()) for a, b in zip(x, y)])
     rising, falling = [], []
     for edge in edges:

@@ -24,11 +24,17 @@ ROWS_PER_WINDOW = 10
 # at VDDIO - 11 V (-8 V at ss) and the [Pulldown] rows at 11 V (VDDIO + 8 V
 # at ss); a clamp read beyond its last row there was 3.5% of the [Pullup]
 # table's largest current off at ss.
+# Each clamp also runs on to 11 V on its own axis, holding the split's value
+# (GND Clamp the current at VDDIO, POWER Clamp zero), so that no pad voltage a
+# table reaches reads a clamp beyond its rows. Ended at VDDIO, the POWER Clamp
+# was read with the slope of its last reduced interval at every pad below
+# VDDIO, a phantom -0.17 mA at 0 V at ss that the switching solve paid back
+# with a negative Ku after the pull-up had turned off.
 AXES = {
     "Pulldown": (-5.5, 11.0, "pad"),
     "Pullup": (-5.5, 11.0, "vcc"),
-    "GND Clamp": (-8.0, 5.5, "pad"),
-    "POWER Clamp": (-8.0, 0.0, "vcc"),
+    "GND Clamp": (-8.0, 11.0, "pad"),
+    "POWER Clamp": (-8.0, 11.0, "vcc"),
 }
 TABLE_STATES = {
     "Pulldown": ("low", "tri"),
@@ -40,6 +46,7 @@ TABLE_STATES = {
 # The tables each state governs; its ramp pair must hold to 0.1% of the
 # smallest of their largest currents.
 STATE_TABLES = {"tri": ("GND Clamp", "POWER Clamp"), "high": ("Pullup",), "low": ("Pulldown",)}
+GOVERNING_STATE = {table: state for state, tables in STATE_TABLES.items() for table in tables}
 
 
 class ExtractionError(Exception):
@@ -75,6 +82,13 @@ class DCResult:
     windows: dict
     passes: list = field(default_factory=list)
     validations: list = field(default_factory=list)
+
+    def scatter(self, state):
+        """The largest difference of the state's ramp pair from true DC at its check points, in amperes."""
+        for validation in self.validations:
+            if validation.state == state:
+                return validation.worst_share * validation.scale
+        raise ExtractionError(f"state {state} has no true DC check")
 
 
 def sweep_range(corner):
@@ -176,7 +190,7 @@ def table_curve(name, currents, corner):
         elif name == "GND Clamp":
             value = tri[step] if step <= vcc else tri[vcc]
         else:
-            value = tri[step] - tri[vcc]
+            value = tri[step] - tri[vcc] if step >= vcc else 0.0
         rows.append((round(x, 6), value))
     rows.sort()
     x = np.array([r[0] for r in rows])

@@ -12,7 +12,7 @@ from ..spice.setup import Setup, kit_header
 from .assemble import build_file, build_model
 from .ccomp import check_ccomp_by_ramp, extract_ccomp
 from .corners import corners as kit_corners
-from .dc import Pass, extract_dc
+from .dc import AXES, ExtractionError, Pass, extract_dc
 from .modes import drive_mode
 from .waveforms import extract_waveforms, step_halving
 
@@ -78,14 +78,45 @@ def merge_costs(first, second):
                 first.run_seconds + second.run_seconds, first.wall_seconds + second.wall_seconds)
 
 
+def fine_key(name):
+    return name.replace(" ", "_").lower()
+
+
 def save_fine_data(path, dc):
     arrays = {}
     for name, (x, y) in dc.tables.items():
-        key = name.replace(" ", "_").lower()
+        key = fine_key(name)
         arrays[f"{key}_voltage"] = x
         arrays[f"{key}_current"] = y
         arrays[f"{key}_windows"] = np.array([[w.low, w.high] for w in dc.windows[name]]).reshape(-1, 2)
     np.savez(path, **arrays)
+
+
+def read_fine_data(path):
+    """The fine tables a model was reduced from, as (voltage, current, windows) for each table."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; 'ubis models' writes it with the model")
+    try:
+        data = np.load(path, allow_pickle=False)
+        arrays = {name: data[name] for name in data.files}
+    except (OSError, ValueError, EOFError) as error:
+        raise ExtractionError(f"{path} is not a fine data file ({error})")
+    tables = {}
+    for name in AXES:
+        key = fine_key(name)
+        missing = [f"{key}_{part}" for part in ("voltage", "current", "windows") if f"{key}_{part}" not in arrays]
+        if missing:
+            raise ExtractionError(f"{path} lacks {', '.join(missing)}")
+        x, y, windows = (arrays[f"{key}_{part}"] for part in ("voltage", "current", "windows"))
+        if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
+            raise ExtractionError(f"{path}: [{name}] voltages and currents are not two columns of one length")
+        if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.all(np.diff(x) > 0)):
+            raise ExtractionError(f"{path}: [{name}] holds a voltage out of order or a value that is not a number")
+        if windows.ndim != 2 or windows.shape[1] != 2 or np.any(windows[:, 1] <= windows[:, 0]):
+            raise ExtractionError(f"{path}: [{name}] windows are not (low, high) pairs")
+        tables[name] = (x, y, windows)
+    return tables
 
 
 def extract_all(mode_names, corner_names, build=BUILD, quiet=False):

@@ -26,6 +26,16 @@ DRIVE_MODES = {
 BUILT_MODES = ("dm110_fast",)
 CI_SAMPLE = ("dm110_fast",)
 
+
+def samples(name):
+    """Model names of a sample: ci, all, or names joined by commas."""
+    if name == "all":
+        return list(BUILT_MODES)
+    if name == "ci":
+        return list(CI_SAMPLE)
+    return [part for part in name.split(",") if part]
+
+
 # Static pin states for each DC state: OE_N and OUT as core levels.
 STATES = {
     "tri": {"oe_n": 1, "out": 0},

@@ -1,5 +1,7 @@
 import numpy as np
 
+LOCAL_SHARE = 0.01
+
 
 class ReductionError(Exception):
     pass
@@ -15,17 +17,56 @@ def interpolation_error(x, columns, keep):
     return worst
 
 
-def reduce_rows(x, columns, windows=(), limit=100, per_window=10):
+def local_allowance(x, y, low, high, scatter, share=LOCAL_SHARE):
+    """Allowed interpolation error at each point: the larger of `share` of the local current and the
+    ramp-pair scatter between low and high, and no bound outside them."""
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    if not np.isfinite(scatter) or scatter < 0:
+        raise ReductionError(f"the ramp-pair scatter {scatter} is not a size of current")
+    inside = (x >= low - 1e-9) & (x <= high + 1e-9)
+    return np.where(inside, np.maximum(share * np.abs(y), scatter), np.inf)
+
+
+def over_allowance(error, allowance):
+    """Error over allowance, zero where no bound applies and infinite past an allowance of zero."""
+    ratio = np.zeros(len(error))
+    bounded = np.isfinite(allowance) & (allowance > 0)
+    ratio[bounded] = error[bounded] / allowance[bounded]
+    ratio[(allowance == 0) & (error > 0)] = np.inf
+    return ratio
+
+
+def local_excess(x, columns, allowances, keep):
+    """Interpolation error over its allowance at each point, the worst column's."""
+    worst = np.zeros(len(x))
+    for column, allowance in zip(columns, allowances):
+        if allowance is not None:
+            error = np.abs(np.interp(x, x[keep], column[keep]) - column)
+            worst = np.maximum(worst, over_allowance(error, allowance))
+    return worst
+
+
+def reduce_rows(x, columns, windows=(), limit=100, per_window=10, allowances=None):
     """Pick at most `limit` rows of a table, all columns at once.
 
     The first and last rows are always kept, and every window (low, high) gets
-    at least `per_window` rows. The rest are added one at a time where the
-    interpolation error of the worst column is largest.
+    at least `per_window` rows. Then, while any point's interpolation error
+    exceeds its allowance (one array per column, or None), the point furthest
+    past it is kept. The rest are added one at a time where the interpolation
+    error of the worst column is largest. A point whose allowance still cannot
+    be held at the limit is left for the caller to report.
     """
     x = np.asarray(x, float)
     columns = [np.asarray(c, float) for c in columns]
     if len(x) < 2 or np.any(np.diff(x) <= 0):
         raise ReductionError("table axis must hold two or more strictly rising points")
+    allowances = [None] * len(columns) if allowances is None else list(allowances)
+    if len(allowances) != len(columns):
+        raise ReductionError(f"{len(allowances)} allowances for {len(columns)} columns")
+    for allowance in allowances:
+        if allowance is not None and np.shape(allowance) != x.shape:
+            raise ReductionError("an allowance must give one value for each point of the axis")
     keep = {0, len(x) - 1}
     for low, high in windows:
         inside = np.flatnonzero((x >= low) & (x <= high))
@@ -38,6 +79,11 @@ def reduce_rows(x, columns, windows=(), limit=100, per_window=10):
         raise ReductionError(f"the windows alone need {len(keep)} rows, over the limit of {limit}")
     while len(keep) < min(limit, len(x)):
         rows = np.array(sorted(keep))
+        excess = local_excess(x, columns, allowances, rows)
+        excess[rows] = 0
+        if excess.max() > 1:
+            keep.add(int(np.argmax(excess)))
+            continue
         error = interpolation_error(x, columns, rows)
         error[rows] = -1
         worst = int(np.argmax(error))
@@ -45,3 +91,20 @@ def reduce_rows(x, columns, windows=(), limit=100, per_window=10):
             break
         keep.add(worst)
     return np.array(sorted(keep))
+
+
+def local_figure(fine_x, fine_y, rows_x, rows_y, low, high, scatter):
+    """The worst interpolation error of a table's rows at the fine points between low and high, over its
+    allowance, so that 1.0 is the bound; with where it lies, its size and the local current there."""
+    fine_x = np.asarray(fine_x, float)
+    fine_y = np.asarray(fine_y, float)
+    allowance = local_allowance(fine_x, fine_y, low, high, scatter)
+    inside = np.flatnonzero(np.isfinite(allowance))
+    if len(inside) == 0:
+        raise ReductionError(f"no fine point lies between {low:g} and {high:g} V")
+    error = np.abs(np.interp(fine_x[inside], rows_x, rows_y) - fine_y[inside])
+    ratio = over_allowance(error, allowance[inside])
+    worst = int(np.argmax(ratio))
+    point = inside[worst]
+    return {"ratio": float(ratio[worst]), "at": float(fine_x[point]), "error": float(error[worst]),
+            "current": float(fine_y[point]), "scatter": float(scatter)}

@@ -8,7 +8,7 @@ import numpy as np
 
 from ..extract.corners import choose_header
 from ..extract.dc import STATE_TABLES, state_pad
-from ..extract.modes import drive_mode, pad_fields
+from ..extract.modes import drive_mode, pad_fields, samples
 from ..extract.ramp import VALIDATION_SHARE, compare_with_dc, ramp_currents, ramp_run, validation_volts
 from ..extract.waveforms import MAX_STEP, TIME_STEP, TRUNCATION, out_source
 from ..ibis import parse_file
@@ -16,9 +16,9 @@ from ..spice.deck import pwl_pairs, render_deck, source_pwl
 from ..spice.runner import Run, run_all
 from ..spice.setup import Setup, kit_header, signoff_header
 from .driver import driver_subckt
-from .loads import Load, fixture_load, unseen_loads
+from .loads import Load, fixture_load, playback_loads
 from .offgrid import offgrid_points
-from .switching import fixture_of, solve_switching, waveform_points, waveform_value
+from .switching import fixture_of, least_coefficients, solve_switching, waveform_points, waveform_value
 from .timing import time_ratio, worst
 
 LOAD_WINDOW = 20e-9
@@ -80,6 +80,15 @@ class FixtureRow:
     percent: float
 
 
+@dataclass
+class CoefficientRow:
+    edge: str
+    least_ku: float
+    ku_ps: float
+    least_kd: float
+    kd_ps: float
+
+
 def behaviour_fields(model, column, vddio):
     return {"vddio": f"{vddio:g}", "driver": driver_subckt(model, column)}
 
@@ -114,6 +123,7 @@ class Bench:
                                 f"but corner {corner.name} has {corner.vddio} V")
         self.vmeas = read_vmeas(model, column)
         self.switching = {edge: solve_switching(model, edge, column, self.vddio) for edge in ("rising", "falling")}
+        self.loads = playback_loads(corner.name, self.vddio)
 
     def label(self, name):
         return f"{self.mode.name}/{self.corner.name}/{name}"
@@ -210,7 +220,7 @@ class Bench:
     def load_runs(self):
         runs = {}
         for edge in ("rising", "falling"):
-            for load in unseen_loads(self.vddio):
+            for load in self.loads:
                 runs[("spice", edge, load.name)] = self.transistor_tran(f"spice_{load.name}_{edge}", edge,
                                                                        load, LOAD_WINDOW)
                 runs[("ibis", edge, load.name)] = self.behaviour_tran(f"ibis_{load.name}_{edge}", edge,
@@ -259,10 +269,18 @@ class Bench:
             rows.append(ReferenceRow(edge, before, after, min(before, after)))
         return rows
 
+    def coefficient_rows(self):
+        rows = []
+        for edge in ("rising", "falling"):
+            least = least_coefficients(self.switching[edge])
+            rows.append(CoefficientRow(edge, least["ku"][0], least["ku"][1] * 1e12,
+                                       least["kd"][0], least["kd"][1] * 1e12))
+        return rows
+
     def time_rows(self):
         rows = []
         for edge in ("rising", "falling"):
-            for load in unseen_loads(self.vddio):
+            for load in self.loads:
                 spice = self.runs[("spice", edge, load.name)].plots["out.raw"][0]
                 ibis = self.runs[("ibis", edge, load.name)].plots["out.raw"][0]
                 node = f"v({load.probe})"
@@ -380,7 +398,7 @@ def playback_main(args):
     corner_name = args.corner or os.environ.get("SIGNOFF_CORNER") or "tt"
     corner = resolve_corner(corner_name)
     build = Path(args.build)
-    names = [args.model] if args.model else _samples(args.sample)
+    names = [args.model] if args.model else samples(args.sample)
     if signoff:
         header, netlist = signoff_header()
         folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve() / "runs"
@@ -418,6 +436,7 @@ def playback_main(args):
             "reference": [asdict(r) for r in bench.reference_rows()],
             "current": [asdict(r) for r in bench.current_rows()],
             "dc_check": [asdict(r) for r in bench.check_rows()],
+            "coefficients": [asdict(r) for r in bench.coefficient_rows()],
         }
     out = build / "playback" / corner.name
     out.mkdir(parents=True, exist_ok=True)
@@ -427,11 +446,6 @@ def playback_main(args):
     from ..report.histograms import draw_corner
     draw_corner(report, corner.name, build / "report")
     return 0
-
-
-def _samples(name):
-    from ..cli import samples
-    return samples(name)
 
 
 def print_report(report, corner, seconds):
@@ -455,6 +469,9 @@ def print_report(report, corner, seconds):
     checks = [(m, r) for m, rows in report.items() for r in rows["dc_check"]]
     k = worst(checks, key=lambda item: item[1]["percent"])
     for model, rows in report.items():
+        for row in rows["coefficients"]:
+            print(f"least switching coefficients: {model} {corner.name} {row['edge']}: Ku {row['least_ku']:+.5f} "
+                  f"at {row['ku_ps']:.1f} ps, Kd {row['least_kd']:+.5f} at {row['kd_ps']:.1f} ps")
         for miss in rows["listed_misses"]:
             print(f"listed miss, not judged here: {model} {corner.name} {miss['load']} {miss['edge']}: "
                   f"time ratio {miss['ratio']:.3f} (t_spice {miss['t_spice_ps']:.1f} ps, "

@@ -78,3 +78,15 @@ def solve_switching(model, edge, column, vcc):
     ku = (e * d - b * f) / determinant
     kd = (a * f - e * c) / determinant
     return Switching(grid, ku, kd)
+
+
+def least_coefficients(switching):
+    """The least Ku and the least Kd of an edge over its whole table, each with the time where it occurs."""
+    least = {}
+    for name in ("ku", "kd"):
+        values = np.asarray(getattr(switching, name), float)
+        if len(values) == 0 or len(values) != len(switching.time) or not np.all(np.isfinite(values)):
+            raise SwitchingError(f"the {name} table is empty, of another length than its times, or not numbers")
+        k = int(np.argmin(values))
+        least[name] = (float(values[k]), float(switching.time[k]))
+    return least

@@ -3,7 +3,13 @@ import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
 
+from ..extract.dc import GOVERNING_STATE
+from ..extract.models import read_fine_data
+from ..extract.reduce import local_figure
+from ..ibis import parse_file
+
 CORNERS = ("tt", "ss", "ff")
+MODELS = Path("models")
 
 
 def load(path):
@@ -30,6 +36,29 @@ def run_facts():
     return commit + (" with local changes" if dirty else ""), ngspice, date
 
 
+def scatters(summary):
+    """The ramp-pair scatter of each state, in amperes, from a model's extraction summary."""
+    return {v["state"]: v["worst_share"] * v["scale"] for v in summary["ramp_against_dc"]}
+
+
+def local_rows(build, corner, model):
+    """Each written table's worst error at the fine points between 0 and VDDIO, read back from the file."""
+    folder = Path(build) / MODELS / corner
+    written = parse_file(folder / f"gpiov2_{corner}.ibs").model(model)
+    fine = read_fine_data(folder / f"{model}_dc.npz")
+    scatter = scatters(load(folder / f"{model}_summary.json"))
+    vcc = written.voltage_range.typ.value
+    rows = []
+    for table, state in GOVERNING_STATE.items():
+        if table not in written.tables:
+            raise RuntimeError(f"{folder}: [Model] {model} has no [{table}]")
+        x, y, _ = fine[table]
+        figure = local_figure(x, y, written.tables[table].voltage, written.tables[table].column("typ"),
+                              0.0, vcc, scatter[state])
+        rows.append(dict(figure, corner=corner, table=table))
+    return rows
+
+
 def write_report(build, out, model, run_name):
     build = Path(build)
     commit, ngspice, date = run_facts()
@@ -50,13 +79,15 @@ def write_report(build, out, model, run_name):
         "of the swing (at least 0.1). The last column compares the transistor ramp pair with true DC at ten "
         "points a state, as a share of the governing table's largest current (at most 0.1%).",
         "",
-        "| Corner | Time ratio | Current (%) | Local current, 0 to VDDIO (%) | Fixture (%) | Timing-load margin "
-        "| Ramp against DC (%) |",
-        "|---|---|---|---|---|---|---|",
+        "| Corner | Time ratio | Current (%) | Local current, 0 to VDDIO (%) | Scatter (mA) | Fixture (%) "
+        "| Timing-load margin | Ramp against DC (%) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     misses = []
+    coefficients = []
     for corner in CORNERS:
         rows = load(build / "playback" / corner / "playback.json")[model]
+        scatter = scatters(load(build / MODELS / corner / f"{model}_summary.json"))
         t = max(rows["time"], key=lambda r: r["ratio"])
         c = max(rows["current"], key=lambda r: r["percent"])
         f = max(rows["fixture"], key=lambda r: r["percent"])
@@ -68,8 +99,10 @@ def write_report(build, out, model, run_name):
         n = max(local, key=lambda r: r["local_percent"])
         lines.append(f"| {corner} | {t['ratio']:.3f} ({t['load']}, {t['edge']}) | {c['percent']:.3f} "
                      f"([{c['table']}] at {c['pad']:.3f} V) | {n['local_percent']:.3f} ([{n['table']}] at "
-                     f"{n['pad']:.3f} V) | {f['percent']:.3f} | {m['margin']:.3f} | {k['percent']:.4f} |")
+                     f"{n['pad']:.3f} V) | {scatter[n['state']] * 1e3:.4f} | {f['percent']:.3f} | "
+                     f"{m['margin']:.3f} | {k['percent']:.4f} |")
         misses += [(corner, r) for r in rows.get("listed_misses", [])]
+        coefficients += [(corner, r) for r in rows["coefficients"]]
     lines += ["", "## Listed misses", ""]
     if misses:
         lines += ["These cases miss the time bound. They stand in `signoff/pending` and are left out of the "
@@ -79,6 +112,27 @@ def write_report(build, out, model, run_name):
                   f"{r['ratio']:.3f} |" for corner, r in misses]
     else:
         lines.append("None.")
+
+    lines += ["", "## Switching coefficients", "",
+              "The least Ku and Kd that the two-equation solve gives over each edge's whole table, with the time "
+              "from the start of the OUT ramp where each occurs.", "",
+              "| Corner | Edge | Least Ku | At (ps) | Least Kd | At (ps) |", "|---|---|---|---|---|---|"]
+    lines += [f"| {corner} | {r['edge']} | {r['least_ku']:+.5f} | {r['ku_ps']:.1f} | {r['least_kd']:+.5f} | "
+              f"{r['kd_ps']:.1f} |" for corner, r in coefficients]
+
+    lines += ["", "## Tables between 0 and VDDIO", "",
+              "Each fine point between 0 and VDDIO is held to 1% of its current or the ramp-pair scatter of its "
+              "state, whichever is larger. The figure is the worst error of the written rows over that "
+              "allowance, so 1.0 is the bound.", "",
+              "| Corner | Table | Figure | At (V) | Error (mA) | Current there (mA) | Scatter (mA) |",
+              "|---|---|---|---|---|---|---|"]
+    local = [r for corner in CORNERS for r in local_rows(build, corner, model)]
+    lines += [f"| {r['corner']} | [{r['table']}] | {r['ratio']:.3f} | {r['at']:.3f} | {r['error'] * 1e3:.5f} "
+              f"| {r['current'] * 1e3:.5f} | {r['scatter'] * 1e3:.5f} |" for r in local]
+    unheld = [r for r in local if r["ratio"] > 1]
+    if unheld:
+        lines += ["", "100 rows cannot hold the bound in " + ", ".join(
+            f"[{r['table']}] at {r['corner']} (figure {r['ratio']:.3f})" for r in unheld) + "."]
 
     lines += ["", "## C_comp", "",
               "C_comp is Im(Y)/(2 pi f) of the pad at 10 MHz with OE_N high, biased at VDDIO/2. The netlist has "

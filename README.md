@@ -29,28 +29,52 @@ because true DC needs gmin stepping at every point at ff. Ten true DC points per
 state check each pair, and extraction stops if they differ by more than 0.1% of
 the table's largest current. [Pullup] and [Pulldown] are the driving currents
 less the tri-state current, and the tri-state current is split between the two
-clamps at VDDIO.
+clamps at VDDIO. Each clamp table runs on to 11 V on its own axis with the
+split's value ([GND Clamp] the current at VDDIO, [POWER Clamp] zero), so no
+pad voltage that any table reaches reads a clamp beyond its rows.
 
 Each edge is its own transient into 50 ohm to GND and to VDDIO, from its DC
 operating point, run until the pad is within 1% of its DC level. C_comp comes
 from an AC run at 10 MHz. At tt a step-halving run and a slow-ramp C_comp run
 check both. Tables are cut to 100 rows and waveforms to 1000 rows, with ten rows
-in every knee window and across every transition.
+in every knee window and across every transition. Between 0 and VDDIO every
+fine point of every table is also held to 1% of its current or the ramp-pair
+scatter of its state (the largest difference from true DC at the ten check
+points), whichever is larger.
 
 Playback reads the written file back, solves Ku and Kd by the two-equation
 method, and checks four things against the transistors at each corner.
 
 | Check | Bound |
 |---|---|
-| Time to Vmeas on three unseen loads (10 pF, a 1 ns line into 5 pF, 100 ohm to VDDIO/2), both edges | max(5%, 2 ps) |
+| Time to Vmeas on three unseen loads (10 pF, a 1 ns line into 5 pF, 100 ohm to VDDIO/2), both edges, and at tt on a fourth (38.4 ohm into 14.3 pF, with 186 ohm to 3.298 V at the capacitor) | max(5%, 2 ps) |
 | DC current at points between table rows, in all three states | 3% of the governing table's largest current |
 | Replay of the extraction fixtures | 1% of the swing |
 | Both edges cross Vmeas in the file's own timing load (50 ohm to VDDIO/2) | 10% of the swing on each side |
 
 A case that misses its bound stands in `signoff/pending` by name with its
-measured figure, is printed, and is left out of the sign-off figure. The
-latest figures, C_comp against the kit's Liberty, and the cost of each pass are
-in `doc/sample_report.md`.
+measured figure, is printed, and is left out of the sign-off figure. The bench
+also prints the least Ku and Kd of every edge. The latest figures, C_comp
+against the kit's Liberty, and the cost of each pass are in
+`doc/sample_report.md`.
+
+## Known limits
+
+Most of the strong pull-down (19 of its 23 units) shares a gate, PD_H[3], that
+the pre-driver charges through a pfet held at a bias voltage, in effect a
+current source. The pull-up's gate PU_H_N[3] is discharged the same way
+through nfets. The pad's own swing pulls such a gate back through the
+gate-drain capacitance, so the transistor's strength at a given time depends
+on how fast the load lets the pad move. Ku(t) and Kd(t) carry the strength of
+the 50 ohm fixtures, and on loads that move the pad faster the model crosses
+Vmeas early. The fixed tt load of the table above is such a load, and its
+falling edge stands in `signoff/pending`.
+
+The least Ku of a rising edge and the least Kd of a falling edge, in
+`doc/sample_report.md`, are negative near the start of the edge, and that part
+is real. The driver that turns off swings its gate by the full supply in about
+half a nanosecond and pushes the pad through its gate-drain capacitance before
+the other driver conducts.
 
 ## Commands
 
