@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from ..extract.corners import choose_header
-from ..extract.dc import STATE_TABLES, state_pad
+from ..extract.dc import AXES, GOVERNING_STATE, STATE_TABLES, state_pad
 from ..extract.modes import drive_mode, pad_fields, samples
 from ..extract.ramp import VALIDATION_SHARE, compare_with_dc, ramp_currents, ramp_run, validation_volts
 from ..extract.waveforms import MAX_STEP, TIME_STEP, TRUNCATION, out_source
@@ -23,13 +23,6 @@ from .timing import time_ratio, worst
 
 LOAD_WINDOW = 20e-9
 OUT_HALF = 50e-12
-# The DC state each table governs, and whether its axis is the pad or Vcc minus the pad
-DC_CASES = {
-    "Pullup": ("high", "vcc"),
-    "Pulldown": ("low", "pad"),
-    "GND Clamp": ("tri", "pad"),
-    "POWER Clamp": ("tri", "vcc"),
-}
 KU_KD = {"high": (1, 0), "low": (0, 1), "tri": (0, 0)}
 
 
@@ -153,7 +146,8 @@ class Bench:
     def dc_points(self):
         """Off-grid pad voltages per state, each with the table that governs it."""
         cases = []
-        for table, (state, reference) in DC_CASES.items():
+        for table, state in GOVERNING_STATE.items():
+            reference = AXES[table][2]
             if table not in self.model.tables:
                 raise PlaybackError(f"[Model] {self.model.name} has no [{table}]")
             rows = self.model.tables[table].voltage
