@@ -85,6 +85,7 @@ def write_report(build, out, model, run_name):
     ]
     misses = []
     coefficients = []
+    offgrid = []
     for corner in CORNERS:
         rows = load(build / "playback" / corner / "playback.json")[model]
         scatter = scatters(load(build / MODELS / corner / f"{model}_summary.json"))
@@ -103,6 +104,12 @@ def write_report(build, out, model, run_name):
                      f"{m['margin']:.3f} | {k['percent']:.4f} |")
         misses += [(corner, r) for r in rows.get("listed_misses", [])]
         coefficients += [(corner, r) for r in rows["coefficients"]]
+        for table in ("Pullup", "Pulldown"):
+            points = [r for r in local if r["table"] == table]
+            if not points:
+                raise RuntimeError(f"{corner}: no [{table}] point between 0 and VDDIO")
+            worst = max(points, key=lambda r: r["local_percent"])
+            offgrid.append((corner, worst, scatter[worst["state"]]))
     lines += ["", "## Listed misses", ""]
     if misses:
         lines += ["These cases miss the time bound. They stand in `signoff/pending` and are left out of the "
@@ -126,13 +133,18 @@ def write_report(build, out, model, run_name):
               "allowance, so 1.0 is the bound.", "",
               "| Corner | Table | Figure | At (V) | Error (mA) | Current there (mA) | Scatter (mA) |",
               "|---|---|---|---|---|---|---|"]
-    local = [r for corner in CORNERS for r in local_rows(build, corner, model)]
+    fine_rows = [r for corner in CORNERS for r in local_rows(build, corner, model)]
     lines += [f"| {r['corner']} | [{r['table']}] | {r['ratio']:.3f} | {r['at']:.3f} | {r['error'] * 1e3:.5f} "
-              f"| {r['current'] * 1e3:.5f} | {r['scatter'] * 1e3:.5f} |" for r in local]
-    unheld = [r for r in local if r["ratio"] > 1]
+              f"| {r['current'] * 1e3:.5f} | {r['scatter'] * 1e3:.5f} |" for r in fine_rows]
+    unheld = [r for r in fine_rows if r["ratio"] > 1]
     if unheld:
         lines += ["", "100 rows cannot hold the bound in " + ", ".join(
             f"[{r['table']}] at {r['corner']} (figure {r['ratio']:.3f})" for r in unheld) + "."]
+    lines += ["", "The playback's fresh points between the rows give the worst error of each driving table there, "
+              "as a share of the transistor's current at that point, with the same scatter beside it.", "",
+              "| Corner | Table | Local error (%) | At (V) | Error (mA) | Scatter (mA) |", "|---|---|---|---|---|---|"]
+    lines += [f"| {corner} | [{r['table']}] | {r['local_percent']:.3f} | {r['pad']:.4f} | "
+              f"{abs(r['i_ibis'] - r['i_spice']) * 1e3:.5f} | {scatter * 1e3:.5f} |" for corner, r, scatter in offgrid]
 
     lines += ["", "## C_comp", "",
               "C_comp is Im(Y)/(2 pi f) of the pad at 10 MHz with OE_N high, biased at VDDIO/2. The netlist has "
