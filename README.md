@@ -111,8 +111,8 @@ of 25 ns for the edges that the fixture helps, and 20 ns for the playback loads.
 What is left comes from the tighter transient limits that the step-halving run
 asked for and from the true DC checks of the ramp pairs. The budget's 10
 minutes for faults are not spent yet, since the faults are not built. A clean
-`.ci/run` at commit b60ad42, held to two cores with taskset, spent 1859 s
-(31 minutes) in `make check` and ended in SIGNOFF PASS.
+`.ci/run` at commit 2545853, held to two cores with taskset, spent 934 s
+(16 minutes) in `make check` and ended in SIGNOFF PASS.
 
 ## What the machine needs
 
