@@ -1,10 +1,10 @@
 # dm110_fast sample results
 
-Written by `ubis report` from the build of `.ci/run on a clean clone at 2545853, held to two cores`, at commit a7110f3, with ngspice-45, on 2026-12-20. Run the same to renew it.
+Written by `ubis report` from the build of `.ci/run on a clean clone at 2545853, held to two cores`, at commit f642809, with ngspice-45, on 2026-12-20. Run the same to renew it.
 
 ## Playback
 
-Time figures are the difference in time to Vmeas over max(5%, 2 ps), so 1.0 is the bound. Currents are shares of the largest current of the table that governs the point, whose bound is 3%, and the local column gives the same errors of the driving states between 0 and VDDIO as shares of the current there. The fixture replay is a share of the swing, held to 1% by the project's tests. The timing-load margin is the least distance of the levels before and after an edge from Vmeas in the file's own timing load, as a share of the swing (at least 0.1). The last column compares the transistor ramp pair with true DC at ten points a state, as a share of the governing table's largest current (at most 0.1%).
+Time figures are the difference in time to Vmeas over max(5%, 2 ps), so 1.0 is the bound. Currents are shares of the largest current of the table that governs the point, whose bound is 3%, and the local column gives the same errors of the driving states between 0 and VDDIO as shares of the current there. The scatter beside it is the largest difference of that state's ramp pair from true DC at the ten check points of extraction. The fixture replay is a share of the swing, held to 1% by the project's tests. The timing-load margin is the least distance of the levels before and after an edge from Vmeas in the file's own timing load, as a share of the swing (at least 0.1). The last column compares the transistor ramp pair with true DC at ten points a state, as a share of the governing table's largest current (at most 0.1%).
 
 | Corner | Time ratio | Current (%) | Local current, 0 to VDDIO (%) | Scatter (mA) | Fixture (%) | Timing-load margin | Ramp against DC (%) |
 |---|---|---|---|---|---|---|---|
