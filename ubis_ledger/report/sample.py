@@ -74,7 +74,8 @@ def write_report(build, out, model, run_name):
         "are shares of the largest current of the table that governs the point, whose bound is 3%, and the "
         "local column gives the same errors of the driving states between 0 and VDDIO as shares of the current "
         "there. The scatter beside it is the largest difference of that state's ramp pair from true DC at the "
-        "ten check points of extraction. The fixture replay is a share of the swing, held to 1% by the project's tests. The timing-load margin is the least "
+        "ten check points of extraction. The fixture replay is a share of the swing, held to 1% by the "
+        "project's tests. The timing-load margin is the least "
         "distance of the levels before and after an edge from Vmeas in the file's own timing load, as a share "
         "of the swing (at least 0.1). The last column compares the transistor ramp pair with true DC at ten "
         "points a state, as a share of the governing table's largest current (at most 0.1%).",
