@@ -208,8 +208,9 @@ Found in the repair of the switching coefficients
 
 The review of the first cells found a negative Ku in the dead time at ss and a
 drawn load whose falling edge crossed Vmeas 316 ps early at tt. These runs
-found the causes. All were made at the build of that repair, with the
-project's pad deck.
+found the causes. The solves and playbacks used the models that ``make
+models`` writes at c8cc711, where the review found the misses, and the
+transistor runs used the prepared netlist with the project's pad deck.
 
 .. list-table::
    :header-rows: 1
