@@ -19,19 +19,24 @@ run covers it now. A finding whose part is not built yet names its row in
      - Three corners reduced to 100 rows each and merged on the union of their
        grids give 120 to 300 rows, so the merge stops for every model.
      - high
-     - The fine data of all corners is merged first and reduced once. The
-       reduction (``extract/reduce.py``) already picks rows for several columns
-       at once. Each corner is written as its own file for now.
-     - Pending as ``file:merged_corners``, with the merge edit.
+     - The fine data of all corners is put on one grid per table and reduced
+       once, over all three columns, with every corner's knee windows. Each
+       waveform gets one time grid in the same way, and its window doubles at
+       all corners together. The three single-corner files on that grid are
+       joined row by row by the merge edit into ``build/models/gpiov2.ibs``.
+     - ``tests/test_shared_grid.py``, and ``tests/test_sample.py`` on the
+       merged file of ``make models`` (row counts, windows and transitions of
+       every column).
    * - 2
      - A pad sweep of -5.5 V to 11 V leaves NA in end rows of the typ and min
        columns of [Pullup] and the clamps.
      - high
      - Every table has one axis for all corners, fixed by the 5.5 V supply, and
        each corner's pad is swept from VDDIO - 11 V to 11 V (down to -8 V at ss).
-     - ``tests/test_sample.py`` checks numbers in every first and last row and
-       the fixed axes at tt, ss and ff. The sweep rule of the checker is pending
-       as ``check:sweep``.
+     - ``tests/test_sample.py`` checks numbers in every first and last row of
+       every column, the fixed axes, and the ss sweep from -8 V with finite
+       currents there. The sweep rule of the checker is pending as
+       ``check:sweep``.
    * - 3
      - dm100 and dm101 have flat fixtures into 50 ohm to their own rail, the
        two-equation solve is singular, and no time figure exists.

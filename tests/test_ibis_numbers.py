@@ -1,6 +1,9 @@
+from decimal import Decimal
+
 import pytest
 
 from ubis_ledger.ibis import IbisNumberError, Number, parse_number
+from ubis_ledger.ibis.numbers import decimal_of, from_decimal
 
 
 @pytest.mark.parametrize("text, value", [
@@ -51,3 +54,25 @@ def test_of_rounds_value_to_its_text():
 
 def test_equality_compares_text():
     assert Number(1.0, "1") != Number(1.0, "1.0")
+
+
+@pytest.mark.parametrize("text, letter, written", [
+    ("0.0335", "m", "33.5m"), ("33.5mA", "", "0.0335"), ("1.00p", "f", "1000f"), ("-2.5k", "M", "-0.0025M"),
+    ("1.5e-3m", "u", "1.5u"), ("0", "n", "0n"),
+])
+def test_rewrite_with_a_scale_letter_keeps_the_value(text, letter, written):
+    number = parse_number(text)
+    rewritten = from_decimal(decimal_of(number), letter)
+    assert rewritten.text == written
+    assert rewritten.value == number.value
+
+
+def test_exact_decimal_of_a_token():
+    assert decimal_of(parse_number("33.5mA")) == Decimal("0.0335")
+    assert decimal_of(parse_number("NA")) is None
+    assert from_decimal(None) == Number(None, "NA")
+
+
+def test_unknown_scale_letter_raises():
+    with pytest.raises(IbisNumberError):
+        from_decimal(Decimal("1"), "x")

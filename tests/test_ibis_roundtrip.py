@@ -2,11 +2,15 @@ from pathlib import Path
 
 import pytest
 
-from ubis_ledger.ibis import (Component, IbisFile, IbisParseError, IbisWriteError, IVTable, Model, ModelSelector,
-                              Number, Pin, Ramp, Row, Triple, Waveform, parse_file, parse_text, raw_keywords,
-                              write_text)
+from ubis_ledger.ibis import (Component, IbisFile, IbisWriteError, IVTable, Model, ModelSelector, Note, Number,
+                              Pin, RawBlock, Ramp, Row, Triple, Waveform, parse_file, parse_text, raw_keywords,
+                              unmodelled, write_text)
 
-CASE = Path(__file__).parent / "cases" / "ibis" / "single_corner.ibs"
+TESTS = Path(__file__).parent
+CASES = TESTS / "cases" / "ibis"
+SINGLE = CASES / "single_corner.ibs"
+EVERY = CASES / "every_keyword.ibs"
+FILES = sorted([*CASES.rglob("*.ibs"), *(TESTS / "fixtures" / "ibis").rglob("*.ibs")])
 
 
 def triple(typ, low=None, high=None):
@@ -30,29 +34,46 @@ def built_file():
         rising=[Waveform({"R_fixture": Number.of(50.0), "V_fixture": Number.of(v)}, rows(8)) for v in (0.0, 3.3)],
         falling=[Waveform({"R_fixture": Number.of(50.0), "V_fixture": Number.of(v)}, rows(8)) for v in (0.0, 3.3)],
         model_spec={"Vmeas": triple(1.65)},
+        raw_blocks=[RawBlock(["[Receiver Thresholds]", "Vth = 1.65", "", "Vinh_ac = 2.0"])],
+        notes={"Pulldown": Note(("| pull-down",), "| remark")},
     )
+    model.tables["Pulldown"].rows[0].comments = ("| Voltage  I(typ)  I(min)  I(max)",)
     return IbisFile(
         header={"IBIS Ver": "5.1", "Comment Char": "|_char", "File Name": "built.ibs",
-                "Notes": ["Typical corner only.", "", "| kept as a note line"]},
+                "Notes": ["Typical corner only.", "", "Second paragraph."]},
         components=[Component("sky130_fd_io__top_gpiov2", "SkyWater",
                               {"R_pkg": triple(0.2), "C_pkg": Triple(Number.of(5e-13), Number.of(None),
                                                                      Number(1e-12, "1.0pF"))},
                               [Pin("PAD", "PAD", "gpiov2_pad")])],
         selectors=[ModelSelector("gpiov2_pad", [("dm110_fast", "strong push-pull, fast slew")])],
         models=[model],
-        raw_blocks=[["[Receiver Thresholds]", "Vth = 1.65", "", "Vinh_ac = 2.0"]],
+        raw_blocks=[RawBlock(["[Submodel]  clamp", "Submodel_type  Dynamic_clamp", "[Pulldown]", "0.0 0 0 0"])],
+        notes={"Notes": Note(("| |IQ lines stand here",))},
     )
 
 
-def test_case_file_round_trip():
-    text = CASE.read_text()
-    ibis = parse_file(CASE)
-    assert write_text(ibis) == text
-    assert parse_text(write_text(ibis)) == ibis
+@pytest.mark.parametrize("path", FILES, ids=lambda path: str(path.relative_to(TESTS)))
+def test_round_trip_is_exact_in_both_senses(path):
+    ibis = parse_file(path)
+    text = write_text(ibis)
+    assert parse_text(text) == ibis
+    assert write_text(parse_text(text)) == text
+
+
+def test_single_corner_case_is_written_back_byte_for_byte():
+    assert write_text(parse_file(SINGLE)) == SINGLE.read_text()
+
+
+def test_built_file_round_trip():
+    ibis = built_file()
+    text = write_text(ibis)
+    assert parse_text(text) == ibis
+    assert write_text(parse_text(text)) == text
+    assert raw_keywords(parse_text(text)) == ["Submodel", "Receiver Thresholds"]
 
 
 def test_case_file_content():
-    ibis = parse_file(CASE)
+    ibis = parse_file(SINGLE)
     assert ibis.header["IBIS Ver"] == "5.1"
     assert len(ibis.header["Notes"]) == 2
     assert ibis.components[0].pins == [Pin("PAD", "PAD", "gpiov2_pad")]
@@ -62,52 +83,89 @@ def test_case_file_content():
     assert model.model_type == "I/O"
     assert model.c_comp.values() == (1.567e-12, None, None)
     assert list(model.tables) == ["Pulldown", "Pullup", "GND Clamp", "POWER Clamp"]
-    assert model.tables["Pulldown"].rows[3] == Row(*(Number.of(v) for v in (1.65, 0.0365907, 0.026331, 0.0448102)))
+    row = model.tables["Pulldown"].rows[3]
+    assert (row.x, row.typ, row.min, row.max) == tuple(Number.of(v) for v in (1.65, 0.0365907, 0.026331, 0.0448102))
     assert model.ramp.dv_dt_r == ["1.98/0.412n", "1.75/0.58n", "2.21/0.33n"]
     assert [w.fixture["V_fixture"].value for w in model.rising + model.falling] == [0.0, 3.3, 0.0, 3.3]
     assert model.model_spec["Vmeas"] == Triple(Number(1.65, "1.65"), Number(None, "NA"), Number(None, "NA"))
-    assert ibis.raw_blocks == []
+    assert unmodelled(ibis) == []
 
 
-def test_built_file_round_trip():
+def test_every_keyword_case_content():
+    ibis = parse_file(EVERY)
+    assert list(ibis.header) == ["IBIS Ver", "Comment Char", "File Name", "File Rev", "Date", "Source", "Notes",
+                                 "Disclaimer", "Copyright"]
+    component = ibis.components[0]
+    assert component.pins[0] == Pin("A1", "PAD", "case_selector", Number(0.1, "0.1"), Number(1e-9, "1.0n"),
+                                    Number(2e-13, "0.2p"))
+    assert component.pins[3].r_pin is None and component.pins[3].remark == "| no RLC columns on this row"
+    assert component.package["L_pkg"].values() == (2e-9, 1.5e-9, 2.5e-9)
+
+    strong, weak = ibis.models
+    assert strong.rref == Number(50.0, "0.05kOhm")
+    assert strong.temperature_range.values() == (25.0, 100.0, -40.0)
+    assert list(strong.references) == ["Pullup Reference", "Pulldown Reference", "POWER Clamp Reference",
+                                       "GND Clamp Reference"]
+    assert strong.tables["Pulldown"].rows[4].min == Number(None, "NA")
+    assert strong.rising[0].fixture["L_dut"].value == 1e-9
+    assert strong.rising[1].fixture["V_fixture_max"].value == 3.6
+    assert strong.ramp.dv_dt_f == ["1.97/0.387n", "NA", "2.20/0.31n"]
+    assert strong.other_subparameters == {"C_comp_pullup": "C_comp_pullup  0.5pF  0.4pF  0.6pF"}
+    assert list(weak.tables) == ["GND Clamp", "POWER Clamp"]
+
+    # the submodel keeps its own [Pulldown], and no raw block moves to another scope
+    assert "Pulldown" not in weak.tables
+    assert unmodelled(ibis) == ["[Receiver Notes]", "[Submodel]", "[Diff Pin] in [Component] case_chip",
+                                "C_comp_pullup in [Model] strong", "[Driver Schedule] in [Model] strong",
+                                "[Receiver Thresholds] in [Model] weak"]
+
+
+def test_comments_are_kept_in_order_and_count_in_equality():
+    ibis = parse_file(EVERY)
+    strong = ibis.model("strong")
+    assert ibis.notes["IBIS Ver"] == Note(("| Hand-written test input. Every keyword the data model holds appears, "
+                                           "with",
+                                           "| comments wherever IBIS lets them stand and values that differ by "
+                                           "column."), "| the version the case follows")
+    assert ibis.notes["Disclaimer"].comments == ("| a comment between header keywords",)
+    assert strong.notes["Vinl"].comments == ("| thresholds and timing load",)
+    assert strong.tables["Pullup"].rows[2].comments == ("| the table runs against the pullup reference",)
+    assert strong.tables["Pulldown"].rows[2].remark == "| near Vmeas"
+    assert ibis.notes["after End"].comments == ("| a comment after the end",)
+
+    changed = parse_text(EVERY.read_text().replace("| near Vmeas", "| near Vmeas, changed"))
+    assert changed != ibis
+    moved = parse_text(EVERY.read_text().replace("| the table runs against the pullup reference\n", ""))
+    assert moved != ibis
+
+
+def test_equal_content_compares_equal_and_layout_does_not_count():
+    text = EVERY.read_text()
+    assert parse_text(text) == parse_text(text.replace("[Model]  weak", "[Model]     weak"))
+    assert parse_text(text) != parse_text(text.replace("54.2mA", "54.3mA"))
+    assert parse_text(text) != parse_text(text.replace("54.2mA", "0.0542"))
+
+
+def test_keyword_order_is_kept():
+    text = write_text(parse_file(EVERY))
+    assert text.index("[Driver Schedule]") > text.index("[Model Spec]")
+    assert text.index("[Receiver Thresholds]") < text.index("[GND Clamp]\n-3.3  -18.1mA")
+    assert text.index("[Receiver Notes]") < text.index("[Component]")
+
+
+def test_file_level_raw_block_cannot_land_in_a_model():
     ibis = built_file()
-    text = write_text(ibis)
-    assert parse_text(text) == ibis
-    assert write_text(parse_text(text)) == text
-    assert raw_keywords(parse_text(text)) == ["Receiver Thresholds"]
+    ibis.raw_blocks.append(RawBlock(["[Receiver Notes]", "text"]))
+    ibis.order = ["header IBIS Ver", "model 0", "raw 1"]
+    with pytest.raises(IbisWriteError, match="read back into it"):
+        write_text(ibis)
 
 
-def test_unknown_keywords_are_kept():
-    text = CASE.read_text().replace("[Ramp]", "[Driver Schedule]\n| no rows\n\n[Ramp]")
-    ibis = parse_text(text)
-    assert raw_keywords(ibis) == ["Driver Schedule"]
-    assert ibis.raw_blocks == [["[Driver Schedule]", "| no rows"]]
-
-
-def replace_line(old, new):
-    def edit(text):
-        assert old in text
-        return text.replace(old, new, 1), text[:text.index(old)].count("\n") + 1
-    return edit
-
-
-def drop_end(text):
-    return text.replace("[End]\n", ""), text.count("\n") - 1
-
-
-@pytest.mark.parametrize("edit, found", [
-    (replace_line("R_load = 50", "R_load =\t50"), "tab"),
-    (replace_line("[File Rev]      0.1", "[File Rev]      0.1".ljust(81, "x")), "81 characters"),
-    (replace_line("-4.20117e-02", "-4.2.0117e-02"), "'-4.2.0117e-02' is not a number"),
-    (replace_line("  -1.03311e-01\n", "\n"), "3 columns"),
-    (drop_end, "without [End]"),
-])
-def test_errors_name_the_line(edit, found):
-    text, number = edit(CASE.read_text())
-    with pytest.raises(IbisParseError) as error:
-        parse_text(text, "single_corner.ibs")
-    assert f"single_corner.ibs line {number}:" in str(error.value)
-    assert found in str(error.value)
+def test_raw_block_that_opens_a_section_stays_at_file_level():
+    ibis = built_file()
+    ibis.models[0].raw_blocks.append(RawBlock(["[Submodel]  inside", "Submodel_type  Dynamic_clamp"]))
+    with pytest.raises(IbisWriteError, match="file level"):
+        write_text(ibis)
 
 
 @pytest.mark.parametrize("table_rows, waveform_rows", [(101, 10), (10, 1001)])
@@ -125,3 +183,29 @@ def test_rows_at_the_limits_are_written():
     ibis.models[0].tables["Pulldown"] = IVTable(rows(100))
     ibis.models[0].rising[0].rows = rows(1000)
     assert parse_text(write_text(ibis)) == ibis
+
+
+def set_header(name, value):
+    return lambda ibis: ibis.header.__setitem__(name, value)
+
+
+def set_row(row):
+    return lambda ibis: ibis.models[0].tables["Pullup"].rows.__setitem__(0, row)
+
+
+@pytest.mark.parametrize("change, found", [
+    (set_header("Notes", ["[Pin] looks like a keyword"]), "read back"),
+    (set_header("Notes", ["| looks like a comment"]), "read back"),
+    (set_header("File Rev", "0.1 | x"), "without |"),
+    (set_header("File Rev", ["0.1", "0.2"]), "takes one line"),
+    (set_header("Source", "x" * 80), "characters"),
+    (lambda ibis: ibis.models[0].notes.__setitem__("Pullup", Note(("not a comment",))), "starting with |"),
+    (set_row(Row(Number(None, "NA"), Number.of(0.0), Number.of(0.0), Number.of(0.0))), "NA in its first column"),
+    (set_row(Row(Number(1.0, "2.0"), Number.of(0.0), Number.of(0.0), Number.of(0.0))), "but value"),
+], ids=["keyword text", "comment text", "bar in value", "lines in one-line keyword", "long line",
+        "comment without bar", "NA first column", "text against value"])
+def test_writer_refuses_what_would_read_back_otherwise(change, found):
+    ibis = built_file()
+    change(ibis)
+    with pytest.raises(IbisWriteError, match=found):
+        write_text(ibis)

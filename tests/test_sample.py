@@ -3,62 +3,109 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ubis_ledger.extract.corners import choose_header
+from ubis_ledger.extract.corners import IBIS_COLUMN, choose_header
 from ubis_ledger.extract.dc import AXES
 from ubis_ledger.extract.modes import CI_SAMPLE, drive_mode
 from ubis_ledger.extract.models import read_fine_data
 from ubis_ledger.ibis import parse_file
 from ubis_ledger.playback.bench import Bench
 from ubis_ledger.playback.driver import driver_subckt, table_current
-from ubis_ledger.playback.switching import waveform_points
+from ubis_ledger.playback.switching import fixture_of, waveform_points
 from ubis_ledger.report.sample import local_rows
 from ubis_ledger.spice.runner import Run, execute, run_all
 
 BUILD = Path(__file__).parents[1] / "build" / "models"
 CORNERS = ("tt", "ss", "ff")
+COLUMNS = ("typ", "min", "max")
 FIXTURE_LIMIT_PCT = 1.0
 
 
-def written(corner):
-    path = BUILD / corner / f"gpiov2_{corner}.ibs"
+def read(path):
     if not path.exists():
         pytest.fail(f"{path} is missing; 'make models' writes the CI sample before these tests run")
     return parse_file(path)
+
+
+def merged():
+    return read(BUILD / "gpiov2.ibs")
+
+
+def single(corner):
+    return read(BUILD / corner / f"gpiov2_{corner}.ibs")
 
 
 def fine_windows(corner, model, table):
     return read_fine_data(BUILD / corner / f"{model}_dc.npz")[table][2]
 
 
-@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", CI_SAMPLE)
-def test_written_tables_keep_the_row_rules(corner, name):
-    model = written(corner).model(name)
+def test_merged_tables_keep_the_row_rules_in_every_column(name):
+    model = merged().model(name)
     assert set(model.tables) == {"Pulldown", "Pullup", "GND Clamp", "POWER Clamp"}
     for keyword, table in model.tables.items():
         voltage = table.voltage
-        typ = table.column("typ")
         assert len(voltage) <= 100
         assert (voltage[0], voltage[-1]) == pytest.approx(AXES[keyword][:2], abs=1e-9)
-        assert not np.isnan(typ[0]) and not np.isnan(typ[-1])
-        for low, high in fine_windows(corner, name, keyword):
-            inside = np.count_nonzero((voltage >= low) & (voltage <= high))
-            assert inside >= 10, f"[{keyword}] window {low:.4f} to {high:.4f} V holds {inside} rows"
-    waveforms = model.rising + model.falling
+        for corner in CORNERS:
+            column = table.column(IBIS_COLUMN[corner])
+            assert not np.isnan(column[0]) and not np.isnan(column[-1]), f"[{keyword}] {corner}"
+            for low, high in fine_windows(corner, name, keyword):
+                inside = np.count_nonzero((voltage >= low) & (voltage <= high))
+                assert inside >= 10, f"[{keyword}] {corner} window {low:.4f} to {high:.4f} V holds {inside} rows"
     assert len(model.rising) == 2 and len(model.falling) == 2
-    for waveform in waveforms:
-        t, v = waveform_points(waveform, "typ")
-        assert len(t) <= 1000
-        share = (v - v[0]) / (v[-1] - v[0])
-        across = np.count_nonzero((share >= 0.1) & (share <= 0.9))
-        assert across >= 10, f"{across} rows across a transition"
+    for waveform in model.rising + model.falling:
+        assert len(waveform.rows) <= 1000
+        for column in COLUMNS:
+            t, v = waveform_points(waveform, column)
+            share = (v - v[0]) / (v[-1] - v[0])
+            across = np.count_nonzero((share >= 0.1) & (share <= 0.9))
+            assert across >= 10, f"{across} rows across a transition of the {column} column"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", CI_SAMPLE)
+def test_merged_column_holds_its_single_corner_file(corner, name):
+    column = IBIS_COLUMN[corner]
+    model = merged().model(name)
+    own = single(corner).model(name)
+    for keyword, table in model.tables.items():
+        assert np.array_equal(table.voltage, own.tables[keyword].voltage)
+        assert np.array_equal(table.column(column), own.tables[keyword].column("typ")), f"[{keyword}]"
+    for waveform, own_waveform in zip(model.rising + model.falling, own.rising + own.falling):
+        assert np.array_equal(waveform.time, own_waveform.time)
+        assert np.array_equal(waveform.column(column), own_waveform.column("typ"))
+        assert fixture_of(waveform, column) == fixture_of(own_waveform, "typ")
+    assert getattr(model.voltage_range, column).value == own.voltage_range.typ.value
+
+
+@pytest.mark.parametrize("name", CI_SAMPLE)
+def test_merged_ccomp_holds_the_smallest_and_largest_corner(name):
+    values = [single(corner).model(name).c_comp.typ.value for corner in CORNERS]
+    ccomp = merged().model(name).c_comp
+    assert ccomp.typ.value == values[0]
+    assert (ccomp.min.value, ccomp.max.value) == (min(values), max(values))
+
+
+def test_ss_sweep_starts_at_vddio_less_11_volts_and_converges_there():
+    corner = choose_header("ss")
+    fine = read_fine_data(BUILD / "ss" / f"{CI_SAMPLE[0]}_dc.npz")
+    pad = corner.vddio - 11.0
+    assert pad == pytest.approx(-8.0)
+
+    # [GND Clamp] is on the pad axis, [Pullup] on VDDIO less the pad
+    clamp_x, clamp_y, _ = fine["GND Clamp"]
+    pullup_x, pullup_y, _ = fine["Pullup"]
+    assert clamp_x[0] == pytest.approx(pad, abs=1e-9)
+    assert corner.vddio - pullup_x[-1] == pytest.approx(pad, abs=1e-9)
+    assert np.isfinite(clamp_y[0]) and np.isfinite(pullup_y[-1])
+    assert clamp_y[0] < -1.0, f"the ground clamp carries {clamp_y[0]:.3f} A at {pad} V"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("name", CI_SAMPLE)
 def test_fixture_replay_within_one_percent(corner, name, tmp_path):
-    model = written(corner).model(name)
-    bench = Bench(drive_mode(name), choose_header(corner), model, "typ", None, tmp_path)
+    model = merged().model(name)
+    bench = Bench(drive_mode(name), choose_header(corner), model, IBIS_COLUMN[corner], None, tmp_path)
     run_all(bench.plan(("fixture",)), quiet=True)
     rows = bench.fixture_rows()
     assert len(rows) == 4
@@ -67,7 +114,7 @@ def test_fixture_replay_within_one_percent(corner, name, tmp_path):
 
 
 def test_written_pullup_into_50_ohm_matches_the_load_line(tmp_path):
-    model = written("tt").model(CI_SAMPLE[0])
+    model = merged().model(CI_SAMPLE[0])
     vcc = model.voltage_range.typ.value
 
     # By hand from the written rows: bisect I(V) + V/50 = 0, with the pull-up

@@ -12,8 +12,8 @@ from .spice.deck import DeckError
 from .spice.prep import PrepError
 from .spice.runner import RunError
 
-ERRORS = (CornerError, DeckError, ExtractionError, FileNotFoundError, IbisError, ModeError, PlaybackError,
-          PrepError, RampError, RunError, RuntimeError)
+ERRORS = (CornerError, DeckError, ExtractionError, FileExistsError, FileNotFoundError, IbisError, ModeError,
+          PlaybackError, PrepError, RampError, RunError, RuntimeError, ValueError)
 
 KIT_NETLIST = "libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"
 
@@ -30,10 +30,11 @@ def command_prep(args):
 
 def command_models(args):
     from .extract.models import extract_all
-    results, wall = extract_all(samples(args.sample), args.corners.split(","), Path(args.build))
-    for name, (path, costs) in sorted(results.items()):
+    written, merged, wall = extract_all(samples(args.sample), Path(args.build))
+    for name, (path, costs) in written.items():
         minutes = sum(c["run_seconds"] for c in costs) / 60
         print(f"{name}: {path} ({minutes:.1f} minutes of ngspice runs)")
+    print(f"tt, ss and ff merged: {merged}")
     print(f"models written in {wall / 60:.1f} minutes")
     return 0
 
@@ -55,6 +56,84 @@ def command_report(args):
     return 0
 
 
+def read_ibis(path):
+    from .ibis import parse_file
+    return parse_file(path)
+
+
+def write_ibis(ibis_file, out, inputs, removed_summary=0):
+    """Write an edit's result to a new file, never over one of its inputs."""
+    from .ibis import unmodelled, write_text
+    out = Path(out)
+    if any(out.resolve() == Path(source).resolve() for source in inputs):
+        raise FileExistsError(f"{out} is an input of this command; write the result to a new file")
+    text = write_text(ibis_file)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"wrote {out}")
+    for entry in unmodelled(ibis_file):
+        print(f"kept as text, not modelled: {entry}")
+    if removed_summary:
+        print(f"removed the |IQ summary ({removed_summary} lines), since the model data changed; "
+              f"run ubis check to write it again")
+    name = ibis_file.header.get("File Name")
+    if isinstance(name, str) and name.lower() != out.name.lower():
+        print(f"note: [File Name] is {name} and the file is {out.name}; ubis edit header --set "
+              f"'File Name={out.name.lower()}' makes them agree")
+    return 0
+
+
+def iq_lines(ibis_file):
+    from .ibis.edits import IQ_MARK
+    return sum(1 for note in ibis_file.notes.values() for line in note.comments if line.lstrip().startswith(IQ_MARK))
+
+
+def command_fmt(args):
+    return write_ibis(read_ibis(args.file), args.out, [args.file])
+
+
+def command_subset(args):
+    from .ibis import subset
+    source = read_ibis(args.file)
+    replacements = dict(pair_of(text, "--replace", "OLD=NEW") for text in args.replace)
+    result = subset(source, [name for name in args.keep.split(",") if name], replacements)
+    return write_ibis(result, args.out, [args.file], iq_lines(source) - iq_lines(result))
+
+
+def command_merge(args):
+    from .ibis import merge
+    sources = [read_ibis(path) for path in (args.typ, args.min, args.max)]
+    result = merge(*sources)
+    return write_ibis(result, args.out, [args.typ, args.min, args.max], iq_lines(sources[0]) - iq_lines(result))
+
+
+def command_scale(args):
+    from .ibis import scale
+    source = read_ibis(args.file)
+    result = scale(source, args.model, args.table, args.column, args.factor, args.letter, args.index)
+    return write_ibis(result, args.out, [args.file], iq_lines(source) - iq_lines(result))
+
+
+def command_header(args):
+    from .ibis import set_header
+    values = {}
+    for text in args.set:
+        name, value = pair_of(text, "--set", "KEYWORD=VALUE")
+        if value.startswith("@"):
+            value = Path(value[1:]).read_text()
+        values[name] = value
+    if not values:
+        raise ValueError("give at least one --set KEYWORD=VALUE")
+    return write_ibis(set_header(read_ibis(args.file), values), args.out, [args.file])
+
+
+def pair_of(text, option, form):
+    name, equals, value = text.partition("=")
+    if not equals or not name.strip():
+        raise ValueError(f"{option} {text!r} is not of the form {form}")
+    return name.strip(), value
+
+
 def parser():
     top = argparse.ArgumentParser(prog="ubis", description="IBIS models of the sky130 gpiov2 pad from ngspice runs")
     verbs = top.add_subparsers(dest="verb", required=True)
@@ -67,7 +146,6 @@ def parser():
 
     models = verbs.add_parser("models", help="extract and write the models")
     models.add_argument("--sample", default="ci", help="ci, all, or model names joined by commas")
-    models.add_argument("--corners", default="tt,ss,ff")
     models.add_argument("--build", default="build")
     models.set_defaults(func=command_models)
 
@@ -90,6 +168,49 @@ def parser():
     report.add_argument("--run", default="make check", help="the command whose build is reported")
     report.add_argument("--out", default="doc/sample_report.md")
     report.set_defaults(func=command_report)
+
+    fmt = verbs.add_parser("fmt", help="parse an IBIS file and write it back in the project's layout")
+    fmt.add_argument("file")
+    fmt.add_argument("-o", "--out", required=True)
+    fmt.set_defaults(func=command_fmt)
+
+    edit = verbs.add_parser("edit", help="edit an IBIS file into a new file")
+    edits = edit.add_subparsers(dest="edit", required=True)
+
+    subset = edits.add_parser("subset", help="keep the named [Model]s")
+    subset.add_argument("file")
+    subset.add_argument("--keep", required=True, help="model names joined by commas")
+    subset.add_argument("--replace", action="append", default=[], metavar="OLD=NEW",
+                        help="point selectors and pins that named the removed OLD at NEW")
+    subset.add_argument("-o", "--out", required=True)
+    subset.set_defaults(func=command_subset)
+
+    merge = edits.add_parser("merge", help="join three single-corner files into typ, min and max")
+    merge.add_argument("typ", help="the file whose typ column becomes typ (tt)")
+    merge.add_argument("min", help="the file whose typ column becomes min (ss)")
+    merge.add_argument("max", help="the file whose typ column becomes max (ff)")
+    merge.add_argument("-o", "--out", required=True)
+    merge.set_defaults(func=command_merge)
+
+    scale = edits.add_parser("scale", help="multiply one table column, or write it with another scale letter")
+    scale.add_argument("file")
+    scale.add_argument("--model", required=True)
+    scale.add_argument("--table", required=True, help="Pulldown, Pullup, GND Clamp, POWER Clamp, "
+                                                      "Rising Waveform or Falling Waveform")
+    scale.add_argument("--index", type=int, default=0, help="which waveform of that kind, from 0")
+    scale.add_argument("--column", required=True, help="voltage, time, typ, min or max")
+    how = scale.add_mutually_exclusive_group(required=True)
+    how.add_argument("--factor", help="for example 1e-3 for a table written in mA")
+    how.add_argument("--letter", help="scale letter such as m or u; an empty string writes plain digits")
+    scale.add_argument("-o", "--out", required=True)
+    scale.set_defaults(func=command_scale)
+
+    header = edits.add_parser("header", help="set header keywords")
+    header.add_argument("file")
+    header.add_argument("--set", action="append", default=[], metavar="KEYWORD=VALUE",
+                        help="for example 'File Rev=0.2'; VALUE @PATH reads the text of a file")
+    header.add_argument("-o", "--out", required=True)
+    header.set_defaults(func=command_header)
     return top
 
 

@@ -6,7 +6,7 @@ from ..ibis.model import (Component, IbisFile, IVTable, Model, ModelSelector, Pi
                           Triple, Waveform)
 from ..ibis.numbers import Number
 from .dc import GOVERNING_STATE
-from .reduce import local_allowance, reduce_rows
+from .reduce import local_allowance, reduce_rows, resample
 
 IBIS_VERSION = "5.1"
 TABLE_ROWS = 100
@@ -19,6 +19,8 @@ RAMP_LOAD = 50.0
 REFERENCE_LOAD = 50.0
 TABLE_ORDER = ("Pulldown", "Pullup", "GND Clamp", "POWER Clamp")
 NOTE_WIDTH = 76
+TABLE_HEADING = "| Voltage      I(typ)      I(min)      I(max)"
+WAVEFORM_HEADING = "| time         V(typ)      V(min)      V(max)"
 
 
 def na():
@@ -30,21 +32,31 @@ def single(value):
     return Triple(Number.of(value), na(), na())
 
 
-def reduced_tables(dc, corner):
-    """Each table cut to its rows, with every fine point between 0 and VDDIO held to 1% of its current or
-    the ramp-pair scatter of its state, whichever is larger.
+def shared_tables(results, corners):
+    """Every table of all corners on one grid, as {corner: {table: (x, y)}}.
+
+    Each corner's fine data is put on the union of the corners' points, inside its own data only, and the
+    columns are reduced once. Every window of every corner keeps ten rows, and every fine point between 0
+    and a corner's VDDIO is held to 1% of its current or that corner's ramp-pair scatter, whichever is
+    larger.
 
     The clamps are held there too. They carry only leakage between the rails, which a share of their
     largest current (amperes) never sees, and a row too few there left a phantom current that the
     switching solve paid back in Ku and Kd.
     """
-    tables = {}
+    tables = {corner.name: {} for corner in corners}
     for name in TABLE_ORDER:
-        x, y = dc.tables[name]
-        windows = [(w.low, w.high) for w in dc.windows[name]]
-        allowance = local_allowance(x, y, 0.0, corner.vddio, dc.scatter(GOVERNING_STATE[name]))
-        rows = reduce_rows(x, [y], windows, TABLE_ROWS, ROWS_PER_WINDOW, [allowance])
-        tables[name] = (x[rows], y[rows])
+        axis = np.unique(np.concatenate([results[corner.name].tables[name][0] for corner in corners]))
+        columns, windows, allowances = [], [], []
+        for corner in corners:
+            dc = results[corner.name]
+            column = resample(*dc.tables[name], axis)
+            columns.append(column)
+            windows += [(w.low, w.high) for w in dc.windows[name]]
+            allowances.append(local_allowance(axis, column, 0.0, corner.vddio, dc.scatter(GOVERNING_STATE[name])))
+        rows = reduce_rows(axis, columns, windows, TABLE_ROWS, ROWS_PER_WINDOW, allowances)
+        for corner, column in zip(corners, columns):
+            tables[corner.name][name] = (axis[rows], column[rows])
     return tables
 
 
@@ -56,30 +68,77 @@ def ramp_text(edge):
     return f"{abs(0.6 * swing):.4f}/{(t80 - t20) * 1e9:.4f}n"
 
 
-def model_notes(mode, corner, ccomp):
-    paragraphs = [
+# A number and its unit are joined by this mark while the notes are wrapped, so a line never ends
+# between them.
+JOIN = "\0"
+
+
+def wrapped(paragraphs):
+    return [line.replace(JOIN, " ") for paragraph in paragraphs for line in textwrap.wrap(paragraph, NOTE_WIDTH)]
+
+
+def corner_text(corner):
+    return (f"{corner.name} ({corner.header}, VCCD{JOIN}{corner.vccd:.2f}{JOIN}V, "
+            f"VDDIO{JOIN}{corner.vddio:.2f}{JOIN}V, {corner.temp:g}{JOIN}C)")
+
+
+def modes_text(modes):
+    names = ", ".join(f"{mode.name} (DM={mode.dm}, SLOW={mode.slow})" for mode in modes)
+    return f"drive mode{'s' if len(modes) > 1 else ''} {names}"
+
+
+LIMITS = [
+    "Die-level model: the package values are zero because no package is modelled.",
+    "Vinl and Vinh are not given, because the input thresholds are not extracted yet.",
+]
+
+
+def model_notes(modes, corner, ccomp):
+    return wrapped([
         f"Built by ubis-ledger from ngspice runs of the kit's transistor netlist of {COMPONENT}, "
-        f"drive mode {mode.name} (DM={mode.dm}, SLOW={mode.slow}).",
-        f"Single-corner file: the typ column holds corner {corner.name} ({corner.header}, VCCD "
-        f"{corner.vccd:.2f} V, VDDIO {corner.vddio:.2f} V, {corner.temp:g} C). Min and max columns are NA.",
+        f"{modes_text(modes)}.",
+        f"Single-corner file: the typ column holds corner {corner_text(corner)}. Min and max columns are NA.",
         f"The netlist has no layout parasitics, so C_comp lacks the bond pad's own capacitance "
         f"({ccomp.farads * 1e12:.3f} pF here against {corner.pad_capacitance_pf:.3f} pF for PAD in the kit's "
         f"Liberty of the same corner).",
-        "Die-level model: the package values are zero because no package is modelled.",
-        "Vinl and Vinh are not given, because the input thresholds are not extracted yet.",
-    ]
-    return [line for paragraph in paragraphs for line in textwrap.wrap(paragraph, NOTE_WIDTH)]
+        *LIMITS,
+    ])
 
 
-def build_model(mode, corner, dc, edges, ccomp):
-    tables = {}
-    for name, (x, y) in reduced_tables(dc, corner).items():
-        tables[name] = IVTable([Row(Number.of(a), Number.of(b), na(), na()) for a, b in zip(x, y)])
+def merged_notes(modes, corners, ccomps):
+    """Notes of the three-corner file; corners and ccomps are keyed by IBIS column."""
+    columns = ("typ", "min", "max")
+    typ, low, high = (corner_text(corners[column]) for column in columns)
+    names = ", ".join(corners[column].name for column in columns)
+    values = ", ".join(f"{ccomps[column].farads * 1e12:.3f}" for column in columns)
+    liberty = ", ".join(f"{corners[column].pad_capacitance_pf:.3f}" for column in columns)
+    return wrapped([
+        f"Built by ubis-ledger from ngspice runs of the kit's transistor netlist of {COMPONENT}, "
+        f"{modes_text(modes)}.",
+        f"Each column holds one process corner, with the supplies and temperature of the kit's gpiov2 Liberty "
+        f"header of that corner. The typ column holds {typ}, the min column holds {low}, and the max column "
+        f"holds {high}.",
+        "C_comp is the exception. Its min and max columns hold the smallest and largest C_comp of the three "
+        "corners, as IBIS asks, so they do not follow corner order.",
+        f"The netlist has no layout parasitics, so C_comp lacks the bond pad's own capacitance ({values} pF "
+        f"at {names} against {liberty} pF for PAD in the kit's Liberty of the same corners).",
+        *LIMITS,
+    ])
+
+
+def table_rows(x, y, heading):
+    """Typ-only rows, with the column heading before the first."""
+    return [Row(Number.of(a), Number.of(b), na(), na(), comments=(heading,) if index == 0 else ())
+            for index, (a, b) in enumerate(zip(x, y))]
+
+
+def build_model(mode, corner, tables, edges, ccomp):
+    """One corner's [Model], from its tables on the shared grid and its edges on the shared time grids."""
     rising, falling = [], []
     for edge in edges:
-        rows = [Row(Number.of(edge.time[i]), Number.of(edge.voltage[i]), na(), na()) for i in edge.rows]
         fixture = {"R_fixture": Number.of(edge.fixture.r_fixture), "V_fixture": Number.of(edge.fixture.v_fixture)}
-        (rising if edge.edge == "rising" else falling).append(Waveform(fixture, rows))
+        waveform = Waveform(fixture, table_rows(edge.row_time, edge.row_voltage, WAVEFORM_HEADING))
+        (rising if edge.edge == "rising" else falling).append(waveform)
     ramp_rise = next(e for e in edges if e.edge == "rising" and e.fixture.name == "gnd")
     ramp_fall = next(e for e in edges if e.edge == "falling" and e.fixture.name == "vddio")
     return Model(
@@ -94,7 +153,7 @@ def build_model(mode, corner, dc, edges, ccomp):
         c_comp=single(ccomp.farads),
         temperature_range=single(corner.temp),
         voltage_range=single(corner.vddio),
-        tables=tables,
+        tables={name: IVTable(table_rows(x, y, TABLE_HEADING)) for name, (x, y) in tables.items()},
         ramp=Ramp([ramp_text(ramp_rise), "NA", "NA"], [ramp_text(ramp_fall), "NA", "NA"], Number.of(RAMP_LOAD)),
         rising=rising,
         falling=falling,
@@ -102,7 +161,7 @@ def build_model(mode, corner, dc, edges, ccomp):
     )
 
 
-def build_file(file_name, mode, corner, model, ccomp):
+def build_file(file_name, modes, corner, models, ccomp):
     header = {
         "IBIS Ver": IBIS_VERSION,
         "Comment Char": "|_char",
@@ -110,7 +169,7 @@ def build_file(file_name, mode, corner, model, ccomp):
         "File Rev": "0.1",
         "Source": ["ngspice runs of the sky130 kit's sky130_fd_io__top_gpiov2 netlist,",
                    "made by ubis-ledger"],
-        "Notes": model_notes(mode, corner, ccomp),
+        "Notes": model_notes(modes, corner, ccomp),
         "Disclaimer": ["These models are simulation results, not silicon measurements."],
     }
     package = {name: Triple(Number.of(0.0), na(), na()) for name in ("R_pkg", "L_pkg", "C_pkg")}
@@ -119,5 +178,5 @@ def build_file(file_name, mode, corner, model, ccomp):
         Pin("VDDIO", "VDDIO", "POWER"),
         Pin("VSSIO", "VSSIO", "GND"),
     ])
-    selector = ModelSelector(SELECTOR, [(mode.name, f"DM={mode.dm} SLOW={mode.slow}")])
-    return IbisFile(header, [component], [selector], [model], [])
+    selector = ModelSelector(SELECTOR, [(mode.name, f"DM={mode.dm} SLOW={mode.slow}") for mode in modes])
+    return IbisFile(header, [component], [selector], list(models), [])

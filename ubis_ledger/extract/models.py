@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from ..ibis import write_text
+from ..ibis import parse_file, write_text
+from ..ibis.edits import merge, set_header
 from ..spice.setup import Setup, kit_header
-from .assemble import build_file, build_model
+from .assemble import build_file, build_model, merged_notes, shared_tables
 from .ccomp import check_ccomp_by_ramp, extract_ccomp
 from .corners import corners as kit_corners
 from .dc import AXES, ExtractionError, Pass, extract_dc
@@ -18,59 +19,136 @@ from .waveforms import extract_waveforms, step_halving
 
 # The step-halving run and the second C_comp simulation are made at one corner.
 CHECK_CORNER = "tt"
+CORNERS = ("tt", "ss", "ff")
+MERGED_NAME = "gpiov2.ibs"
 
 BUILD = Path("build")
 
 
-def corner_file(corner, build=BUILD):
-    return build / "models" / corner.name / f"gpiov2_{corner.name}.ibs"
+def corner_file(corner_name, build=BUILD):
+    return build / "models" / corner_name / f"gpiov2_{corner_name}.ibs"
+
+
+def merged_file(build=BUILD):
+    return build / "models" / MERGED_NAME
 
 
 def netlist_path(build=BUILD):
     return (build / "netlist" / "sky130_fd_io__top_gpiov2.sp").resolve()
 
 
-def extract_corner(mode_names, corner, build=BUILD, quiet=False):
-    """All runs of one corner for the named modes, written as one single-corner file."""
+def side_by_side(jobs):
+    """Each job of {label: function} in its own thread, as {label: result}; failures are reported together."""
+    results, errors = {}, {}
+
+    def one(label):
+        try:
+            results[label] = jobs[label]()
+        except Exception as error:  # reported with the others below
+            errors[label] = error
+
+    threads = [threading.Thread(target=one, args=(label,)) for label in jobs]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if errors:
+        lines = [f"{label}: {error}" for label, error in errors.items()]
+        raise RuntimeError("extraction failed\n" + "\n".join(lines))
+    return {label: results[label] for label in jobs}
+
+
+def extract_all(mode_names, build=BUILD, quiet=False):
+    """The three corners on one grid per table and waveform, written as three single-corner files and
+    merged into one.
+
+    The DC passes and C_comp of the corners run side by side, then the waveforms of all corners share the
+    pool, then the checks made at one corner. The process-wide run limit keeps the cores shared.
+    """
     netlist = netlist_path(build)
     if not netlist.exists():
         raise FileNotFoundError(f"{netlist} is missing; run 'ubis prep' first")
-    setup = Setup(kit_header(corner), netlist, (build / "runs").resolve())
-    out = corner_file(corner, build)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    models = []
-    costs = []
-    for name in mode_names:
-        mode = drive_mode(name)
-        dc = extract_dc(mode, corner, setup, quiet)
-        edges, wave_cost = extract_waveforms(mode, corner, setup, dc.currents, quiet)
-        ccomp, ccomp_cost = extract_ccomp(mode, corner, setup, quiet)
-        halving = ramp = None
-        if corner.name == CHECK_CORNER:
-            halving, halving_cost = step_halving(mode, corner, setup, edges, quiet)
-            ramp, ramp_cost = check_ccomp_by_ramp(mode, corner, setup, ccomp, quiet)
-            wave_cost = merge_costs(wave_cost, halving_cost)
-            ccomp_cost = merge_costs(ccomp_cost, ramp_cost)
-        model = build_model(mode, corner, dc, edges, ccomp)
-        models.append((mode, model, ccomp))
-        costs += [dict(asdict(p), model=name, corner=corner.name) for p in dc.passes + [wave_cost, ccomp_cost]]
-        save_fine_data(out.parent / f"{name}_dc.npz", dc)
-        summary = {"model": name, "corner": corner.name, "ccomp_pf": ccomp.farads * 1e12,
-                   "ccomp_phase_degrees": ccomp.phase_degrees,
-                   "liberty_pad_pf": corner.pad_capacitance_pf, "step_halving": halving,
-                   "ccomp_ramp": ramp,
-                   "ramp_against_dc": [asdict(v) for v in dc.validations],
-                   "windows": {t: [[w.low, w.high] for w in ws] for t, ws in dc.windows.items()}}
-        (out.parent / f"{name}_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
-    mode, model, ccomp = models[0]
-    ibis = build_file(out.name, mode, corner, model, ccomp)
-    ibis.models = [m for _, m, _ in models]
-    ibis.selectors[0].entries = [(m.name, f"DM={m.dm} SLOW={m.slow}") for m, _, _ in models]
-    out.write_text(write_text(ibis))
-    (out.parent / "costs.json").write_text(json.dumps(costs, indent=1) + "\n")
+    chosen = kit_corners(CORNERS)
+    setups = {corner.name: Setup(kit_header(corner), netlist, (build / "runs").resolve()) for corner in chosen}
+    modes = [drive_mode(name) for name in mode_names]
+    folders = {corner.name: corner_file(corner.name, build).parent for corner in chosen}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+
+    # DC and C_comp, corners side by side
+    def corner_work(corner):
+        setup = setups[corner.name]
+        return {mode.name: (extract_dc(mode, corner, setup, quiet), *extract_ccomp(mode, corner, setup, quiet))
+                for mode in modes}
+
+    first = side_by_side({corner.name: (lambda corner=corner: corner_work(corner)) for corner in chosen})
+    for corner in chosen:
+        for mode in modes:
+            save_fine_data(folders[corner.name] / f"{mode.name}_dc.npz", first[corner.name][mode.name][0])
+
+    check = next(corner for corner in chosen if corner.name == CHECK_CORNER)
+    models = {corner.name: [] for corner in chosen}
+    costs = {corner.name: [] for corner in chosen}
+    for mode in modes:
+        results = {corner.name: first[corner.name][mode.name][0] for corner in chosen}
+        tables = shared_tables(results, chosen)
+
+        # waveforms, all corners in one pool
+        currents = {name: result.currents for name, result in results.items()}
+        edges, wave_costs = extract_waveforms(mode, chosen, setups, currents, quiet)
+
+        # checks at one corner
+        checks = side_by_side({
+            "step halving": lambda: step_halving(mode, check, setups[check.name], edges[check.name], quiet),
+            "C_comp ramp": lambda: check_ccomp_by_ramp(mode, check, setups[check.name],
+                                                       first[check.name][mode.name][1], quiet),
+        })
+        (halving, halving_cost), (ramp, ramp_cost) = checks.values()
+
+        for corner in chosen:
+            dc, ccomp, ccomp_cost = first[corner.name][mode.name]
+            wave_cost = wave_costs[corner.name]
+            checked = corner.name == CHECK_CORNER
+            if checked:
+                wave_cost = merge_costs(wave_cost, halving_cost)
+                ccomp_cost = merge_costs(ccomp_cost, ramp_cost)
+            models[corner.name].append(build_model(mode, corner, tables[corner.name], edges[corner.name], ccomp))
+            costs[corner.name] += [dict(asdict(p), model=mode.name, corner=corner.name)
+                                   for p in dc.passes + [wave_cost, ccomp_cost]]
+            summary = {"model": mode.name, "corner": corner.name, "ccomp_pf": ccomp.farads * 1e12,
+                       "ccomp_phase_degrees": ccomp.phase_degrees, "liberty_pad_pf": corner.pad_capacitance_pf,
+                       "step_halving": halving if checked else None, "ccomp_ramp": ramp if checked else None,
+                       "ramp_against_dc": [asdict(v) for v in dc.validations],
+                       "windows": {t: [[w.low, w.high] for w in ws] for t, ws in dc.windows.items()}}
+            (folders[corner.name] / f"{mode.name}_summary.json").write_text(json.dumps(summary, indent=1) + "\n")
+
+    # three single-corner files, then the merged one
+    written = {}
+    ccomps = {corner.name: first[corner.name][modes[0].name][1] for corner in chosen}
+    for corner in chosen:
+        out = corner_file(corner.name, build)
+        out.write_text(write_text(build_file(out.name, modes, corner, models[corner.name], ccomps[corner.name])))
+        (out.parent / "costs.json").write_text(json.dumps(costs[corner.name], indent=1) + "\n")
+        written[corner.name] = (out, costs[corner.name])
+        if not quiet:
+            print(f"wrote {out}", file=sys.stderr, flush=True)
+    merged = write_merged(build, chosen, modes, ccomps)
     if not quiet:
-        print(f"wrote {out}", file=sys.stderr, flush=True)
-    return out, costs
+        print(f"wrote {merged}", file=sys.stderr, flush=True)
+    return written, merged, time.monotonic() - start
+
+
+def write_merged(build, chosen, modes, ccomps):
+    """The single-corner files read back and joined by the merge edit, tt under typ, ss min and ff max."""
+    by_column = {corner.column: corner for corner in chosen}
+    parsed = {column: parse_file(corner_file(corner.name, build)) for column, corner in by_column.items()}
+    ibis = merge(parsed["typ"], parsed["min"], parsed["max"])
+    notes = merged_notes(modes, by_column, {column: ccomps[corner.name] for column, corner in by_column.items()})
+    ibis = set_header(ibis, {"File Name": MERGED_NAME, "Notes": notes})
+    out = merged_file(build)
+    out.write_text(write_text(ibis))
+    return out
 
 
 def merge_costs(first, second):
@@ -117,27 +195,3 @@ def read_fine_data(path):
             raise ExtractionError(f"{path}: [{name}] windows are not (low, high) pairs")
         tables[name] = (x, y, windows)
     return tables
-
-
-def extract_all(mode_names, corner_names, build=BUILD, quiet=False):
-    """Corners run side by side; the process-wide run limit keeps the cores shared."""
-    chosen = kit_corners(corner_names)
-    results = {}
-    errors = {}
-
-    def work(corner):
-        try:
-            results[corner.name] = extract_corner(mode_names, corner, build, quiet)
-        except Exception as error:  # reported by corner below
-            errors[corner.name] = error
-
-    start = time.monotonic()
-    threads = [threading.Thread(target=work, args=(c,)) for c in chosen]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if errors:
-        lines = [f"{name}: {error}" for name, error in errors.items()]
-        raise RuntimeError("extraction failed\n" + "\n".join(lines))
-    return results, time.monotonic() - start

@@ -7,6 +7,25 @@ class ReductionError(Exception):
     pass
 
 
+def resample(x, y, points):
+    """A column put on other points of its own axis, linear between its own points.
+
+    A point outside the column's own data is an error, never extrapolated.
+    """
+    x = np.asarray(x, float)
+    y = np.asarray(y, float)
+    points = np.asarray(points, float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 2 or np.any(np.diff(x) <= 0):
+        raise ReductionError("a column needs two or more strictly rising points, each with one value")
+    if not (np.all(np.isfinite(y)) and np.all(np.isfinite(points))):
+        raise ReductionError("a column or its new points hold a value that is not a number")
+    outside = points[(points < x[0]) | (points > x[-1])]
+    if len(outside):
+        raise ReductionError(f"{len(outside)} points lie outside the data from {x[0]:.6g} to {x[-1]:.6g} "
+                             f"(first {outside[0]:.6g}), and a column is never extrapolated")
+    return np.interp(points, x, y)
+
+
 def interpolation_error(x, columns, keep):
     """Largest error of linear interpolation through the kept rows, as a share of each column's largest value."""
     worst = np.zeros(len(x))

@@ -7,7 +7,7 @@ from ..spice.deck import render_deck
 from ..spice.runner import Run, run_all
 from .dc import LATTICE, ExtractionError, Pass
 from .modes import pad_fields
-from .reduce import reduce_rows
+from .reduce import reduce_rows, resample
 
 RAMP = 100e-12
 TIME_STEP = 10e-12
@@ -15,7 +15,8 @@ MAX_STEP = 100e-12
 TRUNCATION = 1.0
 # Where the fixture pulls the pad the way it is going, the pad settles in a
 # couple of nanoseconds (1.4 ns at tt); where the driver must pull against the
-# fixture it takes about 70 ns. Each window doubles until the pad has settled.
+# fixture it takes about 70 ns. Each window doubles until the pad has settled
+# at every corner, so that the corners of one edge and fixture end together.
 WINDOW_WITH_FIXTURE = 25e-9
 WINDOW_AGAINST_FIXTURE = 100e-9
 WINDOW_DOUBLINGS = 3
@@ -23,6 +24,7 @@ SETTLE_SHARE = 0.01
 WAVEFORM_ROWS = 1000
 ROWS_ACROSS_EDGE = 10
 FIXTURE_OHMS = 50.0
+EDGES = ("rising", "falling")
 
 
 @dataclass
@@ -40,7 +42,8 @@ class Edge:
     voltage: np.ndarray
     start_level: float
     end_level: float
-    rows: np.ndarray = None
+    row_time: np.ndarray = None
+    row_voltage: np.ndarray = None
 
 
 def fixtures(mode, corner):
@@ -81,7 +84,7 @@ def edge_run(mode, corner, setup, edge, fixture, window, tag="", max_step=MAX_ST
         "tstep": f"{TIME_STEP:.3g}", "tstop": f"{window:.4g}", "tmax": f"{max_step:.3g}",
         "trtol": f"{trtol:g}"})
     run = Run(label, setup.root / mode.name / corner.name / f"tran_{edge}_{fixture.name}{tag}", deck)
-    run.edge, run.fixture, run.window = edge, fixture, window
+    run.corner, run.edge, run.fixture, run.window = corner, edge, fixture, window
     return run
 
 
@@ -102,41 +105,91 @@ def transition_window(time_points, voltage, start_level, end_level):
     return time_points[above[0]], time_points[below[-1]]
 
 
-def extract_waveforms(mode, corner, setup, currents, quiet=False):
+def measured_edge(run, currents):
+    """One run's edge with its DC levels, and whether it has settled; a first value off its level fails."""
+    before, after = ("low", "high") if run.edge == "rising" else ("high", "low")
+    start_level = dc_level(currents, before, run.fixture)
+    end_level = dc_level(currents, after, run.fixture)
+    plot = run.plots["out.raw"][0]
+    t, v = plot["time"], plot["v(pad)"]
+    end_ok, start_ok = settled(t, v, start_level, end_level)
+    if not start_ok:
+        raise ExtractionError(f"{run.label}: first value {v[0]:.4f} V is not within 1% of the swing "
+                              f"of the DC level {start_level:.4f} V")
+    return Edge(run.edge, run.fixture, t, v, start_level, end_level), end_ok
+
+
+def written_times(points):
+    """Sorted distinct times, keeping the first of any that print alike in an IBIS row."""
+    points = np.unique(points)
+    printed = np.array([float(f"{t:.5e}") for t in points])
+    return points[np.concatenate([[True], np.diff(printed) > 0])]
+
+
+def shared_rows(edges):
+    """One time grid for the corners of one edge and fixture, set as each edge's rows.
+
+    Each corner is put on the union of their time points, inside its own data only, and the columns are
+    reduced once, with ten rows across every corner's transition.
+    """
+    grid = written_times(np.concatenate([edge.time for edge in edges]))
+    columns = [resample(edge.time, edge.voltage, grid) for edge in edges]
+    windows = [sorted(transition_window(edge.time, edge.voltage, edge.start_level, edge.end_level))
+               for edge in edges]
+    rows = reduce_rows(grid, columns, windows, WAVEFORM_ROWS, ROWS_ACROSS_EDGE)
+    for edge, column in zip(edges, columns):
+        edge.row_time, edge.row_voltage = grid[rows], column[rows]
+
+
+def extract_waveforms(mode, corners, setups, currents, quiet=False):
+    """Every edge and fixture at all corners in one pool, as ({corner: edges}, {corner: cost}).
+
+    While any corner of an edge and fixture has not settled, that pair is rerun at twice its window at
+    every corner.
+    """
     start = time.monotonic()
-    pending = [(edge, fixture, first_window(edge, fixture))
-               for edge in ("rising", "falling") for fixture in fixtures(mode, corner)]
-    edges = []
+    pairs = [(edge, fixture.name) for edge in EDGES for fixture in fixtures(mode, corners[0])]
+    pending = {(edge, name): first_window(edge, fixture_named(mode, corners[0], name)) for edge, name in pairs}
+    found = {}
     runs_made = []
     for attempt in range(WINDOW_DOUBLINGS + 1):
-        runs = [edge_run(mode, corner, setup, e, f, w) for e, f, w in pending]
+        runs = [edge_run(mode, corner, setups[corner.name], edge, fixture_named(mode, corner, name), window)
+                for (edge, name), window in pending.items() for corner in corners]
         run_all(runs, quiet)
         runs_made += runs
-        pending = []
-        for run in runs:
-            before, after = ("low", "high") if run.edge == "rising" else ("high", "low")
-            start_level = dc_level(currents, before, run.fixture)
-            end_level = dc_level(currents, after, run.fixture)
-            plot = run.plots["out.raw"][0]
-            t, v = plot["time"], plot["v(pad)"]
-            end_ok, start_ok = settled(t, v, start_level, end_level)
-            if not start_ok:
-                raise ExtractionError(f"{run.label}: first value {v[0]:.4f} V is not within 1% of the swing "
-                                      f"of the DC level {start_level:.4f} V")
-            if not end_ok:
-                if attempt == WINDOW_DOUBLINGS:
-                    raise ExtractionError(f"{run.label}: not within 1% of its DC level {end_level:.4f} V "
-                                          f"after {run.window * 1e9:.0f} ns (last {v[-1]:.4f} V)")
-                pending.append((run.edge, run.fixture, 2 * run.window))
+        late = {}
+        for (edge, name), window in pending.items():
+            group = [run for run in runs if (run.edge, run.fixture.name) == (edge, name)]
+            measured = [measured_edge(run, currents[run.corner.name]) for run in group]
+            unsettled = [(run, result) for run, (result, ok) in zip(group, measured) if not ok]
+            if not unsettled:
+                found[(edge, name)] = [result for result, _ in measured]
                 continue
-            low, high = sorted(transition_window(t, v, start_level, end_level))
-            rows = reduce_rows(t, [v], [(low, high)], WAVEFORM_ROWS, ROWS_ACROSS_EDGE)
-            edges.append(Edge(run.edge, run.fixture, t, v, start_level, end_level, rows))
+            if attempt == WINDOW_DOUBLINGS:
+                raise ExtractionError("; ".join(
+                    f"{run.label}: not within 1% of its DC level {result.end_level:.4f} V after "
+                    f"{run.window * 1e9:.0f} ns (last {result.voltage[-1]:.4f} V)" for run, result in unsettled))
+            late[(edge, name)] = 2 * window
+        pending = late
         if not pending:
             break
-    cost = Pass("waveforms", sum(len(e.time) for e in edges), len(runs_made),
-                sum(r.seconds for r in runs_made), time.monotonic() - start)
-    return edges, cost
+
+    edges = {corner.name: [] for corner in corners}
+    for pair in pairs:
+        shared_rows(found[pair])
+        for corner, edge in zip(corners, found[pair]):
+            edges[corner.name].append(edge)
+    wall = time.monotonic() - start
+    costs = {}
+    for corner in corners:
+        made = [run for run in runs_made if run.corner.name == corner.name]
+        costs[corner.name] = Pass("waveforms", sum(len(e.time) for e in edges[corner.name]), len(made),
+                                  sum(r.seconds for r in made), wall)
+    return edges, costs
+
+
+def fixture_named(mode, corner, name):
+    return next(fixture for fixture in fixtures(mode, corner) if fixture.name == name)
 
 
 def step_halving(mode, corner, setup, edges, quiet=False):

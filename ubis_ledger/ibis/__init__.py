@@ -1,13 +1,15 @@
-from .errors import IbisError, IbisNumberError, IbisParseError, IbisWriteError
+from .errors import IbisEditError, IbisError, IbisNumberError, IbisParseError, IbisWriteError
 from .model import (FIXTURE_NAMES, REFERENCE_KEYWORDS, TABLE_KEYWORDS, Component, IbisFile, IVTable, Model,
-                    ModelSelector, Pin, Ramp, Row, Triple, Waveform)
+                    ModelSelector, Note, Pin, RawBlock, Ramp, Row, Triple, Waveform)
 from .numbers import Number, parse_number
-from .parser import parse_file, parse_text, raw_keywords
+from .parser import parse_file, parse_text, raw_keywords, unmodelled
 from .writer import write_text
+from .edits import merge, remove_iq_summary, scale, set_header, subset
 
 __all__ = [
-    "Component", "FIXTURE_NAMES", "IVTable", "IbisError", "IbisFile", "IbisNumberError", "IbisParseError",
-    "IbisWriteError", "Model", "ModelSelector", "Number", "Pin", "REFERENCE_KEYWORDS", "Ramp", "Row",
-    "TABLE_KEYWORDS", "Triple", "Waveform", "parse_file", "parse_number", "parse_text", "raw_keywords",
-    "write_text",
+    "Component", "FIXTURE_NAMES", "IVTable", "IbisEditError", "IbisError", "IbisFile", "IbisNumberError",
+    "IbisParseError", "IbisWriteError", "Model", "ModelSelector", "Note", "Number", "Pin", "REFERENCE_KEYWORDS",
+    "RawBlock", "Ramp", "Row", "TABLE_KEYWORDS", "Triple", "Waveform", "parse_file", "parse_number",
+    "parse_text", "raw_keywords", "unmodelled", "write_text", "merge", "remove_iq_summary", "scale",
+    "set_header", "subset",
 ]

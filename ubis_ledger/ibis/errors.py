@@ -20,3 +20,7 @@ class IbisParseError(IbisError):
 
 class IbisWriteError(IbisError):
     pass
+
+
+class IbisEditError(IbisError):
+    pass

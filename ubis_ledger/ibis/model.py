@@ -8,6 +8,14 @@ TABLE_KEYWORDS = ("Pulldown", "Pullup", "GND Clamp", "POWER Clamp")
 REFERENCE_KEYWORDS = ("Pullup Reference", "Pulldown Reference", "POWER Clamp Reference", "GND Clamp Reference")
 FIXTURE_NAMES = ("R_fixture", "V_fixture", "V_fixture_min", "V_fixture_max",
                  "C_fixture", "L_fixture", "R_dut", "L_dut", "C_dut")
+PIN_COLUMNS = ("R_pin", "L_pin", "C_pin")
+
+
+@dataclass(frozen=True)
+class Note:
+    """Comment lines written before a line, and the comment at the end of the line itself."""
+    comments: tuple = ()
+    remark: str = ""
 
 
 @dataclass
@@ -26,6 +34,8 @@ class Row:
     typ: Number
     min: Number
     max: Number
+    comments: tuple = ()
+    remark: str = ""
 
 
 def _column(rows, name):
@@ -48,6 +58,7 @@ class IVTable:
 class Waveform:
     fixture: dict = field(default_factory=dict)
     rows: list = field(default_factory=list)
+    notes: dict = field(default_factory=dict)
 
     @property
     def time(self):
@@ -65,6 +76,20 @@ class Ramp:
 
 
 @dataclass
+class RawBlock:
+    """A keyword the data model does not cover, kept with its lines as they were read."""
+    lines: list
+    comments: tuple = ()
+
+    @property
+    def keyword(self):
+        return self.lines[0][1:].split("]", 1)[0].strip()
+
+
+# The order lists record where each keyword stood in the file read, so that
+# the writer puts it back there. They are layout, not content, and are left
+# out of ==; elements they do not name are written in the usual IBIS order.
+@dataclass
 class Model:
     name: str
     model_type: str
@@ -77,6 +102,7 @@ class Model:
     cref: Number = None
     rref: Number = None
     c_comp: Triple = None
+    other_subparameters: dict = field(default_factory=dict)
     temperature_range: Triple = None
     voltage_range: Triple = None
     references: dict = field(default_factory=dict)
@@ -85,6 +111,9 @@ class Model:
     rising: list = field(default_factory=list)
     falling: list = field(default_factory=list)
     model_spec: dict = field(default_factory=dict)
+    raw_blocks: list = field(default_factory=list)
+    notes: dict = field(default_factory=dict)
+    order: list = field(default_factory=list, compare=False)
 
 
 @dataclass
@@ -92,6 +121,11 @@ class Pin:
     name: str
     signal: str
     model: str
+    r_pin: Number = None
+    l_pin: Number = None
+    c_pin: Number = None
+    comments: tuple = ()
+    remark: str = ""
 
 
 @dataclass
@@ -100,12 +134,17 @@ class Component:
     manufacturer: str = None
     package: dict = field(default_factory=dict)
     pins: list = field(default_factory=list)
+    pin_rlc: bool = False
+    raw_blocks: list = field(default_factory=list)
+    notes: dict = field(default_factory=dict)
+    order: list = field(default_factory=list, compare=False)
 
 
 @dataclass
 class ModelSelector:
     name: str
     entries: list = field(default_factory=list)
+    notes: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -115,6 +154,8 @@ class IbisFile:
     selectors: list = field(default_factory=list)
     models: list = field(default_factory=list)
     raw_blocks: list = field(default_factory=list)
+    notes: dict = field(default_factory=dict)
+    order: list = field(default_factory=list, compare=False)
 
     def model(self, name):
         for model in self.models:

@@ -1,4 +1,5 @@
 import math
+from decimal import Decimal
 import re
 from dataclasses import dataclass
 
@@ -48,3 +49,28 @@ def parse_number(text):
     if math.isinf(value):
         raise IbisNumberError(text, "is out of range")
     return Number(value, text)
+
+
+def decimal_of(number):
+    """The exact decimal value of a Number's text, or None for NA."""
+    if number.text == "NA":
+        return None
+    match = NUMBER_PATTERN.fullmatch(number.text)
+    if not match:
+        raise IbisNumberError(number.text)
+    exponent = int(match["exponent"] or 0) + SCALE_EXPONENTS.get(match["scale"], 0)
+    return Decimal(f"{match['sign']}{match['mantissa']}e{exponent}")
+
+
+def from_decimal(value, letter=""):
+    """A Number whose text is `value` in plain digits, written with a scale letter when one is given."""
+    if value is None:
+        return Number(None, "NA")
+    if letter and letter not in SCALE_EXPONENTS:
+        raise IbisNumberError(letter, "is not an IBIS scale letter")
+    shifted = value.scaleb(-SCALE_EXPONENTS.get(letter, 0)).normalize()
+    digits = f"{shifted:f}"
+    if len(digits) > 16:
+        digits = f"{shifted:E}"
+    text = digits + letter
+    return Number(parse_number(text).value, text)

@@ -5,10 +5,11 @@ from pathlib import Path
 from lark import Lark, Transformer, UnexpectedInput
 
 from .errors import IbisNumberError, IbisParseError
-from .keywords import (COMMENT_CHAR, COMPONENT_KEYWORDS, HEADER_KEYWORDS, KEYWORD_BY_KEY, MODEL_KEYWORDS,
-                       PACKAGE_NAMES, WAVEFORM_KEYWORDS, keyword_key)
-from .model import (FIXTURE_NAMES, REFERENCE_KEYWORDS, TABLE_KEYWORDS, Component, IbisFile, IVTable, Model,
-                    ModelSelector, Pin, Ramp, Row, Triple, Waveform)
+from .keywords import (COMMENT_CHAR, COMPONENT_KEYWORDS, HEADER_KEYS, HEADER_KEYWORDS, KEYWORD_BY_KEY, MODEL_KEYWORDS,
+                       MODEL_NUMBERS, MODEL_WORDS, PACKAGE_NAMES, RAW_SECTION_KEYS, SECTION_START_KEYS,
+                       TEXT_KEYWORDS, WAVEFORM_KEYWORDS, keyword_key)
+from .model import (FIXTURE_NAMES, PIN_COLUMNS, REFERENCE_KEYWORDS, TABLE_KEYWORDS, Component, IbisFile,
+                    IVTable, Model, ModelSelector, Note, Pin, RawBlock, Ramp, Row, Triple, Waveform)
 from .numbers import parse_number
 
 LINE_LIMIT = 80
@@ -25,11 +26,11 @@ TOKEN_NAMES = {
 NUMBER_EXAMPLE = "a number such as 1.5, -2.0e-3, 33.5mA or NA"
 SUBPARAMETER_PATTERN = re.compile(r"\s*([^\s=]+)\s*(?:=\s*)?(.*)")
 
-MODEL_WORDS = ("model_type", "polarity", "enable")
-MODEL_NUMBERS = ("vinl", "vinh", "vmeas", "vref", "cref", "rref")
-RAMP_SLEWS = {"dv/dt_r": "dv_dt_r", "dv/dt_f": "dv_dt_f"}
+RAMP_SLEWS = {"dv/dt_r": ("dV/dt_r", "dv_dt_r"), "dv/dt_f": ("dV/dt_f", "dv_dt_f")}
 RANGE_FIELDS = {"Temperature Range": "temperature_range", "Voltage Range": "voltage_range"}
 END_LINE = re.compile(r"\[end\]", re.I)
+WORD_FIELDS = {name.lower(): (name, attribute) for name, attribute in MODEL_WORDS}
+NUMBER_FIELDS = {name.lower(): (name, attribute) for name, attribute in MODEL_NUMBERS}
 
 
 @dataclass
@@ -39,8 +40,17 @@ class Line:
     number: int = None
 
     @property
+    def data(self):
+        return self.text.split("|", 1)[0]
+
+    @property
     def fields(self):
-        return self.text.split("|", 1)[0].split()
+        return self.data.split()
+
+    @property
+    def remark(self):
+        _, bar, remark = self.text.partition("|")
+        return (bar + remark).rstrip()
 
 
 @dataclass
@@ -50,42 +60,61 @@ class Block:
     rest: str
     lines: list
 
-    @property
-    def data(self):
-        return [line for line in self.lines if line.kind in ("row", "subparameter")]
-
 
 class _Lines(Transformer):
     def row(self, children):
-        return Line("row", children[0].value, children[0].line)
+        return Line("row", children[0].value.rstrip(), children[0].line)
 
     def subparameter(self, children):
-        return Line("subparameter", children[0].value, children[0].line)
+        return Line("subparameter", children[0].value.rstrip(), children[0].line)
 
     def comment(self, children):
-        return Line("comment", children[0].value, children[0].line)
+        return Line("comment", children[0].value.rstrip(), children[0].line)
 
     def blank(self, children):
-        return Line("blank", children[0].value if children else "")
+        return Line("blank", "")
 
     def block(self, children):
         token = children[0]
-        return Line("keyword", token.value, token.line), children[1:]
+        return Line("keyword", token.value.rstrip(), token.line), children[1:]
 
     def end(self, children):
-        return None
+        return Line("end", children[0].value.rstrip(), children[0].line)
 
     def start(self, children):
-        return [child for child in children if isinstance(child, tuple)]
+        return children
 
 
 def raw_keywords(ibis_file):
-    """Names of the keywords kept as raw blocks, in file order."""
-    return [block[0][1:].split("]", 1)[0] for block in ibis_file.raw_blocks]
+    """Names of the keywords kept as raw blocks, in file order within each scope."""
+    return [entry.split(" in ", 1)[0][1:-1] for entry in unmodelled(ibis_file) if entry.startswith("[")]
+
+
+def unmodelled(ibis_file):
+    """What the data model keeps as text only: raw keyword blocks and unknown [Model] subparameters."""
+    found = []
+    for block in ibis_file.raw_blocks:
+        found.append(f"[{block.keyword}]")
+    for component in ibis_file.components:
+        found += [f"[{block.keyword}] in [Component] {component.name}" for block in component.raw_blocks]
+    for model in ibis_file.models:
+        found += [f"{name} in [Model] {model.name}" for name in model.other_subparameters]
+        found += [f"[{block.keyword}] in [Model] {model.name}" for block in model.raw_blocks]
+    return found
 
 
 def parse_file(path):
-    return parse_text(Path(path).read_text(encoding="utf-8"), source=str(path))
+    path = Path(path)
+    try:
+        text = path.read_text(encoding="utf-8")
+    except UnicodeDecodeError as error:
+        raise IbisParseError(str(path), text_line(path, error.start), "", "bytes that are not UTF-8 text",
+                             "ASCII text as IBIS asks") from None
+    return parse_text(text, source=str(path))
+
+
+def text_line(path, offset):
+    return path.read_bytes()[:offset].count(b"\n") + 1
 
 
 def parse_text(text, source="<text>"):
@@ -109,8 +138,18 @@ def parse_text(text, source="<text>"):
         raise _structure_error(error, source, lines) from None
 
     builder = _Builder(source)
-    for keyword, body in _Lines().transform(tree):
-        builder.add(_block(keyword, body, source))
+    after_end = False
+    for item in _Lines().transform(tree):
+        if isinstance(item, tuple):
+            builder.add(_block(*item, source))
+        elif item.kind == "end":
+            builder.end(item)
+            after_end = True
+        elif item.kind == "comment":
+            builder.pending.append(item.text)
+        elif after_end and item.kind != "blank":
+            raise IbisParseError(source, item.number, item.text, "a line after [End]",
+                                 "only blank and comment lines after [End]")
     return builder.finish()
 
 
@@ -141,10 +180,24 @@ class _Builder:
         self.source = source
         self.file = IbisFile()
         self.section = None
+        self.raw_section = None
         self.model_line = None
+        self.pending = []
 
+    # Helpers
     def fail(self, line, problem, expected):
         raise IbisParseError(self.source, line.number, line.text, problem, expected)
+
+    def note(self, line=None):
+        """The comments read since the last element, and this line's own remark."""
+        note = Note(tuple(self.pending), line.remark if line is not None else "")
+        self.pending = []
+        return note
+
+    @staticmethod
+    def keep(notes, key, note):
+        if note != Note():
+            notes[key] = note
 
     def number(self, line, text):
         try:
@@ -160,19 +213,29 @@ class _Builder:
     def triple(self, line, fields):
         return Triple(*self.numbers(line, fields, 3, "3 values, typ, min and max"))
 
+    def data_lines(self, block):
+        """Data lines of a block, each with its note; comments between them wait for the next element."""
+        for line in block.lines:
+            if line.kind == "comment":
+                self.pending.append(line.text)
+            elif line.kind != "blank":
+                yield line
+
     def row(self, line, first):
         if line.kind != "row":
             self.fail(line, "a subparameter line inside a table", f"a row of {first}, typ, min and max")
         if len(line.fields) != 4:
             self.fail(line, f"a row of {len(line.fields)} columns", f"4 columns, {first}, typ, min and max")
-        return Row(*(self.number(line, text) for text in line.fields))
+        numbers = [self.number(line, text) for text in line.fields]
+        note = self.note(line)
+        return Row(*numbers, comments=note.comments, remark=note.remark)
 
     def subparameter(self, line):
-        name, rest = SUBPARAMETER_PATTERN.match(line.text.split("|", 1)[0]).groups()
+        name, rest = SUBPARAMETER_PATTERN.match(line.data).groups()
         return name, rest.split()
 
     def no_body(self, block):
-        for line in block.data:
+        for line in self.data_lines(block):
             self.fail(line, f"a line after [{block.name}]", "the next keyword")
 
     def store(self, line, mapping, key, value, what):
@@ -180,17 +243,39 @@ class _Builder:
             self.fail(line, f"a second {what}", f"one {what} only")
         mapping[key] = value
 
+    def keyword_remark(self, block):
+        _, bar, remark = block.rest.partition("|")
+        return (bar + remark).rstrip()
+
+    def keyword_fields(self, block):
+        return block.rest.split("|", 1)[0].split()
+
     def current(self, block, kind):
         if not isinstance(self.section, kind):
-            self.fail(block.keyword, f"[{block.name}] outside a [{kind.__name__}]",
-                      f"[{kind.__name__}] before it")
+            where = f"[{type(self.section).__name__}]" if self.section is not None else "the file header"
+            if isinstance(self.section, ModelSelector):
+                where = "[Model Selector]"
+            self.fail(block.keyword, f"[{block.name}] inside {where}", f"[{kind.__name__}] before it")
         return self.section
 
+    # Blocks
     def add(self, block):
-        keyword = KEYWORD_BY_KEY.get(keyword_key(block.name))
+        key = keyword_key(block.name)
+        if self.raw_section is not None and key not in SECTION_START_KEYS and key not in HEADER_KEYS:
+            self.raw_section.lines += [block.keyword.text, *(line.text for line in block.lines)]
+            return
+        if self.raw_section is not None:
+            _trim(self.raw_section.lines)
+            self.raw_section = None
+
+        keyword = KEYWORD_BY_KEY.get(key)
+        if keyword == "End":
+            self.fail(block.keyword, "text after [End] on its line", "[End] alone")
         if keyword is None:
-            self.raw(block)
+            self.raw(block, key in RAW_SECTION_KEYS)
         elif keyword in HEADER_KEYWORDS:
+            self.check_model()
+            self.section = None
             self.header(block, keyword)
         elif keyword == "Component":
             self.component(block)
@@ -203,148 +288,238 @@ class _Builder:
         elif keyword in MODEL_KEYWORDS:
             self.model_part(block, keyword, self.current(block, Model))
 
-    def finish(self):
+    def end(self, line):
+        if self.raw_section is not None:
+            _trim(self.raw_section.lines)
+            self.raw_section = None
         self.check_model()
+        self.keep(self.file.notes, "End", self.note(line))
+
+    def finish(self):
+        self.keep(self.file.notes, "after End", self.note())
         return self.file
 
     # Raw blocks
-    def raw(self, block):
+    def raw(self, block, section):
         lines = [block.keyword.text, *(line.text for line in block.lines)]
-        while lines[-1].strip() == "":
-            lines.pop()
-        self.file.raw_blocks.append(lines)
+        _trim(lines)
+        raw = RawBlock(lines, tuple(self.pending))
+        self.pending = []
+        if section:
+            self.check_model()
+            self.section = None
+            self.raw_section = raw
+        scope = self.section if isinstance(self.section, (Component, Model)) else self.file
+        scope.order.append(f"raw {len(scope.raw_blocks)}")
+        scope.raw_blocks.append(raw)
 
     # Header
     def header(self, block, keyword):
+        if keyword in self.file.header:
+            self.fail(block.keyword, f"a second [{keyword}]", f"one [{keyword}] only")
         rest = block.rest.strip()
-        lines = [line.text for line in block.lines]
-        while lines and lines[-1].strip() == "":
-            lines.pop()
-        if keyword == "Comment Char" and rest != COMMENT_CHAR:
-            self.fail(block.keyword, f"comment character {rest!r}", COMMENT_CHAR)
-        if not lines:
+        note = Note(tuple(self.pending), "")
+        self.pending = []
+        if keyword == "Comment Char":
+            if rest != COMMENT_CHAR:
+                self.fail(block.keyword, f"comment character {rest!r}", COMMENT_CHAR)
             value = rest
-        elif rest:
-            value = [rest, *lines]
+            self.no_body(block)
+        elif keyword in TEXT_KEYWORDS:
+            if rest.startswith("|"):
+                note = Note(note.comments, rest)
+                rest = ""
+            lines = []
+            for line in block.lines:
+                if line.kind == "comment":
+                    self.pending.append(line.text)
+                else:
+                    lines.append(line.text)
+            _trim(lines)
+            value = ([rest] if rest else []) + lines
+            if len(value) == 1 and rest:
+                value = rest
+            elif not value:
+                value = ""
         else:
-            value = lines
-        self.store(block.keyword, self.file.header, keyword, value, f"[{keyword}]")
+            value = " ".join(self.keyword_fields(block))
+            note = Note(note.comments, self.keyword_remark(block))
+            self.no_body(block)
+        self.file.header[keyword] = value
+        self.keep(self.file.notes, keyword, note)
+        self.file.order.append(f"header {keyword}")
 
     # Component
     def component(self, block):
-        name = block.rest.split("|", 1)[0].strip()
+        self.check_model()
+        name = " ".join(self.keyword_fields(block))
         if not name:
             self.fail(block.keyword, "[Component] without a name", "a component name")
         self.section = Component(name)
+        self.keep(self.section.notes, "", Note(tuple(self.pending), self.keyword_remark(block)))
+        self.pending = []
+        self.file.order.append(f"component {len(self.file.components)}")
         self.file.components.append(self.section)
         self.no_body(block)
 
     def component_part(self, block, keyword, component):
+        if keyword in component.order:
+            self.fail(block.keyword, f"a second [{keyword}]", f"one [{keyword}] per component")
+        component.order.append(keyword)
+        self.keep(component.notes, keyword, Note(tuple(self.pending), self.keyword_remark(block)))
+        self.pending = []
         if keyword == "Manufacturer":
-            component.manufacturer = block.rest.split("|", 1)[0].strip()
+            component.manufacturer = " ".join(self.keyword_fields(block))
             self.no_body(block)
         elif keyword == "Package":
             package_names = {name.lower(): name for name in PACKAGE_NAMES}
-            for line in block.data:
+            for line in self.data_lines(block):
                 name, values = line.fields[0], line.fields[1:]
                 if name.lower() not in package_names:
                     self.fail(line, f"package parameter {name}", " or ".join(PACKAGE_NAMES))
                 name = package_names[name.lower()]
                 self.store(line, component.package, name, self.triple(line, values), name)
+                self.keep(component.notes, f"Package {name}", self.note(line))
         else:
-            for line in block.data:
-                if len(line.fields) != 3:
-                    self.fail(line, f"pin row of {len(line.fields)} columns",
-                              "3 columns, pin name, signal name and model name")
-                component.pins.append(Pin(*line.fields))
+            self.pins(block, component)
+
+    def pins(self, block, component):
+        columns = tuple(self.keyword_fields(block))
+        extra = tuple(word.lower() for word in columns[2:])
+        if len(columns) not in (2, 5) or (extra and extra != tuple(c.lower() for c in PIN_COLUMNS)):
+            self.fail(block.keyword, f"[Pin] columns {' '.join(columns) or 'missing'}",
+                      "signal_name model_name, optionally followed by R_pin L_pin C_pin")
+        component.pin_rlc = bool(extra)
+        for line in self.data_lines(block):
+            fields = line.fields
+            if len(fields) == 3 or (len(fields) == 6 and extra):
+                rlc = [self.number(line, text) for text in fields[3:]] or [None, None, None]
+                note = self.note(line)
+                component.pins.append(Pin(*fields[:3], *rlc, comments=note.comments, remark=note.remark))
+            else:
+                wanted = "3 or 6 columns, pin, signal, model and R_pin, L_pin, C_pin" if extra else \
+                    "3 columns, pin name, signal name and model name"
+                self.fail(line, f"pin row of {len(fields)} columns", wanted)
 
     # Model Selector
     def selector(self, block):
-        name = block.rest.split("|", 1)[0].strip()
+        self.check_model()
+        name = " ".join(self.keyword_fields(block))
         if not name:
             self.fail(block.keyword, "[Model Selector] without a name", "a selector name")
+        if len(name.split()) > 1:
+            self.fail(block.keyword, f"[Model Selector] name of {len(name.split())} words", "one word")
         self.section = ModelSelector(name)
+        self.keep(self.section.notes, "", Note(tuple(self.pending), self.keyword_remark(block)))
+        self.pending = []
+        self.file.order.append(f"selector {len(self.file.selectors)}")
         self.file.selectors.append(self.section)
-        for line in block.data:
-            model, _, description = line.text.split("|", 1)[0].strip().partition(" ")
+        for line in self.data_lines(block):
+            model, _, description = line.data.strip().partition(" ")
             self.section.entries.append((model, description.strip()))
+            self.keep(self.section.notes, model, self.note(line))
 
     # Model
     def model(self, block):
         self.check_model()
-        name = block.rest.split("|", 1)[0].strip()
+        name = " ".join(self.keyword_fields(block))
         if not name:
             self.fail(block.keyword, "[Model] without a name", "a model name")
-        self.section = Model(name, None)
+        if len(name.split()) > 1:
+            self.fail(block.keyword, f"[Model] name of {len(name.split())} words", "one word")
+        model = self.section = Model(name, None)
+        self.keep(model.notes, "", Note(tuple(self.pending), self.keyword_remark(block)))
+        self.pending = []
         self.model_line = block.keyword
-        self.file.models.append(self.section)
+        self.file.order.append(f"model {len(self.file.models)}")
+        self.file.models.append(model)
 
         seen = set()
-        for line in block.data:
+        for line in self.data_lines(block):
             name, values = self.subparameter(line)
             key = name.lower()
             if key in seen:
                 self.fail(line, f"a second {name}", f"one {name} per model")
             seen.add(key)
-            if key in MODEL_WORDS:
+            if key in WORD_FIELDS:
+                name, attribute = WORD_FIELDS[key]
                 if len(values) != 1:
                     self.fail(line, f"{len(values)} values for {name}", "one word")
-                setattr(self.section, key, values[0])
-            elif key in MODEL_NUMBERS:
-                setattr(self.section, key, self.numbers(line, values, 1, "one value")[0])
+                setattr(model, attribute, values[0])
+            elif key in NUMBER_FIELDS:
+                name, attribute = NUMBER_FIELDS[key]
+                setattr(model, attribute, self.numbers(line, values, 1, "one value")[0])
             elif key == "c_comp":
-                self.section.c_comp = self.triple(line, values)
+                name = "C_comp"
+                model.c_comp = self.triple(line, values)
             else:
-                self.fail(line, f"model subparameter {name}",
-                          "Model_type, Polarity, Enable, Vinl, Vinh, Vmeas, Vref, Cref, Rref or C_comp")
+                model.other_subparameters[name] = line.data.strip()
+            self.keep(model.notes, name, self.note(line))
+            model.order.append(f"sub {name}")
 
     def check_model(self):
         if isinstance(self.section, Model) and self.section.model_type is None:
             self.fail(self.model_line, f"[Model] {self.section.name} has no Model_type", "a Model_type line")
 
     def model_part(self, block, keyword, model):
-        rest = block.rest.split("|", 1)[0].split()
+        fields = self.keyword_fields(block)
+        note = Note(tuple(self.pending), self.keyword_remark(block))
+        self.pending = []
+        if keyword in WAVEFORM_KEYWORDS:
+            waveforms = model.rising if keyword == "Rising Waveform" else model.falling
+            model.order.append(f"{keyword} {len(waveforms)}")
+            waveforms.append(self.waveform(block, note))
+            return
+        if keyword in model.order:
+            self.fail(block.keyword, f"a second [{keyword}]", f"one [{keyword}] per model")
+        model.order.append(keyword)
+        self.keep(model.notes, keyword, note)
         if keyword in RANGE_FIELDS:
-            if getattr(model, RANGE_FIELDS[keyword]) is not None:
-                self.fail(block.keyword, f"a second [{keyword}]", f"one [{keyword}] per model")
-            setattr(model, RANGE_FIELDS[keyword], self.triple(block.keyword, rest))
+            setattr(model, RANGE_FIELDS[keyword], self.triple(block.keyword, fields))
             self.no_body(block)
         elif keyword in REFERENCE_KEYWORDS:
-            self.store(block.keyword, model.references, keyword, self.triple(block.keyword, rest),
-                       f"[{keyword}]")
+            model.references[keyword] = self.triple(block.keyword, fields)
             self.no_body(block)
         elif keyword in TABLE_KEYWORDS:
-            table = IVTable([self.row(line, "voltage") for line in block.data])
-            self.store(block.keyword, model.tables, keyword, table, f"[{keyword}]")
+            self.no_fields(block, fields)
+            model.tables[keyword] = IVTable([self.row(line, "voltage") for line in self.data_lines(block)])
         elif keyword == "Ramp":
-            if model.ramp is not None:
-                self.fail(block.keyword, "a second [Ramp]", "one [Ramp] per model")
-            model.ramp = self.ramp(block)
-        elif keyword in WAVEFORM_KEYWORDS:
-            waveforms = model.rising if keyword == "Rising Waveform" else model.falling
-            waveforms.append(self.waveform(block))
+            self.no_fields(block, fields)
+            model.ramp = self.ramp(block, model)
         else:
-            for line in block.data:
+            self.no_fields(block, fields)
+            for line in self.data_lines(block):
                 name, values = self.subparameter(line)
                 self.store(line, model.model_spec, name, self.triple(line, values), name)
+                self.keep(model.notes, f"Model Spec {name}", self.note(line))
 
-    def ramp(self, block):
+    def no_fields(self, block, fields):
+        if fields:
+            self.fail(block.keyword, f"{' '.join(fields)!r} after [{block.name}]",
+                      "nothing but a comment on the keyword line")
+
+    def ramp(self, block, model):
         ramp = Ramp()
-        for line in block.data:
+        for line in self.data_lines(block):
             name, values = self.subparameter(line)
             key = name.lower()
             if key in RAMP_SLEWS:
-                if getattr(ramp, RAMP_SLEWS[key]):
+                name, attribute = RAMP_SLEWS[key]
+                if getattr(ramp, attribute):
                     self.fail(line, f"a second {name}", f"one {name} per [Ramp]")
                 if len(values) != 3:
                     self.fail(line, f"{len(values)} values", "3 values, typ, min and max")
                 for value in values:
                     self.slew(line, value)
-                setattr(ramp, RAMP_SLEWS[key], values)
+                setattr(ramp, attribute, values)
             elif key == "r_load":
+                if ramp.r_load is not None:
+                    self.fail(line, "a second R_load", "one R_load per [Ramp]")
+                name = "R_load"
                 ramp.r_load = self.numbers(line, values, 1, "one value")[0]
             else:
                 self.fail(line, f"ramp subparameter {name}", "dV/dt_r, dV/dt_f or R_load")
+            self.keep(model.notes, f"Ramp {name}", self.note(line))
         return ramp
 
     def slew(self, line, text):
@@ -356,10 +531,11 @@ class _Builder:
         for part in parts:
             self.number(line, part)
 
-    def waveform(self, block):
+    def waveform(self, block, note):
         waveform = Waveform()
+        self.keep(waveform.notes, "", note)
         fixture_names = {name.lower(): name for name in FIXTURE_NAMES}
-        for line in block.data:
+        for line in self.data_lines(block):
             if line.kind == "row":
                 waveform.rows.append(self.row(line, "time"))
                 continue
@@ -368,4 +544,10 @@ class _Builder:
                 self.fail(line, f"waveform subparameter {name}", ", ".join(FIXTURE_NAMES))
             name = fixture_names[name.lower()]
             self.store(line, waveform.fixture, name, self.numbers(line, values, 1, "one value")[0], name)
+            self.keep(waveform.notes, name, self.note(line))
         return waveform
+
+
+def _trim(lines):
+    while lines and lines[-1].strip() == "":
+        lines.pop()

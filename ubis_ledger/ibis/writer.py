@@ -1,6 +1,7 @@
 from .errors import IbisNumberError, IbisWriteError
-from .keywords import COMMENT_CHAR, HEADER_KEYWORDS, KEYWORD_BY_KEY, PACKAGE_NAMES, keyword_key
-from .model import FIXTURE_NAMES, REFERENCE_KEYWORDS, TABLE_KEYWORDS, Number
+from .keywords import (COMMENT_CHAR, HEADER_KEYWORDS, HEADER_KEYS, KEYWORD_BY_KEY, MODEL_NUMBERS, MODEL_WORDS,
+                       PACKAGE_NAMES, RAW_SECTION_KEYS, SECTION_START_KEYS, TEXT_KEYWORDS, keyword_key)
+from .model import FIXTURE_NAMES, PIN_COLUMNS, REFERENCE_KEYWORDS, TABLE_KEYWORDS, Note, Number, RawBlock
 from .numbers import parse_number
 from .parser import LINE_LIMIT
 
@@ -8,23 +9,43 @@ TABLE_ROW_LIMIT = 100
 WAVEFORM_ROW_LIMIT = 1000
 COLUMN_GAP = "  "
 
-MODEL_WORDS = (("Model_type", "model_type"), ("Polarity", "polarity"), ("Enable", "enable"))
-MODEL_NUMBERS = (("Vinl", "vinl"), ("Vinh", "vinh"), ("Vmeas", "vmeas"), ("Vref", "vref"),
-                 ("Cref", "cref"), ("Rref", "rref"))
-TRIPLE_HEADING = ("| variable", "typ", "min", "max")
-
 
 def write_text(ibis_file):
-    lines = _header(ibis_file.header)
-    for component in ibis_file.components:
-        lines += ["", *_component(component)]
-    for selector in ibis_file.selectors:
-        lines += ["", *_selector(selector)]
-    for model in ibis_file.models:
-        lines += ["", *_model(model)]
-    for block in ibis_file.raw_blocks:
-        lines += ["", *_raw_block(block)]
-    lines += ["", "[End]"]
+    lines = []
+    scope = _Scope()
+    keys = _layout(ibis_file.order, _file_keys(ibis_file))
+    header_width = max((len(name) + 2 for name in ibis_file.header), default=0)
+    previous = last_header = None
+    for key in keys:
+        kind, _, name = key.partition(" ")
+        if kind == "header":
+            scope.leave_section()
+            block = _header_keyword(name, ibis_file.header[name], ibis_file.notes.get(name, Note()), header_width)
+            _add(lines, block, previous != "header" or isinstance(ibis_file.header.get(last_header), list))
+            last_header = name
+        elif kind == "component":
+            component = ibis_file.components[int(name)]
+            scope.enter(f"[Component] {component.name}")
+            _add(lines, _component(component), True)
+        elif kind == "selector":
+            scope.leave_section()
+            _add(lines, _selector(ibis_file.selectors[int(name)]), True)
+        elif kind == "model":
+            model = ibis_file.models[int(name)]
+            scope.enter(f"[Model] {model.name}")
+            _add(lines, _model(model), True)
+        else:
+            block = ibis_file.raw_blocks[int(name)]
+            scope.file_raw(block)
+            _add(lines, _raw_block(block, section_allowed=True), True)
+        previous = kind
+
+    end = ibis_file.notes.get("End", Note())
+    _add(lines, [*_comments(end.comments, "[End]"), _join("[End]", end.remark)], True)
+    after = ibis_file.notes.get("after End", Note())
+    if after.remark:
+        raise IbisWriteError("the comments after [End] cannot carry a remark")
+    lines += list(_comments(after.comments, "the lines after [End]"))
 
     for number, line in enumerate(lines, 1):
         if "\t" in line:
@@ -32,6 +53,61 @@ def write_text(ibis_file):
         if len(line) > LINE_LIMIT:
             raise IbisWriteError(f"line {number} has {len(line)} characters, more than {LINE_LIMIT}\n    {line}")
     return "\n".join(lines) + "\n"
+
+
+class _Scope:
+    """Where a raw block at file level would be read back, so that none lands inside a section."""
+
+    def __init__(self):
+        self.section = None
+
+    def enter(self, name):
+        self.section = name
+
+    def leave_section(self):
+        self.section = None
+
+    def file_raw(self, block):
+        opens_section = keyword_key(_raw_keyword(block)) in RAW_SECTION_KEYS
+        if self.section is not None and not opens_section:
+            raise IbisWriteError(f"the file-level raw block [{_raw_keyword(block)}] would follow {self.section} "
+                                 f"and be read back into it")
+        self.section = f"[{_raw_keyword(block)}]" if opens_section else None
+
+
+def _add(lines, block, gap):
+    if gap and lines:
+        lines.append("")
+    lines += block
+
+
+def _layout(order, present):
+    """The keys of `present` in the order read, with the others put after their nearest earlier
+    neighbour of the usual order."""
+    present_set = set(present)
+    keys = []
+    for key in order:
+        if key in present_set and key not in keys:
+            keys.append(key)
+    for index, key in enumerate(present):
+        if key in keys:
+            continue
+        earlier = [k for k in present[:index] if k in keys]
+        keys.insert(keys.index(earlier[-1]) + 1 if earlier else 0, key)
+    return keys
+
+
+def _file_keys(ibis_file):
+    ranks = {name: rank for rank, name in enumerate(HEADER_KEYWORDS)}
+    keys = [f"header {name}" for name in sorted(ibis_file.header, key=lambda name: ranks.get(name, -1))]
+    keys += [f"raw {i}" for i, block in enumerate(ibis_file.raw_blocks)
+             if keyword_key(_raw_keyword(block)) not in RAW_SECTION_KEYS]
+    keys += [f"component {i}" for i in range(len(ibis_file.components))]
+    keys += [f"selector {i}" for i in range(len(ibis_file.selectors))]
+    keys += [f"model {i}" for i in range(len(ibis_file.models))]
+    keys += [f"raw {i}" for i, block in enumerate(ibis_file.raw_blocks)
+             if keyword_key(_raw_keyword(block)) in RAW_SECTION_KEYS]
+    return keys
 
 
 def _text(number, what):
@@ -58,110 +134,184 @@ def _word(text, what):
     return text
 
 
-def _value(text, what):
-    if not isinstance(text, str) or text != text.strip() or "\n" in text or "|" in text or not text:
+def _value(text, what, empty=False):
+    if not isinstance(text, str) or text != text.strip() or "\n" in text or "|" in text or (not text and not empty):
         raise IbisWriteError(f"{what} is {text!r}, and it must be one line of text without | or outer spaces")
     return text
+
+
+def _comments(comments, what):
+    for line in comments:
+        if not isinstance(line, str) or "\n" in line or not line.lstrip().startswith("|") or line != line.rstrip():
+            raise IbisWriteError(f"{what} has the comment {line!r}, which must be one line starting with |")
+    return comments
+
+
+def _remark(remark, what):
+    if remark and (not remark.startswith("|") or "\n" in remark or remark != remark.rstrip()):
+        raise IbisWriteError(f"{what} has the remark {remark!r}, which must start with |")
+    return remark
+
+
+def _join(text, remark, what="a line"):
+    return COLUMN_GAP.join(part for part in (text, _remark(remark, what)) if part)
+
+
+def _noted(note, line, what):
+    return [*_comments(note.comments, what), _join(line, note.remark, what)]
 
 
 def _text_lines(lines, what):
     if not lines or lines[-1].strip() == "":
         raise IbisWriteError(f"{what} must have lines and must not end with a blank line")
     for line in lines:
-        if not isinstance(line, str) or "\n" in line or line.startswith("["):
+        if not isinstance(line, str) or "\n" in line or line.startswith("[") or line.lstrip().startswith("|"):
             raise IbisWriteError(f"{what} has the line {line!r}, which would read back as another line")
+        if line != line.rstrip():
+            raise IbisWriteError(f"{what} has the line {line!r}, which ends in spaces")
     return lines
 
 
 def _columns(rows, numbers_from=None):
+    """Rows of cells lined up; a row may end in a remark and carry comment lines before it."""
     widths = {}
-    for row in rows:
-        for column, cell in enumerate(row):
+    for cells, _, _ in rows:
+        for column, cell in enumerate(cells):
             widths[column] = max(widths.get(column, 0), len(cell))
 
-    # Numbers line up on the right and names and comments on the left.
+    # Numbers line up on the right and names on the left.
     def cell_text(column, cell):
-        if numbers_from is not None and column >= numbers_from and not cell.startswith("|"):
+        if numbers_from is not None and column >= numbers_from:
             return cell.rjust(widths[column])
         return cell.ljust(widths[column])
 
-    return [COLUMN_GAP.join(cell_text(column, cell) for column, cell in enumerate(row)).rstrip() for row in rows]
+    lines = []
+    for cells, comments, remark in rows:
+        lines += _comments(comments, f"the row {' '.join(cells)}")
+        text = COLUMN_GAP.join(cell_text(column, cell) for column, cell in enumerate(cells)).rstrip()
+        lines.append(_join(text, remark, f"the row {' '.join(cells)}"))
+    return lines
 
 
 def _line(label, *fields, width=0):
     return COLUMN_GAP.join([label.ljust(width), *fields]).rstrip()
 
 
-def _keyword(name, *fields, width=0):
-    return _line(f"[{name}]", *fields, width=width)
-
-
 # Header
-def _header(header):
-    width = max((len(name) + 2 for name in header), default=0)
-    lines = []
-    for name, value in header.items():
-        if name not in HEADER_KEYWORDS:
-            raise IbisWriteError(f"[{name}] is not a header keyword; use one of {', '.join(HEADER_KEYWORDS)}")
-        if isinstance(value, list):
-            lines += [f"[{name}]", *_text_lines(value, f"[{name}]")]
-        elif name == "Comment Char" and value != COMMENT_CHAR:
+def _header_keyword(name, value, note, width):
+    if name not in HEADER_KEYWORDS:
+        raise IbisWriteError(f"[{name}] is not a header keyword; use one of {', '.join(HEADER_KEYWORDS)}")
+    what = f"[{name}]"
+    if isinstance(value, list):
+        if name not in TEXT_KEYWORDS:
+            raise IbisWriteError(f"{what} takes one line; only {', '.join(TEXT_KEYWORDS)} take several")
+        return [*_noted(note, f"[{name}]", what), *_text_lines(value, what)]
+    if name == "Comment Char":
+        if value != COMMENT_CHAR or note.remark:
             raise IbisWriteError(f"[Comment Char] is {value!r}, and only {COMMENT_CHAR} is written")
-        elif value == "":
-            lines.append(f"[{name}]")
-        else:
-            # [Comment Char] holds a | on purpose, so it skips the text check.
-            text = value if name == "Comment Char" else _value(value, f"[{name}]")
-            lines.append(_keyword(name, text, width=width))
-    return lines
+        return [*_comments(note.comments, what), _line(f"[{name}]", value, width=width)]
+    if name in TEXT_KEYWORDS and note.remark and value:
+        raise IbisWriteError(f"{what} has text on its keyword line, so a remark there would read back as text")
+    text = _value(value, what, empty=True)
+    return _noted(note, _line(f"[{name}]", text, width=width) if text else f"[{name}]", what)
 
 
 # Component
 def _component(component):
-    lines = [_keyword("Component", _value(component.name, "[Component] name"), width=14)]
+    what = f"[Component] {component.name}"
+    notes = component.notes
+    lines = _noted(notes.get("", Note()), _line("[Component]", _value(component.name, "[Component] name"),
+                                                width=14), what)
+    blocks = {}
     if component.manufacturer is not None:
-        lines.append(_keyword("Manufacturer", _value(component.manufacturer, "[Manufacturer]"), width=14))
-
+        blocks["Manufacturer"] = _noted(notes.get("Manufacturer", Note()), _line(
+            "[Manufacturer]", _value(component.manufacturer, "[Manufacturer]"), width=14), what)
     if component.package:
         unknown = set(component.package) - set(PACKAGE_NAMES)
         if unknown:
             raise IbisWriteError(f"[Package] of {component.name} has {', '.join(sorted(unknown))}, "
                                  f"and only {', '.join(PACKAGE_NAMES)} are written")
-        rows = [[name, *_triple(component.package[name], f"{component.name} {name}")]
-                for name in PACKAGE_NAMES if name in component.package]
-        lines += ["[Package]", *_columns([TRIPLE_HEADING, *rows], numbers_from=1)]
+        rows = []
+        for name in PACKAGE_NAMES:
+            if name in component.package:
+                note = notes.get(f"Package {name}", Note())
+                rows.append(([name, *_triple(component.package[name], f"{component.name} {name}")],
+                             note.comments, note.remark))
+        blocks["Package"] = [*_noted(notes.get("Package", Note()), "[Package]", what),
+                             *_columns(rows, numbers_from=1)]
+    if component.pins or component.pin_rlc:
+        blocks["Pin"] = _pins(component, what)
+    for index, block in enumerate(component.raw_blocks):
+        blocks[f"raw {index}"] = _raw_block(block, section_allowed=False)
 
-    if component.pins:
-        rows = [[_word(pin.name, "pin name"), _word(pin.signal, f"signal of pin {pin.name}"),
-                 _word(pin.model, f"model of pin {pin.name}")] for pin in component.pins]
-        lines += _columns([["[Pin]", "signal_name", "model_name"], *rows])
+    for key in _layout(component.order, list(blocks)):
+        lines += blocks[key]
+    return lines
+
+
+def _pins(component, what):
+    with_rlc = component.pin_rlc or any(
+        pin.r_pin is not None or pin.l_pin is not None or pin.c_pin is not None for pin in component.pins)
+    columns = ("signal_name", "model_name", *(PIN_COLUMNS if with_rlc else ()))
+    rows = []
+    for pin in component.pins:
+        cells = [_word(pin.name, "pin name"), _word(pin.signal, f"signal of pin {pin.name}"),
+                 _word(pin.model, f"model of pin {pin.name}")]
+        rlc = (pin.r_pin, pin.l_pin, pin.c_pin)
+        if any(value is not None for value in rlc):
+            if any(value is None for value in rlc):
+                raise IbisWriteError(f"pin {pin.name} gives only some of R_pin, L_pin and C_pin; use NA for the rest")
+            cells += [_text(value, f"pin {pin.name} {name}") for value, name in zip(rlc, PIN_COLUMNS)]
+        rows.append((cells, pin.comments, pin.remark))
+
+    # The keyword line is the first row, so that the column names line up over the pins.
+    note = component.notes.get("Pin", Note())
+    lines = _columns([(["[Pin]", *columns], note.comments, note.remark), *rows])
     return lines
 
 
 # Model Selector
 def _selector(selector):
-    rows = [[_word(model, f"model in [Model Selector] {selector.name}"),
-             _value(description, f"description of {model}") if description else ""]
-            for model, description in selector.entries]
-    lines = [_keyword("Model Selector", _word(selector.name, "[Model Selector] name"))]
+    what = f"[Model Selector] {selector.name}"
+    rows = []
+    for model, description in selector.entries:
+        note = selector.notes.get(model, Note())
+        cells = [_word(model, f"model in {what}")]
+        if description:
+            cells.append(_value(description, f"description of {model}"))
+        rows.append((cells, note.comments, note.remark))
+    lines = _noted(selector.notes.get("", Note()), _line("[Model Selector]", _word(selector.name, what)), what)
     return lines + (_columns(rows) if rows else [])
 
 
 # Model
 def _model(model):
     what = f"[Model] {model.name}"
-    lines = [_keyword("Model", _word(model.name, "[Model] name"))]
-    subparameters = []
+    notes = model.notes
+    lines = _noted(notes.get("", Note()), _line("[Model]", _word(model.name, "[Model] name")), what)
+
+    subparameters = {}
+    if model.model_type is None:
+        raise IbisWriteError(f"{what} has no Model_type")
     for name, field in MODEL_WORDS:
         if getattr(model, field) is not None:
-            subparameters.append([name, _word(getattr(model, field), f"{what} {name}")])
+            subparameters[name] = [name, _word(getattr(model, field), f"{what} {name}")]
     for name, field in MODEL_NUMBERS:
         if getattr(model, field) is not None:
-            subparameters.append([name, "= " + _text(getattr(model, field), f"{what} {name}")])
+            subparameters[name] = [name, "= " + _text(getattr(model, field), f"{what} {name}")]
     if model.c_comp is not None:
-        subparameters.append(["C_comp", *_triple(model.c_comp, f"{what} C_comp")])
-    width = max((len(name) for name, *_ in subparameters), default=0)
-    lines += [_line(*fields, width=width) for fields in subparameters]
+        subparameters["C_comp"] = ["C_comp", *_triple(model.c_comp, f"{what} C_comp")]
+    for name, text in model.other_subparameters.items():
+        known = {n.lower() for n, _ in MODEL_WORDS + MODEL_NUMBERS} | {"c_comp"}
+        if name.lower() in known or not isinstance(text, str) or not text.startswith(name) or "|" in text:
+            raise IbisWriteError(f"{what} keeps the subparameter {name} as {text!r}, which would not read back")
+        subparameters[name] = [text]
+    width = max((len(fields[0]) for fields in subparameters.values() if len(fields) > 1), default=0)
+
+    blocks = {}
+    for name, fields in subparameters.items():
+        text = _line(*fields, width=width) if len(fields) > 1 else fields[0]
+        blocks[f"sub {name}"] = _noted(notes.get(name, Note()), text, what)
 
     ranges = []
     if model.temperature_range is not None:
@@ -173,55 +323,77 @@ def _model(model):
         raise IbisWriteError(f"{what} has references {', '.join(sorted(unknown))}, "
                              f"and only {', '.join(REFERENCE_KEYWORDS)} are written")
     ranges += [(name, model.references[name]) for name in REFERENCE_KEYWORDS if name in model.references]
-    if ranges:
-        rows = [[f"[{name}]", *_triple(triple, f"{what} [{name}]")] for name, triple in ranges]
-        lines += ["", *_columns(rows, numbers_from=1)]
+    range_rows = [(name, [f"[{name}]", *_triple(triple, f"{what} [{name}]")]) for name, triple in ranges]
+    widths = [max((len(cells[i]) for _, cells in range_rows), default=0) for i in range(4)]
+    for name, cells in range_rows:
+        text = COLUMN_GAP.join([cells[0].ljust(widths[0]), *(c.rjust(w) for c, w in zip(cells[1:], widths[1:]))])
+        blocks[name] = _noted(notes.get(name, Note()), text, what)
 
     for name, table in model.tables.items():
         if name not in TABLE_KEYWORDS:
             raise IbisWriteError(f"{what} has table {name}, and only {', '.join(TABLE_KEYWORDS)} are written")
-        heading = ("| Voltage", "I(typ)", "I(min)", "I(max)")
-        lines += ["", f"[{name}]", *_rows(table.rows, heading, TABLE_ROW_LIMIT, f"{what} [{name}]")]
+        blocks[name] = [*_noted(notes.get(name, Note()), f"[{name}]", what),
+                        *_rows(table.rows, TABLE_ROW_LIMIT, f"{what} [{name}]")]
 
     if model.ramp is not None:
-        lines += ["", "[Ramp]", *_ramp(model.ramp, what)]
+        blocks["Ramp"] = [*_noted(notes.get("Ramp", Note()), "[Ramp]", what), *_ramp(model.ramp, notes, what)]
 
     for name, waveforms in (("Rising Waveform", model.rising), ("Falling Waveform", model.falling)):
         for index, waveform in enumerate(waveforms):
-            lines += ["", f"[{name}]", *_waveform(waveform, f"{what} [{name}] {index}")]
+            blocks[f"{name} {index}"] = [*_waveform(waveform, name, f"{what} [{name}] {index}")]
 
     if model.model_spec:
-        rows = [[_word(name, f"{what} [Model Spec] name"), *_triple(triple, f"{what} [Model Spec] {name}")]
-                for name, triple in model.model_spec.items()]
-        lines += ["", "[Model Spec]", *_columns([("| subparameter", "typ", "min", "max"), *rows], numbers_from=1)]
+        rows = []
+        for name, triple in model.model_spec.items():
+            note = notes.get(f"Model Spec {name}", Note())
+            rows.append(([_word(name, f"{what} [Model Spec] name"),
+                          *_triple(triple, f"{what} [Model Spec] {name}")], note.comments, note.remark))
+        blocks["Model Spec"] = [*_noted(notes.get("Model Spec", Note()), "[Model Spec]", what),
+                                *_columns(rows, numbers_from=1)]
+
+    for index, block in enumerate(model.raw_blocks):
+        blocks[f"raw {index}"] = _raw_block(block, section_allowed=False)
+
+    # Subparameter lines belong to the [Model] line, so they come before any keyword.
+    keys = _layout(model.order, list(blocks))
+    keys = [k for k in keys if k.startswith("sub ")] + [k for k in keys if not k.startswith("sub ")]
+    ranges = {"Temperature Range", "Voltage Range", *REFERENCE_KEYWORDS}
+    previous = None
+    for key in keys:
+        if not key.startswith("sub ") and not (key in ranges and previous in ranges):
+            lines.append("")
+        lines += blocks[key]
+        previous = key
     return lines
 
 
-def _rows(rows, heading, limit, what):
+def _rows(rows, limit, what):
     if len(rows) > limit:
         raise IbisWriteError(f"{what} has {len(rows)} rows, and IBIS allows at most {limit}")
 
     # A row that starts with NA reads back as a subparameter line, so the first column must be a number.
-    texts = []
+    cells = []
     for index, row in enumerate(rows):
         if row.x.value is None:
             raise IbisWriteError(f"{what} row {index} has NA in its first column")
-        texts.append([_text(row.x, f"{what} row {index}"), _text(row.typ, f"{what} row {index} typ"),
-                      _text(row.min, f"{what} row {index} min"), _text(row.max, f"{what} row {index} max")])
-    return _columns([heading, *texts], numbers_from=0)
+        cells.append(([_text(row.x, f"{what} row {index}"), _text(row.typ, f"{what} row {index} typ"),
+                       _text(row.min, f"{what} row {index} min"), _text(row.max, f"{what} row {index} max")],
+                      row.comments, row.remark))
+    return _columns(cells, numbers_from=0)
 
 
-def _ramp(ramp, what):
+def _ramp(ramp, notes, what):
     rows = []
     for name, slews in (("dV/dt_r", ramp.dv_dt_r), ("dV/dt_f", ramp.dv_dt_f)):
         if not slews:
             continue
         if len(slews) != 3:
             raise IbisWriteError(f"{what} [Ramp] {name} has {len(slews)} values, and it needs typ, min and max")
-        rows.append([name, *(_slew(slew, f"{what} [Ramp] {name}") for slew in slews)])
-    lines = _columns([TRIPLE_HEADING, *rows], numbers_from=1) if rows else []
+        note = notes.get(f"Ramp {name}", Note())
+        rows.append(([name, *(_slew(slew, f"{what} [Ramp] {name}") for slew in slews)], note.comments, note.remark))
+    lines = _columns(rows, numbers_from=1) if rows else []
     if ramp.r_load is not None:
-        lines.append("R_load = " + _text(ramp.r_load, f"{what} R_load"))
+        lines += _noted(notes.get("Ramp R_load", Note()), "R_load = " + _text(ramp.r_load, f"{what} R_load"), what)
     return lines
 
 
@@ -239,27 +411,45 @@ def _slew(text, what):
     return text
 
 
-def _waveform(waveform, what):
+def _waveform(waveform, keyword, what):
     unknown = set(waveform.fixture) - set(FIXTURE_NAMES)
     if unknown:
         raise IbisWriteError(f"{what} has fixture {', '.join(sorted(unknown))}, "
                              f"and only {', '.join(FIXTURE_NAMES)} are written")
-    lines = [f"{name} = {_text(waveform.fixture[name], f'{what} {name}')}"
-             for name in FIXTURE_NAMES if name in waveform.fixture]
-    heading = ("| time", "V(typ)", "V(min)", "V(max)")
-    return lines + _rows(waveform.rows, heading, WAVEFORM_ROW_LIMIT, what)
+    lines = _noted(waveform.notes.get("", Note()), f"[{keyword}]", what)
+    for name in FIXTURE_NAMES:
+        if name in waveform.fixture:
+            lines += _noted(waveform.notes.get(name, Note()),
+                            f"{name} = {_text(waveform.fixture[name], f'{what} {name}')}", what)
+    return lines + _rows(waveform.rows, WAVEFORM_ROW_LIMIT, what)
 
 
 # Raw blocks
-def _raw_block(block):
-    what = f"raw block {block[0]!r}" if block else "an empty raw block"
-    if not block or not block[0].startswith("[") or "]" not in block[0]:
-        raise IbisWriteError(f"{what} must start with a [keyword] line")
+def _raw_keyword(block):
+    if not isinstance(block, RawBlock) or not block.lines or not block.lines[0].startswith("[") \
+            or "]" not in block.lines[0]:
+        raise IbisWriteError(f"the raw block {block!r} must be a RawBlock starting with a [keyword] line")
+    return block.keyword
+
+
+def _raw_block(block, section_allowed):
+    name = _raw_keyword(block)
+    what = f"the raw block [{name}]"
 
     # A modeled keyword here would be read back into the model instead of the raw blocks.
-    name = block[0][1:].split("]", 1)[0]
-    if keyword_key(name) in KEYWORD_BY_KEY:
-        raise IbisWriteError(f"{what} uses [{name}], which the writer writes from the model")
-    if len(block) > 1:
-        _text_lines(block[1:], what)
-    return list(block)
+    key = keyword_key(name)
+    if key in KEYWORD_BY_KEY:
+        raise IbisWriteError(f"{what} uses a keyword that the writer writes from the model")
+    opens_section = key in RAW_SECTION_KEYS
+    if opens_section and not section_allowed:
+        raise IbisWriteError(f"{what} opens a section of its own, so it can only stand at file level")
+    for line in block.lines[1:]:
+        if not isinstance(line, str) or "\n" in line or "\t" in line:
+            raise IbisWriteError(f"{what} has the line {line!r}, which is not one line of text")
+        if line.startswith("["):
+            inner = keyword_key(line[1:].split("]", 1)[0])
+            if not opens_section or inner in SECTION_START_KEYS or inner in HEADER_KEYS or inner == "end":
+                raise IbisWriteError(f"{what} has the keyword line {line!r}, which would read back on its own")
+    if len(block.lines) > 1 and block.lines[-1].strip() == "":
+        raise IbisWriteError(f"{what} ends with a blank line")
+    return [*_comments(block.comments, what), *block.lines]

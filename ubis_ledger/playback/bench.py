@@ -8,6 +8,7 @@ import numpy as np
 
 from ..extract.corners import choose_header
 from ..extract.dc import AXES, GOVERNING_STATE, STATE_TABLES, state_pad
+from ..extract.models import merged_file
 from ..extract.modes import drive_mode, pad_fields, samples
 from ..extract.ramp import VALIDATION_SHARE, compare_with_dc, ramp_currents, ramp_run, validation_volts
 from ..extract.waveforms import MAX_STEP, TIME_STEP, TRUNCATION, out_source
@@ -403,7 +404,7 @@ def playback_main(args):
         if not netlist.exists():
             raise FileNotFoundError(f"{netlist} is missing; run 'ubis prep' first")
     setup = Setup(header, netlist, folder)
-    path = build / "models" / corner.name / f"gpiov2_{corner.name}.ibs"
+    path = merged_file(build)
     if not path.exists():
         raise FileNotFoundError(f"{path} is missing; run 'ubis models' first")
     ibis = parse_file(path)
@@ -413,8 +414,7 @@ def playback_main(args):
     runs = []
     for name in names:
         mode = drive_mode(name)
-        # each corner's file is single-corner for now, with its data under typ
-        bench = Bench(mode, corner, ibis.model(name), "typ", setup, folder / name)
+        bench = Bench(mode, corner, ibis.model(name), corner.column, setup, folder / name)
         runs += bench.plan()
         benches.append(bench)
     run_all(runs)

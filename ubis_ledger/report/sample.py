@@ -4,7 +4,8 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from ..extract.dc import GOVERNING_STATE
-from ..extract.models import read_fine_data
+from ..extract.corners import IBIS_COLUMN
+from ..extract.models import merged_file, read_fine_data
 from ..extract.reduce import local_figure
 from ..ibis import parse_file
 
@@ -42,18 +43,23 @@ def scatters(summary):
 
 
 def local_rows(build, corner, model):
-    """Each written table's worst error at the fine points between 0 and VDDIO, read back from the file."""
+    """Each written table's worst error at the corner's fine points between 0 and VDDIO, read back from the
+    corner's column of the merged file."""
+    path = merged_file(Path(build))
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; run make models first")
+    written = parse_file(path).model(model)
+    column = IBIS_COLUMN[corner]
     folder = Path(build) / MODELS / corner
-    written = parse_file(folder / f"gpiov2_{corner}.ibs").model(model)
     fine = read_fine_data(folder / f"{model}_dc.npz")
     scatter = scatters(load(folder / f"{model}_summary.json"))
-    vcc = written.voltage_range.typ.value
+    vcc = getattr(written.voltage_range, column).value
     rows = []
     for table, state in GOVERNING_STATE.items():
         if table not in written.tables:
-            raise RuntimeError(f"{folder}: [Model] {model} has no [{table}]")
+            raise RuntimeError(f"{path}: [Model] {model} has no [{table}]")
         x, y, _ = fine[table]
-        figure = local_figure(x, y, written.tables[table].voltage, written.tables[table].column("typ"),
+        figure = local_figure(x, y, written.tables[table].voltage, written.tables[table].column(column),
                               0.0, vcc, scatter[state])
         rows.append(dict(figure, corner=corner, table=table))
     return rows
@@ -131,7 +137,8 @@ def write_report(build, out, model, run_name):
     lines += ["", "## Tables between 0 and VDDIO", "",
               "Each fine point between 0 and VDDIO is held to 1% of its current or the ramp-pair scatter of its "
               "state, whichever is larger. The figure is the worst error of the written rows over that "
-              "allowance, so 1.0 is the bound.", "",
+              "allowance, so 1.0 is the bound. The rows are each corner's column of `build/models/gpiov2.ibs`, "
+              "where the three corners share one grid per table.", "",
               "| Corner | Table | Figure | At (V) | Error (mA) | Current there (mA) | Scatter (mA) |",
               "|---|---|---|---|---|---|---|"]
     fine_rows = [r for corner in CORNERS for r in local_rows(build, corner, model)]

@@ -11,9 +11,9 @@ The I-V and waveform tables carry test values in every column.
 [Manufacturer]  SkyWater
 [Package]
 | variable    typ  min  max
-R_pkg         0.2   NA   NA
-L_pkg       1.0nH   NA   NA
-C_pkg       0.5pF   NA   NA
+R_pkg    0.2  NA  NA
+L_pkg  1.0nH  NA  NA
+C_pkg  0.5pF  NA  NA
 [Pin]  signal_name  model_name
 PAD    PAD          gpiov2_pad
 
@@ -70,8 +70,8 @@ C_comp      1.56700e-12  NA  NA
 
 [Ramp]
 | variable          typ         min         max
-dV/dt_r     1.98/0.412n  1.75/0.58n  2.21/0.33n
-dV/dt_f     1.97/0.387n  1.74/0.55n  2.20/0.31n
+dV/dt_r  1.98/0.412n  1.75/0.58n  2.21/0.33n
+dV/dt_f  1.97/0.387n  1.74/0.55n  2.20/0.31n
 R_load = 50
 
 [Rising Waveform]
@@ -116,6 +116,6 @@ V_fixture = 3.3
 
 [Model Spec]
 | subparameter   typ  min  max
-Vmeas           1.65   NA   NA
+Vmeas  1.65  NA  NA
 
 [End]

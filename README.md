@@ -10,7 +10,8 @@ The data flows one way.
 
 ```
 kit netlist --ubis prep--> build/netlist --decks--> ngspice runs --raw--> NumPy tables
-  --reduce--> build/models/CORNER/gpiov2_CORNER.ibs --playback--> errors per corner
+  --reduce--> build/models/CORNER/gpiov2_CORNER.ibs --merge--> build/models/gpiov2.ibs
+  --playback--> errors per corner
 ```
 
 ## Method
@@ -34,16 +35,36 @@ split's value ([GND Clamp] the current at VDDIO, [POWER Clamp] zero), so no
 pad voltage that any table reaches reads a clamp beyond its rows.
 
 Each edge is its own transient into 50 ohm to GND and to VDDIO, from its DC
-operating point, run until the pad is within 1% of its DC level. C_comp comes
-from an AC run at 10 MHz. At tt a step-halving run and a slow-ramp C_comp run
-check both. Tables are cut to 100 rows and waveforms to 1000 rows, with ten rows
-in every knee window and across every transition. Between 0 and VDDIO every
-fine point of every table is also held to 1% of its current or the ramp-pair
-scatter of its state (the largest difference from true DC at the ten check
-points), whichever is larger.
+operating point, run until the pad is within 1% of its DC level. An edge and
+fixture that has not settled at one corner is run again at twice the window at
+all three, so the three corners of one waveform end at the same time. C_comp
+comes from an AC run at 10 MHz. At tt a step-halving run and a slow-ramp C_comp
+run check both.
 
-Playback reads the written file back, solves Ku and Kd by the two-equation
-method, and checks four things against the transistors at each corner.
+The three corners share one grid per table. Each corner's fine data is put on
+the union of the three corners' points by linear interpolation, inside its own
+data only, and the three columns are cut together to at most 100 rows, with ten
+rows in every knee window of every corner. Between 0 and each corner's VDDIO
+every fine point is also held to 1% of its current or the ramp-pair scatter of
+its state at that corner (the largest difference from true DC at the ten check
+points), whichever is larger. Waveforms get one time grid per edge and fixture
+in the same way, at most 1000 rows with ten across every corner's transition.
+`ubis models` writes each corner as its own file on that grid, with its data
+under typ, and the merge edit joins the three row by row.
+
+| File | Holds |
+|---|---|
+| `build/models/gpiov2.ibs` | The three corners, tt under typ, ss under min and ff under max. Playback and signoff read this file. |
+| `build/models/CORNER/gpiov2_CORNER.ibs` | One corner under typ, on the shared grid. The merge edit reads it. |
+| `build/models/CORNER/MODEL_dc.npz` | The fine tables and knee windows of one corner that the rows were cut from |
+
+C_comp is the one value that does not follow corner order. Its min and max
+columns hold the smallest and largest C_comp of the three corners, as IBIS asks,
+and [Notes] says so.
+
+Playback reads the merged file back, takes the column of its corner (tt typ,
+ss min, ff max), solves Ku and Kd by the two-equation method, and checks four
+things against the transistors at each corner.
 
 | Check | Bound |
 |---|---|
@@ -84,13 +105,14 @@ the other driver conducts.
 | `make check` | The test command: writes the sample afresh, runs the tests, then `signoff run signoff/ubis.toml` |
 | `make bench` | Times each step of the sample and prints it beside the architecture's budget |
 | `make models-all` | Every built drive mode (only dm110_fast so far) |
+| `ubis fmt FILE -o OUT` | Reads any IBIS file and writes it back in the project's layout, keeping every value's text, comment and unmodelled keyword |
+| `ubis edit subset\|merge\|scale\|header ...` | The four edits of the file layer, each writing a new file; `ubis_ledger/ibis/README.md` gives their rules |
 
 `.ci/run` checks that ngspice, signoff and the kit are present, installs what
 the project imports, prints `signoff/pending` and calls `make check`.
 
 The CI sample is the dm110_fast model (DM=110, SLOW=0) at the tt, ss and ff
-corners. Each corner is written as its own file for now, with that corner's
-data in the typ column.
+corners, written as one three-corner file.
 
 ## Cost
 
@@ -121,36 +143,36 @@ minutes for faults are not spent yet, since the faults are not built. A clean
 | ngspice 45 | on the machine |
 | The sky130 kit | `$PDK_ROOT/sky130A` (netlist, combined models, gpiov2 Liberty) |
 | `signoff` | on the machine; the project's sign-off command |
-| Python 3.11 with NumPy, lark, matplotlib, pytest | installed by `make` from PyPI |
+| Python 3.11 with NumPy, lark, matplotlib, pytest, pyibis-ami | installed by `make` from PyPI |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in
 `signoff/pending`.
 
-The PyPI package named pybis is unrelated to IBIS. The IBIS parser of
-pyibis-ami will serve as the peer parser when the file layer is complete.
+The PyPI package named pybis is unrelated to IBIS, so the IBIS parser of
+pyibis-ami stands in as the peer parser in `tests/test_peer_parser.py`.
 
 ## Corners
 
 Supplies and temperatures are read from the kit's gpiov2 Liberty headers, and a
 test compares them with the locked `signoff/ubis.limits.toml`.
 
-| Corner | Liberty header | VCCD (V) | VDDIO (V) | Temperature (C) |
-|---|---|---|---|---|
-| tt | tt_tt_025C_1v80_3v30 | 1.80 | 3.30 | 25 |
-| ss | ss_ss_100C_1v60_3v00 | 1.60 | 3.00 | 100 |
-| ff | ff_ff_n40C_1v95_5v50 | 1.95 | 5.50 | -40 |
+| Corner | Liberty header | VCCD (V) | VDDIO (V) | Temperature (C) | IBIS column |
+|---|---|---|---|---|---|
+| tt | tt_tt_025C_1v80_3v30 | 1.80 | 3.30 | 25 | typ |
+| ss | ss_ss_100C_1v60_3v00 | 1.60 | 3.00 | 100 | min |
+| ff | ff_ff_n40C_1v95_5v50 | 1.95 | 5.50 | -40 | max |
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| `ubis_ledger/ibis/` | IBIS numbers, data model, lark grammar, parser and writer |
+| `ubis_ledger/ibis/` | IBIS numbers, data model, lark grammar, parser, writer and edits |
 | `ubis_ledger/spice/` | Netlist preparation, deck rendering, the ngspice runner and raw reader, the substitution bound |
 | `ubis_ledger/extract/` | Corners, drive modes, DC sweeps, knees, row reduction, waveforms, C_comp, model assembly |
 | `ubis_ledger/playback/` | Behavioural driver, switching coefficients, loads, timing and the playback bench |
 | `ubis_ledger/report/` | Histograms and `make bench` |
 | `decks/` | SPICE deck templates and `substitutions.toml` |
 | `signoff/` | `ubis.toml`, the locked `ubis.limits.toml` and `pending` |
-| `tests/` | Unit tests, `cases/` with the project's own inputs |
+| `tests/` | Unit tests, `cases/` with the project's own inputs, `fixtures/` with files from elsewhere |
 | `doc/` | The design review table and short result reports |

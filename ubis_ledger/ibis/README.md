@@ -2,32 +2,57 @@
 
 ## Design
 
-This package writes the IBIS files the flow builds and reads them back into the same objects. The data model lives in `model.py` and every value in it is a `Number`, which holds the float and the exact token it came from. The writer prints each number with its token, so a value we never touched comes back byte for byte.
+This package reads IBIS files into a data model, edits them and writes them back. It reads the files the flow builds and any file a user brings, and a file read and written again holds the same content, with every value in its original text.
 
-The parser runs in two steps. A lark grammar (`grammar.lark`) splits the file into keyword blocks and sorts every line into one of five kinds, which are keyword lines, subparameter lines, table rows, comment lines and blank lines. A builder then walks the blocks and fills in the data model, reading numbers with `parse_number`.
+Every value in the data model (`model.py`) is a `Number`, which holds the float and the exact token it came from, so a value no edit touched is written back as it was read. Comments belong to the line after them. Each section keeps its comments in `notes`, keyed by the keyword or subparameter they stand before, and table rows and pins carry their own. A comment at the end of a line is that line's `remark`. Comments count in `==`, while blank lines, column spacing and keyword order do not.
+
+The parser runs in two steps. A lark grammar (`grammar.lark`) sorts every line into one of five kinds, which are keyword lines, subparameter lines, table rows, comment lines and blank lines, and groups them into keyword blocks. A builder then walks the blocks, fills in the data model and reads the numbers with `parse_number`. It records the order of the keywords of each section, and the writer puts them back in that order.
 
 ## Normal use
 
 | Function | Result |
 | --- | --- |
-| `write_text(ibis_file)` | IBIS text as a string, ending with `[End]` |
-| `parse_text(text, source="<text>")` | `IbisFile` |
 | `parse_file(path)` | `IbisFile`, with the path as the source name in errors |
+| `parse_text(text, source="<text>")` | `IbisFile` |
+| `write_text(ibis_file)` | IBIS text as a string, ending with `[End]` |
+| `unmodelled(ibis_file)` | What is kept as text only, such as `[Diff Pin] in [Component] chip` |
 | `parse_number(text)` | `Number`, for example `2.0pF` gives 2e-12 |
 | `Number.of(value, digits=6)` | `Number` with text such as `-3.65907e-02`, or `NA` for None and NaN |
-| `raw_keywords(ibis_file)` | Names of the keywords kept as raw blocks |
 
-`Number.of` rounds the value to its printed text, so a file built from it survives the round trip exactly. For every file the writer produces, `parse_text(write_text(f)) == f` and writing the result again gives the same bytes.
+The round trip is exact in both senses. For every file the parser accepts, `parse_text(write_text(f)) == f`, and writing that result again gives the same bytes.
 
-The writer puts the header keywords first, then each `[Component]`, each `[Model Selector]`, each `[Model]`, the raw blocks and `[End]`. It regenerates the column heading comments in tables, so the parser drops comment lines inside components and models.
+The `ubis` command gives the same functions to the shell.
 
-Keywords and subparameter names are matched without regard to case, and an underscore counts as a space in keyword names, as IBIS allows. The writer always uses the spelling in `model.py` and `keywords.py`.
+| Command | Result |
+| --- | --- |
+| `ubis fmt FILE -o OUT` | The file parsed and written back in the writer's layout |
+| `ubis edit subset FILE --keep A,B [--replace OLD=NEW] -o OUT` | Only the named [Model]s |
+| `ubis edit merge TT SS FF -o OUT` | One file with typ from TT, min from SS and max from FF |
+| `ubis edit scale FILE --model M --table T --column C (--factor F \| --letter L) -o OUT` | One column multiplied, or written with another scale letter |
+| `ubis edit header FILE --set KEYWORD=VALUE -o OUT` | Header keywords set; `VALUE` of `@PATH` reads a file |
+
+Every command writes a new file and refuses to write over one of its inputs. It lists what it kept as text only, and it says when [File Name] does not match the file it wrote.
+
+## Edits
+
+The edits are functions in `edits.py` that return a changed copy and leave their input alone.
+
+| Edit | Rule |
+| --- | --- |
+| `subset(f, keep, replacements)` | Keeps the named models with their own raw blocks. A selector entry or pin that names a removed model is an error unless `replacements` maps it to a kept model or selector. A remapped default stays first in its selector. |
+| `merge(typ, minimum, maximum)` | Takes three single-corner files and puts each file's typ column under typ, min and max, for tables, waveforms, [Ramp], [Package], ranges, references and [Model Spec]. C_comp min and max are the smallest and largest of the three, as IBIS asks, so they follow value order. Rows that coincide are merged row by row, others on the union of the grids with NA where a corner has no point. |
+| `scale(f, model, table, column, factor or letter)` | Multiplies one column of an I-V table or waveform, such as 1e-3 for a table written in mA, or writes the same values with another scale letter. The arithmetic is decimal, so `33.5` times `1e-3` gives `0.0335` exactly. |
+| `set_header(f, values)` | Sets [IBIS Ver], [File Name], [File Rev], [Date], [Source], [Notes], [Disclaimer] or [Copyright]. |
+
+The merge takes the header, comments, pins, selectors and the one-value subparameters (Vmeas, Vref, Cref, Rref, Vinl, Vinh) from the typ file, so the corner values of Vmeas and Vref belong in [Model Spec]. A file that holds a min or max value is not single-corner and is refused, as are files whose models, fixtures, selectors or raw blocks differ. A union that would put NA in a first or last row, or go over the row limit, is an error, because the generator writes its three corners on one shared grid and never needs the union.
+
+Subset, merge and scale drop the `|IQ` summary lines of the file, since they describe data that has changed, and the command says so. The header edit keeps them.
 
 ## Raw blocks
 
-A keyword the data model does not cover is kept with its lines, up to the next keyword, as one entry of `IbisFile.raw_blocks`. The writer puts raw blocks back unchanged after the last model, so in a file from another tool they move to the end. Trailing blank lines of a raw block are not kept.
+A keyword the data model does not cover is kept with its lines, up to the next keyword, as a `RawBlock` of the section it stands in: the file, a [Component] or a [Model]. So a subset that removes a model removes its [Driver Schedule] too, and never hands it to another model. A few keywords open a section of their own ([Submodel], [Test Data], [Test Load], [Define Package Model], [Begin Board Description], [External Circuit] and [Interconnect Model Set]). Everything up to the next [Component], [Model Selector], [Model], header keyword or another of these is one raw block at file level, because a [Submodel] holds its own [Pulldown] and [GND Clamp] tables, which must not be read into the model before it.
 
-The writer refuses a raw block that starts with a keyword the parser models, because it would read back into the model.
+[Model] subparameters outside the data model, such as `C_comp_pullup`, are kept as their line text in `other_subparameters` and listed by `unmodelled` in the same way.
 
 ## Errors
 
@@ -36,8 +61,9 @@ The writer refuses a raw block that starts with a keyword the parser models, bec
 | `IbisNumberError` | A token is not an IBIS number, such as `1.2.3`, `--1` or `1e` |
 | `IbisParseError` | The file breaks a rule below, or a number, row or keyword is out of place |
 | `IbisWriteError` | The data model cannot be written as a file that reads back the same |
+| `IbisEditError` | An edit is asked for something the files do not allow |
 
-`IbisParseError` carries the source name, line number, offending line, the problem and what was expected, and its message shows all of them.
+`IbisParseError` carries the source name, line number, offending line, the problem and what was expected, and its message shows all of them. Each kind has its own test in `tests/test_ibis_errors.py`.
 
 ## Limits
 
@@ -49,4 +75,6 @@ The writer refuses a raw block that starts with a keyword the parser models, bec
 | Comment character | `\|` only |
 | Tabs | None |
 
-The parser checks line length and tabs, and the writer checks all of these. A model subparameter outside `Model_type`, `Polarity`, `Enable`, `Vinl`, `Vinh`, `Vmeas`, `Vref`, `Cref`, `Rref` and `C_comp` is a parse error, since the data model has no place to keep it. Pin rows carry only the pin, signal and model columns.
+The parser checks line length and tabs, and the writer checks all of these. A table row has four columns and a [Pin] row three, or six when the keyword line names R_pin, L_pin and C_pin. The writer does not invent column headings, so the generator puts its heading comments on the first row of each table.
+
+Numbers follow the scale letters of the IBIS specification (T, G, M, k, m, u, n, p, f), with unit letters after them ignored, so `M` is mega and `m` milli. A rewrite by `scale` drops unit letters.
