@@ -12,8 +12,13 @@ from .spice.deck import DeckError
 from .spice.prep import PrepError
 from .spice.runner import RunError
 
+
+class UsageError(Exception):
+    pass
+
+
 ERRORS = (CornerError, DeckError, ExtractionError, FileExistsError, FileNotFoundError, IbisError, ModeError,
-          PlaybackError, PrepError, RampError, RunError, RuntimeError, ValueError)
+          PlaybackError, PrepError, RampError, RunError, RuntimeError, UsageError)
 
 KIT_NETLIST = "libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"
 
@@ -74,8 +79,8 @@ def write_ibis(ibis_file, out, inputs, removed_summary=0):
     for entry in unmodelled(ibis_file):
         print(f"kept as text, not modelled: {entry}")
     if removed_summary:
-        print(f"removed the |IQ summary ({removed_summary} lines), since the model data changed; "
-              f"run ubis check to write it again")
+        print(f"removed the |IQ summary ({removed_summary} lines), since the model data changed and it no "
+              f"longer describes the file")
     name = ibis_file.header.get("File Name")
     if isinstance(name, str) and name.lower() != out.name.lower():
         print(f"note: [File Name] is {name} and the file is {out.name}; ubis edit header --set "
@@ -123,14 +128,14 @@ def command_header(args):
             value = Path(value[1:]).read_text()
         values[name] = value
     if not values:
-        raise ValueError("give at least one --set KEYWORD=VALUE")
+        raise UsageError("give at least one --set KEYWORD=VALUE")
     return write_ibis(set_header(read_ibis(args.file), values), args.out, [args.file])
 
 
 def pair_of(text, option, form):
     name, equals, value = text.partition("=")
     if not equals or not name.strip():
-        raise ValueError(f"{option} {text!r} is not of the form {form}")
+        raise UsageError(f"{option} {text!r} is not of the form {form}")
     return name.strip(), value
 
 

@@ -132,9 +132,16 @@ no accuracy: ramp pairs in place of true DC (about 4 s a point at ff), windows
 of 25 ns for the edges that the fixture helps, and 20 ns for the playback loads.
 What is left comes from the tighter transient limits that the step-halving run
 asked for and from the true DC checks of the ramp pairs. The budget's 10
-minutes for faults are not spent yet, since the faults are not built. A clean
-`.ci/run` at commit 2545853, held to two cores with taskset, spent 934 s
-(16 minutes) in `make check` and ended in SIGNOFF PASS.
+minutes for faults are not spent yet, since the faults are not built.
+
+A clean `.ci/run` at commit 9bcab82, held to two cores with taskset, spent
+1791 s (30 minutes) in `make check` and ended in SIGNOFF PASS. Of that, `make
+models` took 18.0 minutes and the three playback corners in signoff 11.4
+minutes. On the same day and cores, `make models` of the commit before the
+shared grid (ff853c4) took 13.7 minutes. Most of the difference is the falling
+edge into 50 ohm to VDDIO, which has not settled after 100 ns at ss. Since the
+three corners of a waveform share one time grid, it runs again for 200 ns at
+every corner.
 
 ## What the machine needs
 

@@ -1,6 +1,6 @@
 # dm110_fast sample results
 
-Written by `ubis report` from the build of `.ci/run on a clean clone at 2545853, held to two cores`, at commit f642809, with ngspice-45, on 2026-12-20. Run the same to renew it.
+Written by `ubis report` from the build of `.ci/run on a clean clone at 9bcab82, held to two cores`, at commit 9bcab82, with ngspice-45, on 2026-12-20. Run the same to renew it.
 
 ## Playback
 
@@ -8,9 +8,9 @@ Time figures are the difference in time to Vmeas over max(5%, 2 ps), so 1.0 is t
 
 | Corner | Time ratio | Current (%) | Local current, 0 to VDDIO (%) | Scatter (mA) | Fixture (%) | Timing-load margin | Ramp against DC (%) |
 |---|---|---|---|---|---|---|---|
-| tt | 0.333 (drawn_rc, rising) | 0.140 ([Pullup] at 4.234 V) | 2.075 ([Pulldown] at 0.051 V) | 0.0966 | 0.364 | 0.404 | 0.0147 |
-| ss | 0.293 (line, falling) | 0.266 ([Pullup] at -1.351 V) | 2.116 ([Pulldown] at 0.051 V) | 0.1265 | 0.315 | 0.384 | 0.0263 |
-| ff | 0.419 (thevenin, rising) | 0.169 ([Pullup] at 6.239 V) | 1.254 ([Pulldown] at 0.051 V) | 0.0769 | 0.450 | 0.443 | 0.0133 |
+| tt | 0.330 (drawn_rc, rising) | 0.183 ([Pullup] at 4.239 V) | 2.045 ([Pulldown] at 0.051 V) | 0.0966 | 0.115 | 0.403 | 0.0147 |
+| ss | 0.297 (line, falling) | 0.239 ([Pullup] at 4.154 V) | 2.107 ([Pulldown] at 0.051 V) | 0.1265 | 0.135 | 0.384 | 0.0263 |
+| ff | 0.419 (thevenin, rising) | 0.157 ([Pullup] at 6.254 V) | 1.253 ([Pulldown] at 0.051 V) | 0.0769 | 0.290 | 0.443 | 0.0023 |
 
 ## Listed misses
 
@@ -18,7 +18,7 @@ These cases miss the time bound. They stand in `signoff/pending` and are left ou
 
 | Corner | Load | Edge | Transistor (ps) | Model (ps) | Time ratio |
 |---|---|---|---|---|---|
-| tt | drawn_rc | falling | 5037.3 | 4722.2 | 1.251 |
+| tt | drawn_rc | falling | 5037.3 | 4719.8 | 1.261 |
 
 ## Switching coefficients
 
@@ -26,42 +26,42 @@ The least Ku and Kd that the two-equation solve gives over each edge's whole tab
 
 | Corner | Edge | Least Ku | At (ps) | Least Kd | At (ps) |
 |---|---|---|---|---|---|
-| tt | rising | -0.05016 | 942.8 | +0.00002 | 23427.1 |
-| tt | falling | +0.00008 | 24963.1 | -0.02110 | 890.6 |
-| ss | rising | -0.04630 | 1271.1 | +0.00002 | 13524.1 |
-| ss | falling | -0.00009 | 1935.7 | -0.02150 | 1215.2 |
-| ff | rising | -0.04934 | 584.0 | +0.00004 | 24255.7 |
-| ff | falling | +0.00011 | 25000.0 | -0.02442 | 580.4 |
+| tt | rising | -0.04952 | 942.1 | +0.00002 | 23427.1 |
+| tt | falling | +0.00008 | 24965.1 | -0.02143 | 889.6 |
+| ss | rising | -0.04658 | 1270.3 | +0.00002 | 13527.1 |
+| ss | falling | -0.00014 | 1931.4 | -0.02174 | 1215.0 |
+| ff | rising | -0.04860 | 584.0 | +0.00004 | 24227.1 |
+| ff | falling | +0.00011 | 25000.0 | -0.02448 | 580.4 |
 
 ## Tables between 0 and VDDIO
 
-Each fine point between 0 and VDDIO is held to 1% of its current or the ramp-pair scatter of its state, whichever is larger. The figure is the worst error of the written rows over that allowance, so 1.0 is the bound.
+Each fine point between 0 and VDDIO is held to 1% of its current or the ramp-pair scatter of its state, whichever is larger. The figure is the worst error of the written rows over that allowance, so 1.0 is the bound. The rows are each corner's column of `build/models/gpiov2.ibs`, where the three corners share one grid per table.
 
 | Corner | Table | Figure | At (V) | Error (mA) | Current there (mA) | Scatter (mA) |
 |---|---|---|---|---|---|---|
 | tt | [GND Clamp] | 0.109 | 2.000 | 0.00181 | 0.00181 | 0.01662 |
 | tt | [POWER Clamp] | 0.000 | 0.000 | 0.00000 | 0.00000 | 0.01662 |
-| tt | [Pullup] | 0.165 | 1.800 | 0.05025 | -30.49148 | 0.01217 |
-| tt | [Pulldown] | 0.124 | 1.900 | 0.08845 | 71.34005 | 0.09663 |
+| tt | [Pullup] | 0.949 | 0.600 | 0.14478 | -15.25141 | 0.01217 |
+| tt | [Pulldown] | 0.663 | 0.700 | 0.33298 | 50.19918 | 0.09663 |
 | ss | [GND Clamp] | 0.266 | 1.800 | 0.00098 | -0.00099 | 0.00369 |
 | ss | [POWER Clamp] | 0.000 | 0.000 | 0.00000 | 0.00000 | 0.00369 |
-| ss | [Pullup] | 0.205 | 1.700 | 0.04406 | -21.50626 | 0.01600 |
-| ss | [Pulldown] | 0.207 | 1.300 | 0.09510 | 45.96980 | 0.12650 |
+| ss | [Pullup] | 0.991 | 0.600 | 0.11007 | -11.10717 | 0.01600 |
+| ss | [Pulldown] | 0.649 | 0.700 | 0.22257 | 34.29282 | 0.12650 |
 | ff | [GND Clamp] | 0.030 | 2.800 | 0.00123 | 0.00122 | 0.04072 |
 | ff | [POWER Clamp] | 0.000 | 0.000 | 0.00000 | 0.00000 | 0.04072 |
-| ff | [Pullup] | 0.234 | 0.700 | 0.07769 | -33.18669 | 0.03501 |
-| ff | [Pulldown] | 0.125 | 2.400 | 0.21413 | 170.72473 | 0.07694 |
+| ff | [Pullup] | 0.541 | 0.600 | 0.15652 | -28.93329 | 0.03501 |
+| ff | [Pulldown] | 0.361 | 0.700 | 0.33427 | 92.50337 | 0.07694 |
 
 The playback's fresh points between the rows give the worst error of each driving table there, as a share of the transistor's current at that point, with the same scatter beside it.
 
 | Corner | Table | Local error (%) | At (V) | Error (mA) | Scatter (mA) |
 |---|---|---|---|---|---|
-| tt | [Pullup] | 1.399 | 3.2487 | 0.02138 | 0.01217 |
-| tt | [Pulldown] | 2.075 | 0.0512 | 0.10155 | 0.09663 |
-| ss | [Pullup] | 1.391 | 2.9487 | 0.01558 | 0.01600 |
-| ss | [Pulldown] | 2.116 | 0.0512 | 0.07156 | 0.12650 |
-| ff | [Pullup] | 0.804 | 5.4488 | 0.02179 | 0.03501 |
-| ff | [Pulldown] | 1.254 | 0.0512 | 0.10067 | 0.07694 |
+| tt | [Pullup] | 1.367 | 3.2487 | 0.02090 | 0.01217 |
+| tt | [Pulldown] | 2.045 | 0.0512 | 0.10006 | 0.09663 |
+| ss | [Pullup] | 1.379 | 2.9487 | 0.01544 | 0.01600 |
+| ss | [Pulldown] | 2.107 | 0.0512 | 0.07127 | 0.12650 |
+| ff | [Pullup] | 0.802 | 5.4488 | 0.02173 | 0.03501 |
+| ff | [Pulldown] | 1.253 | 0.0512 | 0.10061 | 0.07694 |
 
 ## C_comp
 
@@ -83,20 +83,20 @@ Run seconds are each ngspice process's wall time, one thread each.
 
 | Corner | Pass | Points | Runs | Run seconds |
 |---|---|---|---|---|
-| tt | coarse | 582 | 3 | 118 |
-| tt | fine | 157 | 3 | 37 |
-| tt | dc_check | 30 | 3 | 32 |
-| tt | waveforms | 4430 | 5 | 107 |
-| tt | ccomp | 216 | 2 | 19 |
-| ss | coarse | 573 | 3 | 119 |
-| ss | fine | 201 | 3 | 37 |
-| ss | dc_check | 30 | 3 | 33 |
-| ss | waveforms | 4329 | 5 | 125 |
-| ss | ccomp | 1 | 1 | 7 |
-| ff | coarse | 648 | 3 | 114 |
-| ff | fine | 140 | 3 | 41 |
-| ff | dc_check | 30 | 3 | 71 |
-| ff | waveforms | 3835 | 4 | 115 |
-| ff | ccomp | 1 | 1 | 9 |
+| tt | coarse | 582 | 3 | 182 |
+| tt | fine | 157 | 3 | 76 |
+| tt | dc_check | 30 | 3 | 45 |
+| tt | waveforms | 5430 | 6 | 293 |
+| tt | ccomp | 216 | 2 | 34 |
+| ss | coarse | 573 | 3 | 205 |
+| ss | fine | 201 | 3 | 75 |
+| ss | dc_check | 30 | 3 | 58 |
+| ss | waveforms | 4329 | 5 | 238 |
+| ss | ccomp | 1 | 1 | 14 |
+| ff | coarse | 648 | 3 | 229 |
+| ff | fine | 140 | 3 | 73 |
+| ff | dc_check | 30 | 3 | 126 |
+| ff | waveforms | 4835 | 5 | 308 |
+| ff | ccomp | 1 | 1 | 15 |
 
 Histograms of the three playback errors per corner are drawn under `build/report/`.
