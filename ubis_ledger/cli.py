@@ -6,6 +6,7 @@ from .extract.corners import CornerError
 from .extract.dc import ExtractionError
 from .extract.modes import ModeError, samples
 from .extract.ramp import RampError
+from .ibis.edits import iq_summary_lines
 from .ibis.errors import IbisError
 from .playback.bench import PlaybackError
 from .spice.deck import DeckError
@@ -88,11 +89,6 @@ def write_ibis(ibis_file, out, inputs, removed_summary=0):
     return 0
 
 
-def iq_lines(ibis_file):
-    from .ibis.edits import IQ_MARK
-    return sum(1 for note in ibis_file.notes.values() for line in note.comments if line.lstrip().startswith(IQ_MARK))
-
-
 def command_fmt(args):
     return write_ibis(read_ibis(args.file), args.out, [args.file])
 
@@ -102,21 +98,22 @@ def command_subset(args):
     source = read_ibis(args.file)
     replacements = dict(pair_of(text, "--replace", "OLD=NEW") for text in args.replace)
     result = subset(source, [name for name in args.keep.split(",") if name], replacements)
-    return write_ibis(result, args.out, [args.file], iq_lines(source) - iq_lines(result))
+    return write_ibis(result, args.out, [args.file], iq_summary_lines(source) - iq_summary_lines(result))
 
 
 def command_merge(args):
     from .ibis import merge
     sources = [read_ibis(path) for path in (args.typ, args.min, args.max)]
     result = merge(*sources)
-    return write_ibis(result, args.out, [args.typ, args.min, args.max], iq_lines(sources[0]) - iq_lines(result))
+    removed = iq_summary_lines(sources[0]) - iq_summary_lines(result)
+    return write_ibis(result, args.out, [args.typ, args.min, args.max], removed)
 
 
 def command_scale(args):
     from .ibis import scale
     source = read_ibis(args.file)
     result = scale(source, args.model, args.table, args.column, args.factor, args.letter, args.index)
-    return write_ibis(result, args.out, [args.file], iq_lines(source) - iq_lines(result))
+    return write_ibis(result, args.out, [args.file], iq_summary_lines(source) - iq_summary_lines(result))
 
 
 def command_header(args):

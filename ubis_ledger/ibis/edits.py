@@ -16,12 +16,19 @@ def na():
     return Number(None, "NA")
 
 
+def is_iq_line(line):
+    return line.lstrip().startswith(IQ_MARK)
+
+
+def iq_summary_lines(ibis_file):
+    return sum(1 for note in ibis_file.notes.values() for line in note.comments if is_iq_line(line))
+
+
 def remove_iq_summary(ibis_file):
     """Drop the |IQ lines, which no longer describe a file whose model data changed; returns how many."""
-    removed = 0
+    removed = iq_summary_lines(ibis_file)
     for key, note in list(ibis_file.notes.items()):
-        kept = tuple(line for line in note.comments if not line.lstrip().startswith(IQ_MARK))
-        removed += len(note.comments) - len(kept)
+        kept = tuple(line for line in note.comments if not is_iq_line(line))
         if kept != note.comments:
             ibis_file.notes[key] = Note(kept, note.remark)
             if ibis_file.notes[key] == Note():

@@ -29,6 +29,7 @@ SUBPARAMETER_PATTERN = re.compile(r"\s*([^\s=]+)\s*(?:=\s*)?(.*)")
 RAMP_SLEWS = {"dv/dt_r": ("dV/dt_r", "dv_dt_r"), "dv/dt_f": ("dV/dt_f", "dv_dt_f")}
 RANGE_FIELDS = {"Temperature Range": "temperature_range", "Voltage Range": "voltage_range"}
 END_LINE = re.compile(r"\[end\]", re.I)
+SECTION_NAMES = {Component: "[Component]", ModelSelector: "[Model Selector]", Model: "[Model]"}
 WORD_FIELDS = {name.lower(): (name, attribute) for name, attribute in MODEL_WORDS}
 NUMBER_FIELDS = {name.lower(): (name, attribute) for name, attribute in MODEL_NUMBERS}
 
@@ -86,8 +87,9 @@ class _Lines(Transformer):
 
 
 def raw_keywords(ibis_file):
-    """Names of the keywords kept as raw blocks, in file order within each scope."""
-    return [entry.split(" in ", 1)[0][1:-1] for entry in unmodelled(ibis_file) if entry.startswith("[")]
+    """Names of the keywords kept as raw blocks: the file's, then each component's and each model's."""
+    sections = [ibis_file, *ibis_file.components, *ibis_file.models]
+    return [block.keyword for section in sections for block in section.raw_blocks]
 
 
 def unmodelled(ibis_file):
@@ -252,9 +254,7 @@ class _Builder:
 
     def current(self, block, kind):
         if not isinstance(self.section, kind):
-            where = f"[{type(self.section).__name__}]" if self.section is not None else "the file header"
-            if isinstance(self.section, ModelSelector):
-                where = "[Model Selector]"
+            where = SECTION_NAMES.get(type(self.section), "the file header")
             self.fail(block.keyword, f"[{block.name}] inside {where}", f"[{kind.__name__}] before it")
         return self.section
 

@@ -8,6 +8,7 @@ from .parser import LINE_LIMIT
 TABLE_ROW_LIMIT = 100
 WAVEFORM_ROW_LIMIT = 1000
 COLUMN_GAP = "  "
+KNOWN_SUBPARAMETERS = {name.lower() for name, _ in MODEL_WORDS + MODEL_NUMBERS} | {"c_comp"}
 
 
 def write_text(ibis_file):
@@ -302,8 +303,7 @@ def _model(model):
     if model.c_comp is not None:
         subparameters["C_comp"] = ["C_comp", *_triple(model.c_comp, f"{what} C_comp")]
     for name, text in model.other_subparameters.items():
-        known = {n.lower() for n, _ in MODEL_WORDS + MODEL_NUMBERS} | {"c_comp"}
-        if name.lower() in known or not isinstance(text, str) or not text.startswith(name) or "|" in text:
+        if name.lower() in KNOWN_SUBPARAMETERS or not isinstance(text, str) or not text.startswith(name) or "|" in text:
             raise IbisWriteError(f"{what} keeps the subparameter {name} as {text!r}, which would not read back")
         subparameters[name] = [text]
     width = max((len(fields[0]) for fields in subparameters.values() if len(fields) > 1), default=0)
