@@ -35,8 +35,8 @@ run covers it now. A finding whose part is not built yet names its row in
        each corner's pad is swept from VDDIO - 11 V to 11 V (down to -8 V at ss).
      - ``tests/test_sample.py`` checks numbers in every first and last row of
        every column, the fixed axes, and the ss sweep from -8 V with finite
-       currents there. The sweep rule of the checker is pending as
-       ``check:sweep``.
+       currents there. The sweep rule of ``ubis check`` fails an NA end row,
+       tested in ``tests/test_check_rules.py``.
    * - 3
      - dm100 and dm101 have flat fixtures into 50 ohm to their own rail, the
        two-equation solve is singular, and no time figure exists.
@@ -81,7 +81,9 @@ run covers it now. A finding whose part is not built yet names its row in
      - high
      - The magnitude order applies to [Pullup] and [Pulldown] between 0 and Vcc
        and to C_comp, never to clamps.
-     - Pending as ``check:order``, with the IQ checker.
+     - The order rule of ``ubis check``, whose tests in
+       ``tests/test_check_rules.py`` pass a clamp table with min above max at
+       low bias.
    * - 8
      - Timing the first crossing in either direction barely catches swapped
        waveforms, and a failed replay crashes the bench.
@@ -127,14 +129,23 @@ tt, with the project's pad deck and the load in question.
        rule table, so a model with doubled clamps could carry level 2.
      - Reading the Rev. 2.0 check list, which has level-2 checks from 3.1.1 to
        5.4.x, the overshoot checks 5.2.5 to 5.2.8 among them.
-     - Not built yet. The rule goes into ``check:level`` in
-       ``signoff/pending``. The playback bench already compares the tri-state
-       current with the two clamps, which is where doubled clamps show.
+     - The level rule of ``ubis check`` lists every level-1 and level-2 item
+       of the checklist form and withholds a level while any is not
+       implemented (``tests/test_check_levels.py``). The items still missing
+       stand in ``signoff/pending`` as ``check:package``, ``check:pins``,
+       ``check:diff_pin``, ``check:selector``, ``check:overshoot`` and
+       ``check:double_count``. The playback bench already compares the
+       tri-state current with the two clamps, which is where doubled clamps
+       show.
    * - 2
      - Raw blocks belong to the file, so a subset that drops a model hands its
        unmodelled keywords to the model before it.
      - Reading the data model, where only ``IbisFile`` holds raw blocks.
-     - Not built yet, pending as ``file:raw_block_scope``.
+     - Raw blocks belong to the file, [Component] or [Model] they stand in
+       (``test_file_level_raw_block_cannot_land_in_a_model`` in
+       ``tests/test_ibis_roundtrip.py`` and
+       ``test_subset_keeps_the_named_models_with_their_own_raw_blocks`` in
+       ``tests/test_ibis_edits.py``).
    * - 3
      - A timing load of 50 ohm to GND never reaches Vmeas for a 5 kohm pull-up.
      - dm010 and dm111 high into 50 ohm to GND sit at 34 mV. dm110_fast itself
@@ -146,7 +157,11 @@ tt, with the project's pad deck and the load in question.
    * - 4
      - Comments are dropped on reading, and the round trip cannot see it.
      - Reading the parser, which drops comment lines inside models.
-     - Not built yet, pending as ``file:comments``.
+     - Comments are kept with the line they stand before and count in ``==``
+       (``test_comments_are_kept_in_order_and_count_in_equality`` in
+       ``tests/test_ibis_roundtrip.py``). ``ubis check`` writes the |IQ
+       summary after [Notes], and the edits that change model data remove
+       it.
    * - 5
      - No unseen load gives dm101 a falling edge, and the 100 ohm thevenin
        leaves dm011 and dm010 short of the 10% margin.

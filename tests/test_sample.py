@@ -7,7 +7,7 @@ from ubis_ledger.extract.corners import IBIS_COLUMN, choose_header
 from ubis_ledger.extract.dc import AXES
 from ubis_ledger.extract.modes import CI_SAMPLE, drive_mode
 from ubis_ledger.extract.models import read_fine_data
-from ubis_ledger.ibis import parse_file
+from ubis_ledger.ibis import Number, parse_file
 from ubis_ledger.playback.bench import Bench
 from ubis_ledger.playback.driver import driver_subckt, table_current
 from ubis_ledger.playback.switching import fixture_of, waveform_points
@@ -149,3 +149,54 @@ def test_written_tables_hold_the_local_bound_between_0_and_vddio(corner, name):
     assert {r["table"] for r in rows} == {"Pulldown", "Pullup", "GND Clamp", "POWER Clamp"}
     for row in rows:
         assert row["ratio"] <= 1.0, f"[{row['table']}] at {row['at']:.3f} V: {row['ratio']:.3f} of its allowance"
+
+
+# IQ check
+def checked_sample():
+    from ubis_ledger.check.checker import check_text, fine_sweeps
+    path = BUILD / "gpiov2.ibs"
+    ibis = read(path)
+    fine, sources = fine_sweeps(ibis, {IBIS_COLUMN[corner]: BUILD / corner for corner in CORNERS})
+    return check_text(path.read_text(), str(path), fine, sources)
+
+
+def test_merged_file_carries_its_iq_summary_after_notes():
+    from ubis_ledger.check.items import OFFICIAL_PARSER
+    lines = (BUILD / "gpiov2.ibs").read_text().split("\n")
+    notes = lines.index("[Notes]")
+    end = next(k for k in range(notes + 1, len(lines)) if lines[k].startswith("["))
+    block = [k for k in range(notes, end) if lines[k].startswith("|IQ")]
+    assert block and block == list(range(block[0], end))
+    assert all(line == "" for line in lines[notes + 1:block[0]][-1:])
+    assert (BUILD / "gpiov2_iq.md").read_text().split("\n")[2] == OFFICIAL_PARSER
+
+
+@pytest.mark.parametrize("name", CI_SAMPLE)
+def test_sample_has_a_level_at_every_corner_and_no_failed_rule(name):
+    check = checked_sample()
+    assert check.failed() == []
+    for corner in CORNERS:
+        assert check.model_level(name, IBIS_COLUMN[corner])[0] in ("1", "1X")
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_checker_finds_the_windows_extraction_found(corner):
+    from ubis_ledger.check.limits import limit
+    from ubis_ledger.check.rules import coarse_points
+    from ubis_ledger.extract.knees import knee_windows
+    for name in CI_SAMPLE:
+        for table, (x, y, stored) in read_fine_data(BUILD / corner / f"{name}_dc.npz").items():
+            found = knee_windows(*coarse_points(x, y, limit("iv_points", "fine_step")))
+            assert np.array([[w.low, w.high] for w in found]).reshape(-1, 2) == pytest.approx(stored), table
+
+
+@pytest.mark.parametrize("name", CI_SAMPLE)
+def test_negated_pulldown_fails_the_monotonic_rule(name):
+    import copy
+    from ubis_ledger.check.rules import rule_monotonic
+    model = copy.deepcopy(merged().model(name))
+    assert all(result.status != "FAIL" for result in rule_monotonic(model))
+    for row in model.tables["Pulldown"].rows:
+        for column in COLUMNS:
+            setattr(row, column, Number.of(-getattr(row, column).value))
+    assert {result.status for result in rule_monotonic(model)} == {"FAIL"}

@@ -2,6 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
+from .check.checker import CheckError
+from .check.limits import LimitsError
 from .extract.corners import CornerError
 from .extract.dc import ExtractionError
 from .extract.modes import ModeError, samples
@@ -18,8 +20,8 @@ class UsageError(Exception):
     pass
 
 
-ERRORS = (CornerError, DeckError, ExtractionError, FileExistsError, FileNotFoundError, IbisError, ModeError,
-          PlaybackError, PrepError, RampError, RunError, RuntimeError, UsageError)
+ERRORS = (CheckError, CornerError, DeckError, ExtractionError, FileExistsError, FileNotFoundError, IbisError,
+          LimitsError, ModeError, PlaybackError, PrepError, RampError, RunError, RuntimeError, UsageError)
 
 KIT_NETLIST = "libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"
 
@@ -62,6 +64,33 @@ def command_report(args):
     return 0
 
 
+def command_check(args):
+    from .check.checker import level_line, result_lines, run_check
+    directories = dict(pair_of(text, "--fine", "COLUMN=DIR") for text in args.fine)
+    source = Path(args.file)
+    if args.out and Path(args.out).resolve() == source.resolve():
+        raise FileExistsError(f"{args.out} is the file checked; write the annotated copy to a new file")
+    report = Path(args.report) if args.report else Path("build/check") / f"{source.stem}_iq.md"
+    command = " ".join(["ubis check", args.file, *(f"--fine {t}" for t in args.fine),
+                        *(["-o", args.out] if args.out else [])])
+    check, again = run_check(source, directories, args.out, report, command)
+    for line in result_lines(check):
+        print(line)
+    for name in check.model_names():
+        print(f"IQ level of [Model] {name}: {level_line(check, name)}")
+    print(f"IQ level of {source.name}: {check.overall()[0]} (IBISCHK was not run; ubis-ledger's parser stands in "
+          f"for item 2.1)")
+    print(f"wrote {report}")
+    if again is not None:
+        for what, status, reason in again.results:
+            print(f"re-check {what}: {status} {reason}")
+        if again.passed:
+            print(f"wrote {args.out}")
+        else:
+            print(f"ubis: the annotated file failed the re-check, so {args.out} was not written", file=sys.stderr)
+    return 1 if check.failed() or (again is not None and not again.passed) else 0
+
+
 def read_ibis(path):
     from .ibis import parse_file
     return parse_file(path)
@@ -81,7 +110,7 @@ def write_ibis(ibis_file, out, inputs, removed_summary=0):
         print(f"kept as text, not modelled: {entry}")
     if removed_summary:
         print(f"removed the |IQ summary ({removed_summary} lines), since the model data changed and it no "
-              f"longer describes the file")
+              f"longer describes the file; ubis check -o writes a new one")
     name = ibis_file.header.get("File Name")
     if isinstance(name, str) and name.lower() != out.name.lower():
         print(f"note: [File Name] is {name} and the file is {out.name}; ubis edit header --set "
@@ -175,6 +204,15 @@ def parser():
     fmt.add_argument("file")
     fmt.add_argument("-o", "--out", required=True)
     fmt.set_defaults(func=command_fmt)
+
+    check = verbs.add_parser("check", help="check an IBIS file against the IQ rules, and write its |IQ summary")
+    check.add_argument("file")
+    check.add_argument("-o", "--out", help="write a copy with the |IQ summary after [Notes]")
+    check.add_argument("--report", help="the Markdown report; default build/check/STEM_iq.md")
+    check.add_argument("--fine", action="append", default=[], metavar="COLUMN=DIR",
+                       help="the fine sweeps of a column, DIR/MODEL_dc.npz as ubis models writes them, "
+                            "for example typ=build/models/tt")
+    check.set_defaults(func=command_check)
 
     edit = verbs.add_parser("edit", help="edit an IBIS file into a new file")
     edits = edit.add_subparsers(dest="edit", required=True)

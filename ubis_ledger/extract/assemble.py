@@ -2,7 +2,9 @@ import textwrap
 
 import numpy as np
 
-from ..ibis.model import (Component, IbisFile, IVTable, Model, ModelSelector, Pin, Ramp, Row,
+from ..check.limits import limit
+from ..check.rules import SIDES, documentation_sentence, measured_falls
+from ..ibis.model import (Note, Component, IbisFile, IVTable, Model, ModelSelector, Pin, Ramp, Row,
                           Triple, Waveform)
 from ..ibis.numbers import Number
 from .dc import GOVERNING_STATE
@@ -10,7 +12,7 @@ from .reduce import local_allowance, reduce_rows, resample
 
 IBIS_VERSION = "5.1"
 TABLE_ROWS = 100
-ROWS_PER_WINDOW = 10
+ROWS_PER_WINDOW = int(limit("iv_points", "rows_per_window"))
 SELECTOR = "gpiov2_pad"
 COMPONENT = "sky130_fd_io__top_gpiov2"
 RAMP_LOAD = 50.0
@@ -105,7 +107,31 @@ def model_notes(modes, corner, ccomp):
     ])
 
 
-def merged_notes(modes, corners, ccomps):
+def document_dips(ibis_file):
+    """A comment before [Pullup] or [Pulldown] for each column whose combined I-V curve falls as the pad
+    rises, giving the largest fall measured on the table; returns how many were written."""
+    written = 0
+    for model in ibis_file.models:
+        for column in ("typ", "min", "max"):
+            for side, found in measured_falls(model, column).items():
+                if found is None:
+                    continue
+                fall, where = found
+                sentence = (f"{documentation_sentence(side, column, fall)}, at pad {where:g} V, as ubis models "
+                            f"measured it on this table.")
+                table = SIDES[side][0]
+                note = model.notes.get(table, Note())
+                lines = tuple(f"| {line}" for line in textwrap.wrap(sentence, NOTE_WIDTH))
+                model.notes[table] = Note(note.comments + lines, note.remark)
+                written += 1
+    return written
+
+
+DIPS_NOTE = ("A comment before [Pullup] or [Pulldown] documents each column whose table, combined with its clamp, "
+             "is not monotonic, and gives the largest fall.")
+
+
+def merged_notes(modes, corners, ccomps, dips=False):
     """Notes of the three-corner file; corners and ccomps are keyed by IBIS column."""
     columns = ("typ", "min", "max")
     typ, low, high = (corner_text(corners[column]) for column in columns)
@@ -123,6 +149,7 @@ def merged_notes(modes, corners, ccomps):
         f"The netlist has no layout parasitics, so C_comp lacks the bond pad's own capacitance ({values} pF "
         f"at {names} against {liberty} pF for PAD in the kit's Liberty of the same corners).",
         *LIMITS,
+        *([DIPS_NOTE] if dips else []),
     ])
 
 

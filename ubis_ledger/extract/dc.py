@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from ..check.limits import limit
 from ..spice.deck import pwl_pairs, render_deck
 from ..spice.runner import Run, run_all
 from .knees import knee_windows
@@ -14,10 +15,11 @@ from .ramp import VALIDATION_SHARE, compare_with_dc, ramp_currents, ramp_run, va
 # Both passes are quasi-static ramp pairs, because true DC needs gmin stepping
 # at every point at ff (about 4 s a point); ten true DC points per state check them.
 LATTICE = 0.0025
-COARSE_STEP = 40
+# Knees are found on the coarse lattice, whose step the IQ checker reads too.
+COARSE_STEP = round(limit("iv_points", "fine_step") / LATTICE)
 FINE_STEPS = (4, 2, 1)
 SEGMENT_POINTS = 250
-ROWS_PER_WINDOW = 10
+ROWS_PER_WINDOW = int(limit("iv_points", "rows_per_window"))
 
 # Table axes are shared by all corners and fixed by the largest supply (5.5 V).
 # The clamps reach 8 V past their rail, because the [Pullup] rows put the pad

@@ -2,14 +2,17 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..check.limits import limit
+
 # Knees whose curvature is below this share of the curve's largest are taken as
 # noise, and so are knees that turn the slope of the unit-box curve by less than
-# TURN_FLOOR (rounding in a straight line turns it by about 1e-13).
-KNEE_SHARE = 0.05
-TURN_FLOOR = 1e-3
-PROMINENCE = 0.5
-WINDOW_LOW = 0.1
-WINDOW_HIGH = 0.9
+# TURN_FLOOR (rounding in a straight line turns it by about 1e-13). The IQ
+# checker's limits file holds the numbers, so extraction and check agree.
+KNEE_SHARE = limit("iv_points", "knee_share")
+TURN_FLOOR = limit("iv_points", "turn_floor")
+PROMINENCE = limit("iv_points", "prominence")
+WINDOW_LOW = limit("iv_points", "window_low")
+WINDOW_HIGH = limit("iv_points", "window_high")
 
 
 @dataclass(frozen=True)

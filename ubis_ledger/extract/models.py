@@ -10,7 +10,7 @@ import numpy as np
 from ..ibis import parse_file, write_text
 from ..ibis.edits import merge, set_header
 from ..spice.setup import Setup, kit_header
-from .assemble import build_file, build_model, merged_notes, shared_tables
+from .assemble import build_file, build_model, document_dips, merged_notes, shared_tables
 from .ccomp import check_ccomp_by_ramp, extract_ccomp
 from .corners import corners as kit_corners
 from .dc import AXES, ExtractionError, Pass, extract_dc
@@ -136,7 +136,32 @@ def extract_all(mode_names, build=BUILD, quiet=False):
     merged = write_merged(build, chosen, modes, ccomps)
     if not quiet:
         print(f"wrote {merged}", file=sys.stderr, flush=True)
+    check_merged(build, chosen, quiet)
     return written, merged, time.monotonic() - start
+
+
+def iq_report(build=BUILD):
+    return build / "models" / "gpiov2_iq.md"
+
+
+def check_merged(build, chosen, quiet=False):
+    """The IQ checker on the merged file, with each column's fine sweeps; its |IQ block goes into the file."""
+    from ..check.checker import CheckError, level_line, run_check
+    path = merged_file(build)
+    directories = {corner.column: corner_file(corner.name, build).parent for corner in chosen}
+    command = "ubis models (" + ", ".join(f"{column} {folder}" for column, folder in directories.items()) + ")"
+    check, again = run_check(path, directories, path, iq_report(build), command, rewrite=True)
+    if not again.passed:
+        problems = "; ".join(f"{what} {reason}" for what, status, reason in again.results if status != "PASS")
+        raise CheckError(f"{path}: the |IQ summary failed the re-check ({problems})")
+    if not quiet:
+        for name in check.model_names():
+            print(f"IQ level of [Model] {name}: {level_line(check, name)}", file=sys.stderr, flush=True)
+        for result in check.failed():
+            print(f"IQ {result.status} {result.rule} {result.scope} {result.column or 'all'}: {result.reason}",
+                  file=sys.stderr, flush=True)
+        print(f"wrote {iq_report(build)}", file=sys.stderr, flush=True)
+    return check
 
 
 def write_merged(build, chosen, modes, ccomps):
@@ -144,7 +169,9 @@ def write_merged(build, chosen, modes, ccomps):
     by_column = {corner.column: corner for corner in chosen}
     parsed = {column: parse_file(corner_file(corner.name, build)) for column, corner in by_column.items()}
     ibis = merge(parsed["typ"], parsed["min"], parsed["max"])
-    notes = merged_notes(modes, by_column, {column: ccomps[corner.name] for column, corner in by_column.items()})
+    dips = document_dips(ibis)
+    notes = merged_notes(modes, by_column, {column: ccomps[corner.name] for column, corner in by_column.items()},
+                         dips > 0)
     ibis = set_header(ibis, {"File Name": MERGED_NAME, "Notes": notes})
     out = merged_file(build)
     out.write_text(write_text(ibis))

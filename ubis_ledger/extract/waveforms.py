@@ -3,6 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from ..check.limits import limit
 from ..spice.deck import render_deck
 from ..spice.runner import Run, run_all
 from .dc import LATTICE, ExtractionError, Pass
@@ -22,7 +23,7 @@ WINDOW_AGAINST_FIXTURE = 100e-9
 WINDOW_DOUBLINGS = 3
 SETTLE_SHARE = 0.01
 WAVEFORM_ROWS = 1000
-ROWS_ACROSS_EDGE = 10
+ROWS_ACROSS_EDGE = int(limit("vt_points", "rows_across_edge"))
 FIXTURE_OHMS = 50.0
 EDGES = ("rising", "falling")
 

@@ -20,19 +20,32 @@ def is_iq_line(line):
     return line.lstrip().startswith(IQ_MARK)
 
 
+def note_holders(ibis_file):
+    """Every notes dict a comment right after [Notes] can land in: the header's, and those of each
+    component, selector and model."""
+    return [ibis_file.notes, *(c.notes for c in ibis_file.components), *(s.notes for s in ibis_file.selectors),
+            *(m.notes for m in ibis_file.models)]
+
+
 def iq_summary_lines(ibis_file):
-    return sum(1 for note in ibis_file.notes.values() for line in note.comments if is_iq_line(line))
+    in_notes = sum(1 for notes in note_holders(ibis_file) for note in notes.values()
+                   for line in note.comments if is_iq_line(line))
+    in_blocks = sum(1 for block in ibis_file.raw_blocks for line in block.comments if is_iq_line(line))
+    return in_notes + in_blocks
 
 
 def remove_iq_summary(ibis_file):
     """Drop the |IQ lines, which no longer describe a file whose model data changed; returns how many."""
     removed = iq_summary_lines(ibis_file)
-    for key, note in list(ibis_file.notes.items()):
-        kept = tuple(line for line in note.comments if not is_iq_line(line))
-        if kept != note.comments:
-            ibis_file.notes[key] = Note(kept, note.remark)
-            if ibis_file.notes[key] == Note():
-                del ibis_file.notes[key]
+    for notes in note_holders(ibis_file):
+        for key, note in list(notes.items()):
+            kept = tuple(line for line in note.comments if not is_iq_line(line))
+            if kept != note.comments:
+                notes[key] = Note(kept, note.remark)
+                if notes[key] == Note():
+                    del notes[key]
+    for block in ibis_file.raw_blocks:
+        block.comments = tuple(line for line in block.comments if not is_iq_line(line))
     return removed
 
 

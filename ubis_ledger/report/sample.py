@@ -65,6 +65,39 @@ def local_rows(build, corner, model):
     return rows
 
 
+def iq_section(build, model):
+    """The IQ level of the model at each corner and each rule's result, checked afresh on the merged file."""
+    from ..check.checker import NOT_IMPLEMENTED, check_text, fine_sweeps
+    from ..check.items import OFFICIAL_PARSER
+    path = merged_file(Path(build))
+    ibis = parse_file(path)
+    fine, sources = fine_sweeps(ibis, {IBIS_COLUMN[c]: Path(build) / MODELS / c for c in CORNERS})
+    check = check_text(path.read_text(), str(path), fine, sources)
+    columns = [IBIS_COLUMN[corner] for corner in CORNERS]
+    lines = ["", "## IQ check", "",
+             f"{OFFICIAL_PARSER} The rules are those of `ubis check`, with the inflection windows found on each "
+             f"corner's fine sweep. The merged file carries the same summary after [Notes], and "
+             f"`build/models/gpiov2_iq.md` gives every reason.", "",
+             "| Item | Rule | " + " | ".join(f"{c} ({IBIS_COLUMN[c]})" for c in CORNERS) + " |",
+             "|---|---|" + "---|" * len(CORNERS)]
+    for result in check.header_results():
+        lines.append(f"| {result.item.item} | {result.rule} | " + " | ".join([result.status] * len(CORNERS)) + " |")
+    scope = f"model {model}"
+    for rule in dict.fromkeys(r.rule for r in check.results if r.scope == scope):
+        results = [r for r in check.results if r.scope == scope and r.rule == rule]
+        cells = [next((r.status for r in results if r.column in (None, column)), "") for column in columns]
+        lines.append(f"| {results[0].item.item} | {rule} | " + " | ".join(cells) + " |")
+    levels = [check.model_level(model, column)[0] for column in columns]
+    lines.append("| Level | | " + " | ".join(levels) + " |")
+    exceptions = [r for r in check.results if r.scope == scope and r.status == "EXCEPTION"]
+    if exceptions:
+        lines += ["", "The exceptions are documented in the file: " + "; ".join(
+            f"at {r.column}, {r.reason}" for r in exceptions) + "."]
+    lines += ["", "Level 2 is not claimed, because these level-2 items are not implemented yet: "
+              + ", ".join(item.item for item in NOT_IMPLEMENTED if item.level == 2) + "."]
+    return lines
+
+
 def write_report(build, out, model, run_name):
     build = Path(build)
     commit, ngspice, date = run_facts()
@@ -126,6 +159,8 @@ def write_report(build, out, model, run_name):
                   f"{r['ratio']:.3f} |" for corner, r in misses]
     else:
         lines.append("None.")
+
+    lines += iq_section(build, model)
 
     lines += ["", "## Switching coefficients", "",
               "The least Ku and Kd that the two-equation solve gives over each edge's whole table, with the time "

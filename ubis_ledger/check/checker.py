@@ -1,0 +1,358 @@
+import copy
+import textwrap
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..ibis import IbisError, parse_text, write_text
+from ..ibis.edits import IQ_MARK, is_iq_line, remove_iq_summary
+from ..ibis.keywords import keyword_key
+from .items import COLUMNS, EXCEPTION, FAIL, ITEMS, NA, OFFICIAL_PARSER, PASS, Result, combined_status, \
+    level_of, sheet_items
+from .limits import LIMITS, limit
+from .rules import model_results, rule_format, rule_parse
+
+WIDTH = int(limit("format", "line_length"))
+HEADER_BEFORE_NOTES = {keyword_key(name) for name in ("IBIS Ver", "Comment Char", "File Name", "File Rev",
+                                                       "Date", "Source")}
+NOT_IMPLEMENTED = [item for item in ITEMS if not item.implemented]
+ADDED_NOTES = "ubis check added this keyword to hold the IQ summary below."
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass
+class FileCheck:
+    source: str
+    results: list
+    ibis_file: object = None
+    fine_sources: dict = field(default_factory=dict)
+
+    def failed(self):
+        return [r for r in self.results if r.status == FAIL or (r.status == EXCEPTION and not r.documented)]
+
+    def overall(self):
+        return level_of(ITEMS, self.results)
+
+    def header_results(self):
+        return [r for r in self.results if r.scope == "header"]
+
+    def model_names(self):
+        return [] if self.ibis_file is None else [m.name for m in self.ibis_file.models]
+
+    def model_level(self, name, column=None):
+        chosen = self.header_results() + [r for r in self.results if r.scope == f"model {name}"]
+        return level_of(sheet_items("model"), chosen, column)
+
+    def model_columns(self, name):
+        found = {r.column for r in self.results if r.scope == f"model {name}" and r.column}
+        return [column for column in COLUMNS if column in found]
+
+    def component_level(self):
+        return level_of(sheet_items("component"), self.header_results())
+
+
+def read_text(path):
+    """The file's text, or None with the reason when it cannot be read as text."""
+    path = Path(path)
+    if not path.exists():
+        raise FileNotFoundError(f"{path} does not exist")
+    try:
+        return path.read_text(encoding="utf-8"), None
+    except UnicodeDecodeError as error:
+        return None, f"bytes that are not UTF-8 text at offset {error.start}"
+
+
+def check_text(text, source="<text>", fine=None, fine_sources=None):
+    """Every implemented rule on one file's text.
+
+    fine maps a model name to {column: {table: (voltage, current)}}, the sweeps that model's columns
+    were reduced from.
+    """
+    parse_result, ibis_file = rule_parse(text, source)
+    results = [parse_result, rule_format(text)]
+    fine = fine or {}
+    if ibis_file is not None:
+        unknown = sorted(set(fine) - {model.name for model in ibis_file.models})
+        if unknown:
+            raise CheckError(f"fine sweeps given for {', '.join(unknown)}, which the file does not hold")
+        for model in ibis_file.models:
+            results += model_results(model, fine.get(model.name))
+    return FileCheck(source, results, ibis_file, dict(fine_sources or {}))
+
+
+def check_path(path, fine=None, fine_sources=None):
+    text, problem = read_text(path)
+    if text is None:
+        results = [Result("parse", FAIL, f"ubis-ledger's parser refused the file: {problem}"),
+                   Result("format", FAIL, f"not checked for tabs and line length: {problem}")]
+        return FileCheck(str(path), results), None
+    return check_text(text, str(path), fine, fine_sources), text
+
+
+def fine_sweeps(ibis_file, directories):
+    """{model: {column: {table: (voltage, current)}}} from COLUMN=DIR pairs, each DIR holding MODEL_dc.npz."""
+    from ..extract.models import read_fine_data
+    fine, sources = {}, {}
+    for column, directory in directories.items():
+        if column not in COLUMNS:
+            raise CheckError(f"--fine {column}={directory}: the column must be typ, min or max")
+        for model in ibis_file.models:
+            path = Path(directory) / f"{model.name}_dc.npz"
+            tables = read_fine_data(path)
+            fine.setdefault(model.name, {})[column] = {name: (x, y) for name, (x, y, _) in tables.items()}
+            sources[(model.name, column)] = str(path)
+    return fine, sources
+
+
+# Summary
+def result_text(results):
+    """One rule's results as one word, or per column where they differ."""
+    by_column = [r for r in results if r.column]
+    if not by_column:
+        return combined_status(results)
+    statuses = {r.column: r.status for r in by_column}
+    if len(set(statuses.values())) == 1:
+        return next(iter(statuses.values()))
+    return ", ".join(f"{column} {statuses[column]}" for column in COLUMNS if column in statuses)
+
+
+def level_line(check, name):
+    level, _ = check.model_level(name)
+    columns = check.model_columns(name)
+    if not columns:
+        return f"level {level}"
+    by_column = ", ".join(f"{column} {check.model_level(name, column)[0]}" for column in columns)
+    return f"level {level} ({by_column})"
+
+
+def wrapped(text, indent):
+    return textwrap.wrap(text, WIDTH - len(indent), break_long_words=False, break_on_hyphens=False)
+
+
+def summary_lines(check):
+    """The |IQ block. Lines that carry a model or component name are not wrapped, so a name too long for
+    the line length shows up in the re-check."""
+    mark = IQ_MARK
+    lines = [f"{mark} IBIS Quality summary by ubis check, after the checklist form of",
+             f"{mark} IQ Rev. 2.0 and the 2004 slides Using the IBIS Quality Checklist."]
+    lines += [f"{mark} {part}" for part in wrapped(OFFICIAL_PARSER, f"{mark} ")]
+    overall, _ = check.overall()
+    lines += [mark, f"{mark} Overall IQ level: {overall}"]
+    header = check.header_results()
+    lines.append(f"{mark} File header: " + ", ".join(f"{r.item.item} {r.status}" for r in header))
+    if check.ibis_file is not None:
+        for component in check.ibis_file.components:
+            lines += [f"{mark} [Component] {component.name}", f"{mark}   level {check.component_level()[0]}"]
+        for model in check.ibis_file.models:
+            lines += [f"{mark} [Model] {model.name}", f"{mark}   {level_line(check, model.name)}"]
+            for item in (i for i in ITEMS if i.sheet == "model" and i.implemented):
+                results = [r for r in check.results if r.scope == f"model {model.name}" and r.rule == item.rule]
+                lines.append(f"{mark}   {item.item:<16} {item.rule:<12} {result_text(results)}")
+                for result in results:
+                    if result.status in (FAIL, EXCEPTION):
+                        where = f"{result.column}: " if result.column else ""
+                        lines += [f"{mark}     {part}" for part in wrapped(where + result.reason, f"{mark}     ")]
+    for result in header:
+        if result.status == FAIL:
+            lines += [f"{mark}   {part}" for part in wrapped(f"{result.rule}: {result.reason}", f"{mark}   ")]
+    listed = [item for item in NOT_IMPLEMENTED if item.level < 4]
+    for level in sorted({item.level for item in listed}):
+        names = ", ".join(item.item for item in listed if item.level == level)
+        text = f"Not implemented at level {level}, so level {level} is not claimed: {names}."
+        lines += [f"{mark} {part}" for part in wrapped(text, f"{mark} ")]
+    lines += [f"{mark} {part}" for part in wrapped(
+        "The items of the full IQ specification that the checklist form does not list were not read, so "
+        "level 4 is not claimed either.", f"{mark} ")]
+    return lines
+
+
+# Annotation
+def is_keyword_line(line):
+    return line.startswith("[")
+
+
+def keyword_of(line):
+    return keyword_key(line[1:].split("]", 1)[0])
+
+
+def annotate_text(text, lines):
+    """The text with any old |IQ lines removed and the block put directly after the [Notes] block.
+
+    A file without [Notes] gets one before its first keyword that follows [Notes] in IBIS order, ahead of
+    the comments that belong to that keyword.
+    """
+    newline = "\r\n" if "\r\n" in text else "\n"
+    body = [line for line in text.replace("\r\n", "\n").split("\n") if not is_iq_line(line)]
+    notes = next((i for i, line in enumerate(body) if is_keyword_line(line) and keyword_of(line) == "notes"), None)
+    if notes is not None:
+        end = next((k for k in range(notes + 1, len(body)) if is_keyword_line(body[k])), len(body))
+        last = notes
+        for k in range(notes + 1, end):
+            if body[k].strip() and not body[k].lstrip().startswith("|"):
+                last = k
+        body[last + 1:last + 1] = lines
+    else:
+        first = next((i for i, line in enumerate(body)
+                      if is_keyword_line(line) and keyword_of(line) not in HEADER_BEFORE_NOTES), len(body))
+        while first > 0 and body[first - 1].lstrip().startswith("|"):
+            first -= 1
+        body[first:first] = ["[Notes]", ADDED_NOTES, *lines, ""]
+    return newline.join(body)
+
+
+def writer_layout(text, source):
+    """The text as the writer lays it out, or unchanged when it does not parse, for the re-check to find."""
+    try:
+        return write_text(parse_text(text, source))
+    except IbisError:
+        return text
+
+
+@dataclass
+class Recheck:
+    results: list
+
+    @property
+    def passed(self):
+        return all(status == PASS for _, status, _ in self.results)
+
+
+def recheck(original, annotated, source):
+    """The annotated text checked for tabs and long lines, parsed, and compared with the original."""
+    checks = []
+    format_result = rule_format(annotated)
+    checks.append(("format", format_result.status, format_result.reason))
+    try:
+        after = parse_text(annotated, f"{source} (annotated)")
+    except IbisError as error:
+        checks.append(("parse", FAIL, str(error).splitlines()[0]))
+        return Recheck(checks)
+    checks.append(("parse", PASS, "the annotated file parses"))
+    try:
+        before = parse_text(original, source)
+    except IbisError:
+        checks.append(("content", NA, "the original does not parse, so there is nothing to compare"))
+        return Recheck(checks)
+    before, after = copy.deepcopy(before), copy.deepcopy(after)
+    remove_iq_summary(before)
+    remove_iq_summary(after)
+    if "Notes" not in before.header and after.header.get("Notes") in (ADDED_NOTES, [ADDED_NOTES]):
+        del after.header["Notes"]
+    if before == after:
+        checks.append(("content", PASS, "apart from the |IQ lines, the annotated file reads the same"))
+    else:
+        checks.append(("content", FAIL, "the annotated file reads differently from the original"))
+    return Recheck(checks)
+
+
+# Report
+def cell(text):
+    return str(text).replace("|", "\\|")
+
+
+def report_markdown(check, command=None, annotation=None):
+    name = Path(check.source).name
+    overall, _ = check.overall()
+    out = [f"# IQ check of {name}", "", OFFICIAL_PARSER, "",
+           "The rules follow the checklist form of IQ Rev. 2.0 (IBIS Quality Checklist Rev. 2.0, DesignCon 2010 "
+           "IBIS Summit) and the sweep and monotonic rules of Using the IBIS Quality Checklist (IBIS Quality "
+           "Subcommittee, 2004). The items of the full IQ specification that the checklist form does not list "
+           "were not read.", ""]
+    if command:
+        out += [f"Written by `{command}` for `{check.source}`.", ""]
+    out += ["## Levels", "", "| Sheet | Level | typ | min | max |", "|---|---|---|---|---|",
+            f"| Overall | {overall} | | | |"]
+    if check.ibis_file is not None:
+        for component in check.ibis_file.components:
+            out.append(f"| [Component] {cell(component.name)} | {check.component_level()[0]} | | | |")
+        for model in check.ibis_file.models:
+            columns = check.model_columns(model.name)
+            per = [check.model_level(model.name, c)[0] if c in columns else "" for c in COLUMNS]
+            out.append(f"| [Model] {cell(model.name)} | {check.model_level(model.name)[0]} | " + " | ".join(per)
+                       + " |")
+    out += ["", "## Results", "", "| Item | Level | Rule | Scope | Column | Result | Reason |",
+            "|---|---|---|---|---|---|---|"]
+    for result in check.results:
+        item = result.item
+        out.append(f"| {item.item} | {item.level} | {result.rule} | {cell(result.scope)} | {result.column or 'all'} "
+                   f"| {result.status} | {cell(result.reason)} |")
+    ordered = sorted(check.fine_sources.items(), key=lambda entry: (entry[0][0], COLUMNS.index(entry[0][1])))
+    windows = [f"`{source}` for the {column} column of {model}" for (model, column), source in ordered]
+    out += ["", "## Inflection windows", ""]
+    if windows:
+        out.append("Windows of the iv-points rule come from the fine sweeps " + ", ".join(windows)
+                   + ", and from the table rows for any other column.")
+    else:
+        out.append("No fine sweep was given, so the iv-points rule finds its windows on the table rows.")
+    out += ["", "## Not run", "", "These items are not implemented, so no level that holds them is claimed.",
+            "", "| Item | Level | Sheet | Description | Source |", "|---|---|---|---|---|"]
+    out += [f"| {i.item} | {i.level} | {i.sheet} | {cell(i.description)} | {cell(i.source)} |"
+            for i in NOT_IMPLEMENTED]
+    if annotation is not None:
+        out += ["", "## Annotated file", ""]
+        out.append(f"The |IQ block went after [Notes] in `{annotation[0]}`, and the annotated file was checked "
+                   "again." if annotation[1].passed else
+                   f"The |IQ block was not written to `{annotation[0]}`, because the annotated text failed "
+                   "the re-check.")
+        out += ["", "| Re-check | Result | Reason |", "|---|---|---|"]
+        out += [f"| {what} | {status} | {cell(reason)} |" for what, status, reason in annotation[1].results]
+    used = sorted({(l.rule, l.name) for l in LIMITS.values()})
+    out += ["", "## Limits", "", "| Limit | Value | Unit | Source |", "|---|---|---|---|"]
+    for key in used:
+        entry = LIMITS[key]
+        source = entry.source if not entry.own else f"project's own: {entry.reason}"
+        out.append(f"| {entry.rule}.{entry.name} | {entry.value:g} | {entry.unit} | {cell(source)} |")
+    return "\n".join(out) + "\n"
+
+
+def result_lines(check):
+    lines = []
+    for result in check.results:
+        column = result.column or "all"
+        lines.append(f"{result.status:<9} {result.item.item:<16} {result.rule:<12} {result.scope:<20} "
+                     f"{column:<4} {result.reason}")
+    return lines
+
+
+
+def run_check(path, fine_directories=None, out=None, report=None, command=None, rewrite=False):
+    """Check one file, write its report, and with out the annotated copy; returns (check, recheck or None).
+
+    The annotated copy is written only when it passes the re-check. With rewrite it is first put through
+    the writer, so that a file the writer made keeps the writer's layout.
+    """
+    fine_directories = dict(fine_directories or {})
+    wrong = [column for column in fine_directories if column not in COLUMNS]
+    if wrong:
+        raise CheckError(f"--fine {wrong[0]}=...: the column must be typ, min or max")
+    text, problem = read_text(path)
+    fine, sources = {}, {}
+    if text is not None and fine_directories:
+        try:
+            ibis_file = parse_text(text, str(path))
+        except IbisError:
+            ibis_file = None
+        if ibis_file is not None:
+            fine, sources = fine_sweeps(ibis_file, fine_directories)
+    if text is None:
+        check, _ = check_path(path)
+    else:
+        check = check_text(text, str(path), fine, sources)
+    again = None
+    if out is not None:
+        if text is None:
+            again = Recheck([("annotation", FAIL, f"nothing to annotate: {problem}")])
+        else:
+            annotated = annotate_text(text, summary_lines(check))
+            if rewrite:
+                annotated = writer_layout(annotated, str(path))
+            again = recheck(text, annotated, str(path))
+            if again.passed:
+                Path(out).parent.mkdir(parents=True, exist_ok=True)
+                Path(out).write_text(annotated)
+    if report is not None:
+        Path(report).parent.mkdir(parents=True, exist_ok=True)
+        Path(report).write_text(report_markdown(check, command, None if out is None else (out, again)))
+    return check, again

@@ -1,0 +1,532 @@
+import re
+from decimal import ROUND_CEILING, Decimal
+
+import numpy as np
+
+from ..extract.knees import knee_windows
+from ..ibis import IbisError, parse_text
+from ..ibis.numbers import decimal_of
+from .items import COLUMNS, EXCEPTION, FAIL, NA, PASS, Result
+from .limits import limit
+
+SIDES = {
+    "pull-up": ("Pullup", "POWER Clamp"),
+    "pull-down": ("Pulldown", "GND Clamp"),
+}
+DRIVER_TABLES = ("Pullup", "Pulldown")
+SHARE_MARGIN = 1e-12
+ALL_TABLES = ("Pulldown", "Pullup", "GND Clamp", "POWER Clamp")
+AMPERES = {"a": Decimal(1), "ma": Decimal("1e-3"), "ua": Decimal("1e-6")}
+
+# The sentence a file documents a non-monotonic combined curve with, in the
+# [Model]'s own comments, for example "[Pullup] with [POWER Clamp] is
+# non-monotonic in the min column, falling by up to 1.02 mA".
+DOCUMENTED = re.compile(
+    r"\[(Pullup|Pulldown)\] with \[(POWER|GND) Clamp\] is non-monotonic in the (typ|min|max) column, "
+    r"falling by up to ([0-9.]+(?:[eE][-+]?[0-9]+)?) ?(mA|uA|A)\b", re.IGNORECASE)
+
+
+def documentation_sentence(side, column, fall):
+    """The comment text that documents a fall, its amount rounded up to three digits in mA."""
+    table, clamp = SIDES[side]
+    milliamperes = Decimal(repr(fall)) * 1000
+    step = Decimal(1).scaleb(milliamperes.adjusted() - 2)
+    rounded = milliamperes.quantize(step, rounding=ROUND_CEILING)
+    return (f"[{table}] with [{clamp}] is non-monotonic in the {column} column, falling by up to "
+            f"{rounded.normalize():f} mA")
+
+
+def model_scope(model):
+    return f"model {model.name}"
+
+
+# Header rules
+def rule_parse(text, source):
+    """Item 2.1 with ubis-ledger's parser standing in for IBISCHK; returns the result and the file."""
+    try:
+        ibis_file = parse_text(text, source)
+    except IbisError as error:
+        first = str(error).splitlines()[0]
+        return Result("parse", FAIL, f"ubis-ledger's parser refused the file: {first}"), None
+    return Result("parse", PASS, "ubis-ledger's parser read the file (IBISCHK was not run)"), ibis_file
+
+
+def rule_format(text):
+    """No tab and no line over the line length; the first offending line is named."""
+    length = int(limit("format", "line_length"))
+    tabs, long_lines = [], []
+    for number, line in enumerate(text.replace("\r\n", "\n").split("\n"), 1):
+        if "\t" in line:
+            tabs.append(number)
+        if len(line) > length:
+            long_lines.append((number, len(line)))
+    problems = []
+    if tabs:
+        problems.append(f"{len(tabs)} line(s) with a tab, first line {tabs[0]}")
+    if long_lines:
+        number, size = long_lines[0]
+        problems.append(f"{len(long_lines)} line(s) over {length} characters, first line {number} "
+                        f"with {size}")
+    if problems:
+        return Result("format", FAIL, "; ".join(problems))
+    return Result("format", PASS, f"no tab and no line over {length} characters")
+
+
+# Model rules
+def column_values(triple):
+    if triple is None:
+        return {}
+    return {name: getattr(triple, name) for name in COLUMNS if getattr(triple, name).value is not None}
+
+
+def values_of(triple):
+    return {name: number.value for name, number in column_values(triple).items()}
+
+
+def supplies(model):
+    """Vcc of each column from [Voltage Range], else [Pullup Reference]; an NA min or max takes typ, as
+    IBIS reads it."""
+    triple = model.voltage_range or model.references.get("Pullup Reference")
+    given = values_of(triple)
+    if "typ" not in given:
+        return given
+    return {name: given.get(name, given["typ"]) for name in COLUMNS}
+
+
+def rows_text(count):
+    return f"{count} row" if count == 1 else f"{count} rows"
+
+
+def data_columns(model, tables=ALL_TABLES):
+    columns = set()
+    for name in tables:
+        table = model.tables.get(name)
+        if table is None:
+            continue
+        for column in COLUMNS:
+            if np.any(np.isfinite(table.column(column))):
+                columns.add(column)
+    return [column for column in COLUMNS if column in columns]
+
+
+def rule_order(model):
+    """Item 5.1.1: C_comp min <= typ <= max, and [Pullup] and [Pulldown] magnitudes in that order between
+    0 and the least Vcc. Clamp tables are left out, because hot leakage puts a slow column above a fast
+    one at low bias in a correct model."""
+    scope = model_scope(model)
+    problems, compared = [], 0
+    values = values_of(model.c_comp)
+    for low, high in (("min", "typ"), ("typ", "max"), ("min", "max")):
+        if low in values and high in values:
+            compared += 1
+            if values[low] > values[high]:
+                problems.append(f"C_comp {low} {values[low] * 1e12:.4g} pF is above {high} "
+                                f"{values[high] * 1e12:.4g} pF")
+    vcc = supplies(model)
+    for name in DRIVER_TABLES:
+        table = model.tables.get(name)
+        if table is None:
+            continue
+        present = [c for c in COLUMNS if np.any(np.isfinite(table.column(c)))]
+        if len(present) < 2:
+            continue
+        if not all(c in vcc for c in present):
+            problems.append(f"[{name}] has columns without a Vcc to bound the rows by")
+            continue
+        top = min(vcc[c] for c in present)
+        x = table.voltage
+        inside = (x >= 0) & (x <= top)
+        currents = {c: np.abs(table.column(c)[inside]) for c in present}
+        largest = max(np.nanmax(v) if np.any(np.isfinite(v)) else 0.0 for v in currents.values())
+        tolerance = limit("resolution", "share") * largest
+        pairs = (("min", "typ"), ("typ", "max")) if "typ" in currents else (("min", "max"),)
+        for low, high in pairs:
+            if low not in currents or high not in currents:
+                continue
+            compared += 1
+            excess = currents[low] - currents[high]
+            excess[~np.isfinite(excess)] = -np.inf
+            worst = int(np.argmax(excess)) if len(excess) else None
+            if worst is not None and excess[worst] > tolerance:
+                problems.append(f"[{name}] |{low}| is above |{high}| by {excess[worst]:.3g} A at "
+                                f"{x[inside][worst]:g} V")
+    if problems:
+        return Result("order", FAIL, "; ".join(problems), scope)
+    if compared == 0:
+        return Result("order", NA, "no min or max column to order", scope)
+    return Result("order", PASS, "C_comp, [Pullup] and [Pulldown] in min, typ, max order", scope)
+
+
+def rule_ccomp(model):
+    """Item 5.1.2: C_comp present, with every value within the limits."""
+    scope = model_scope(model)
+    low, high = limit("ccomp", "low"), limit("ccomp", "high")
+    if model.c_comp is None:
+        others = [name for name in model.other_subparameters if name.lower().startswith("c_comp")]
+        if others:
+            return Result("ccomp", FAIL, f"{', '.join(others)} given in place of C_comp, which this rule "
+                                         f"does not read", scope)
+        return Result("ccomp", FAIL, "no C_comp", scope)
+    values = values_of(model.c_comp)
+    if "typ" not in values:
+        return Result("ccomp", FAIL, "C_comp typ is NA", scope)
+    outside = [f"{name} {value * 1e12:.4g} pF" for name, value in values.items() if not low <= value <= high]
+    if outside:
+        return Result("ccomp", FAIL, f"C_comp {', '.join(outside)} outside {low * 1e12:g} to "
+                                     f"{high * 1e12:g} pF", scope)
+    shown = ", ".join(f"{value * 1e12:.4g}" for value in values.values())
+    return Result("ccomp", PASS, f"C_comp {shown} pF within {low * 1e12:g} to {high * 1e12:g} pF", scope)
+
+
+def rule_temperature(model):
+    """Item 5.1.3: [Temperature Range] present and within the limits, the min column the hot one (CMOS)."""
+    scope = model_scope(model)
+    low, high = limit("temperature", "low"), limit("temperature", "high")
+    if model.temperature_range is None:
+        return Result("temperature", FAIL, "no [Temperature Range]", scope)
+    values = values_of(model.temperature_range)
+    if "typ" not in values:
+        return Result("temperature", FAIL, "[Temperature Range] typ is NA", scope)
+    outside = [f"{name} {value:g} C" for name, value in values.items() if not low <= value <= high]
+    if outside:
+        return Result("temperature", FAIL, f"{', '.join(outside)} outside {low:g} to {high:g} C", scope)
+    if "min" in values and "max" in values and values["min"] < values["max"]:
+        return Result("temperature", FAIL, f"min {values['min']:g} C is colder than max {values['max']:g} C, "
+                                           f"but the min (slow) column of a CMOS model is the hot one", scope)
+    shown = ", ".join(f"{name} {value:g}" for name, value in values.items())
+    return Result("temperature", PASS, f"{shown} C, min column the hot one", scope)
+
+
+def strictly_ordered(values):
+    present = [values[c] for c in ("min", "typ", "max") if c in values]
+    return all(a < b for a, b in zip(present, present[1:]))
+
+
+def rule_voltage(model):
+    """Item 5.1.4: [Voltage Range], or the four references, present and in min < typ < max order."""
+    scope = model_scope(model)
+    if model.voltage_range is not None:
+        values = values_of(model.voltage_range)
+        if "typ" not in values:
+            return Result("voltage", FAIL, "[Voltage Range] typ is NA", scope)
+        if any(value <= 0 for value in values.values()):
+            return Result("voltage", FAIL, "[Voltage Range] holds a value at or below 0 V", scope)
+        if not strictly_ordered(values):
+            return Result("voltage", FAIL, "[Voltage Range] is not in min < typ < max order "
+                                           f"({', '.join(f'{k} {v:g}' for k, v in values.items())} V)", scope)
+        return Result("voltage", PASS, "[Voltage Range] in min < typ < max order", scope)
+    names = ("Pullup Reference", "Pulldown Reference", "POWER Clamp Reference", "GND Clamp Reference")
+    missing = [name for name in names if name not in model.references]
+    if missing:
+        return Result("voltage", FAIL, f"no [Voltage Range], and {', '.join(f'[{n}]' for n in missing)} "
+                                       f"missing", scope)
+    values = {name: values_of(model.references[name]) for name in names}
+    for supply, ground in (("Pullup Reference", "Pulldown Reference"), ("POWER Clamp Reference",
+                                                                         "GND Clamp Reference")):
+        if "typ" not in values[supply]:
+            return Result("voltage", FAIL, f"[{supply}] typ is NA", scope)
+        if not strictly_ordered(values[supply]):
+            return Result("voltage", FAIL, f"[{supply}] is not in min < typ < max order", scope)
+        for column, value in values[supply].items():
+            if column in values[ground] and value <= values[ground][column]:
+                return Result("voltage", FAIL, f"[{supply}] {column} is not above [{ground}]", scope)
+    return Result("voltage", PASS, "the four references present, supplies in min < typ < max order", scope)
+
+
+def rule_sweep(model):
+    """The 2004 slides' 4.3.4: [Pullup] and [Pulldown] rows reach -Vcc and 2*Vcc of the largest Vcc, and no
+    column that holds data has NA in its first or last row of any I-V table."""
+    scope = model_scope(model)
+    columns = data_columns(model)
+    if not columns:
+        return [Result("sweep", NA, "no I-V table", scope)]
+    range_problems = []
+    drivers = [name for name in DRIVER_TABLES if name in model.tables]
+    if drivers:
+        triples = [model.voltage_range, model.references.get("Pullup Reference")]
+        given = [decimal_of(number) for triple in triples for number in column_values(triple).values()]
+        if not given:
+            range_problems.append("no Vcc in [Voltage Range] or [Pullup Reference]")
+        else:
+            vcc = max(given)
+            low = Decimal(repr(limit("sweep", "low"))) * vcc
+            high = Decimal(repr(limit("sweep", "high"))) * vcc
+            for name in drivers:
+                rows = model.tables[name].rows
+                first, last = decimal_of(rows[0].x), decimal_of(rows[-1].x)
+                if first > low or last < high:
+                    range_problems.append(f"[{name}] runs {first.normalize():f} to {last.normalize():f} V, "
+                                          f"short of {low.normalize():f} to {high.normalize():f} V "
+                                          f"(Vcc {vcc.normalize():f} V)")
+    results = []
+    for column in columns:
+        problems = list(range_problems)
+        for name in ALL_TABLES:
+            table = model.tables.get(name)
+            if table is None:
+                continue
+            values = table.column(column)
+            if not np.any(np.isfinite(values)):
+                continue
+            ends = [end for end, value in (("first", values[0]), ("last", values[-1])) if not np.isfinite(value)]
+            if ends:
+                problems.append(f"[{name}] {column} is NA in its {' and '.join(ends)} row")
+        if problems:
+            results.append(Result("sweep", FAIL, "; ".join(problems), scope, column))
+        elif drivers:
+            results.append(Result("sweep", PASS, "[Pullup] and [Pulldown] cover -Vcc to 2*Vcc, no NA end row",
+                                  scope, column))
+        else:
+            results.append(Result("sweep", PASS, "no [Pullup] or [Pulldown]; no NA end row", scope, column))
+    return results
+
+
+def table_points(table, column):
+    if table is None:
+        return None
+    x, y = table.voltage, table.column(column)
+    keep = np.isfinite(y)
+    if not np.any(keep):
+        return None
+    return x[keep], y[keep]
+
+
+def reference(model, name, column, default):
+    """A reference voltage of one column; NA takes typ, and a missing keyword the default."""
+    triple = model.references.get(name)
+    if triple is None:
+        return default
+    for chosen in (column, "typ"):
+        if getattr(triple, chosen).value is not None:
+            return getattr(triple, chosen).value
+    return default
+
+
+def combined_curve(model, side, column):
+    """A side's table plus its clamp on the pad-voltage axis, as (pad, current), or None without data.
+
+    The pull-up side is relative to its supply, so the pad is Vcc minus the table voltage. Beyond a
+    table's last row its current is held at that row's value.
+    """
+    table_name, clamp_name = SIDES[side]
+    parts = []
+    for name in (table_name, clamp_name):
+        points = table_points(model.tables.get(name), column)
+        if points is None:
+            continue
+        x, y = points
+        if side == "pull-up":
+            vcc = supplies(model).get(column)
+            if vcc is None:
+                raise ValueError(f"[{name}] {column} has data but the column gives no Vcc")
+            supply = reference(model, f"{name} Reference", column, vcc)
+            pad, current = supply - x[::-1], y[::-1]
+        else:
+            ground = reference(model, f"{name} Reference", column, 0.0)
+            pad, current = x + ground, y
+        parts.append((pad, current))
+    if not parts:
+        return None
+    pad = np.unique(np.concatenate([p for p, _ in parts]))
+    current = sum(np.interp(pad, p, c) for p, c in parts)
+    return pad, current
+
+
+def worst_fall(pad, current):
+    """The largest fall of the current below its running maximum as the pad rises, and where it ends."""
+    drop = np.maximum.accumulate(current) - current
+    index = int(np.argmax(drop))
+    return float(drop[index]), float(pad[index])
+
+
+def documented_falls(model):
+    """{(side, column): amperes as Decimal} from the model's comments in the documented form, before its
+    keywords or among its table rows."""
+    comments = [line for note in model.notes.values() for line in note.comments]
+    comments += [line for table in model.tables.values() for row in table.rows for line in row.comments]
+    text = " ".join(line.lstrip("|").strip() for line in comments)
+    found = {}
+    for match in DOCUMENTED.finditer(text):
+        table, clamp, column, amount, unit = match.groups()
+        side = "pull-up" if table.lower() == "pullup" else "pull-down"
+        if SIDES[side][1].split()[0].lower() != clamp.lower():
+            continue
+        key = (side, column.lower())
+        found[key] = max(found.get(key, Decimal(0)), Decimal(amount) * AMPERES[unit.lower()])
+    return found
+
+
+def measured_falls(model, column):
+    """{side: (fall, pad)} of one column's combined curves that fall by more than the resolution."""
+    share = limit("resolution", "share")
+    falls = {}
+    for side in SIDES:
+        curve = combined_curve(model, side, column)
+        if curve is None:
+            continue
+        pad, current = curve
+        fall, where = worst_fall(pad, current)
+        falls[side] = (fall, where) if fall > share * np.max(np.abs(current)) else None
+    return falls
+
+
+def rule_monotonic(model):
+    """The 2004 slides' 4.3.4: pull-up plus POWER clamp, and pull-down plus GND clamp, never fall as the
+    pad voltage rises. A fall the model's comments document in full is an EXCEPTION."""
+    scope = model_scope(model)
+    columns = data_columns(model)
+    if not columns:
+        return [Result("monotonic", NA, "no I-V table", scope)]
+    documented = documented_falls(model)
+    results = []
+    for column in columns:
+        try:
+            falls = measured_falls(model, column)
+        except ValueError as error:
+            results.append(Result("monotonic", FAIL, str(error), scope, column))
+            continue
+        failures, exceptions = [], []
+        for side, found in falls.items():
+            if found is None:
+                continue
+            fall, where = found
+            text = f"the {side} side falls {fall * 1e3:.3g} mA below its peak, at pad {where:g} V"
+            allowed = documented.get((side, column))
+            if allowed is not None and Decimal(repr(fall)) <= allowed:
+                exceptions.append(f"{text}, documented as up to {float(allowed) * 1e3:.3g} mA")
+            elif allowed is not None:
+                failures.append(f"{text}, more than the {float(allowed) * 1e3:.3g} mA documented")
+            else:
+                failures.append(f"{text}, not documented")
+        if failures:
+            results.append(Result("monotonic", FAIL, "; ".join(failures + exceptions), scope, column))
+        elif exceptions:
+            results.append(Result("monotonic", EXCEPTION, "; ".join(exceptions), scope, column, documented=True))
+        else:
+            results.append(Result("monotonic", PASS, f"{' and '.join(falls)} monotonic", scope, column))
+    return results
+
+
+def coarse_points(x, y, step):
+    on_lattice = np.abs(x / step - np.round(x / step)) < 1e-6
+    return x[on_lattice], y[on_lattice]
+
+
+def inflection_windows(table, column, fine=None):
+    """Windows of a column's inflections: from the fine sweep's points on the coarse lattice when given,
+    else from the table's own rows."""
+    if fine is not None:
+        x, y = coarse_points(*fine, limit("iv_points", "fine_step"))
+        return knee_windows(x, y)
+    points = table_points(table, column)
+    if points is None:
+        return []
+    return knee_windows(*points)
+
+
+def rule_iv_points(model, fine=None):
+    """Item 5.3.14: at least the limit's rows inside every inflection window of every I-V table column.
+
+    fine maps a column to {table: (voltage, current)} of the sweep the column was reduced from.
+    """
+    scope = model_scope(model)
+    fine = fine or {}
+    needed = int(limit("iv_points", "rows_per_window"))
+    columns = data_columns(model)
+    if not columns:
+        return [Result("iv-points", NA, "no I-V table", scope)]
+    results = []
+    for column in columns:
+        sweeps = fine.get(column)
+        missing, counts = [], []
+        for name in ALL_TABLES:
+            table = model.tables.get(name)
+            points = table_points(table, column)
+            if points is None:
+                continue
+            if sweeps is not None and name not in sweeps:
+                missing.append(f"[{name}] has no fine sweep")
+                continue
+            for window in inflection_windows(table, column, sweeps[name] if sweeps is not None else None):
+                rows = int(np.count_nonzero(window.contains(points[0])))
+                counts.append((rows, f"[{name}] {window.low:.3f} to {window.high:.3f} V"))
+        where = "the fine sweep" if sweeps is not None else "the table rows"
+        short = [entry for entry in counts if entry[0] < needed]
+        least = min(counts) if counts else None
+        if missing:
+            results.append(Result("iv-points", FAIL, "; ".join(missing), scope, column))
+        elif short:
+            text = (f"{len(short)} of {len(counts)} windows from {where} hold fewer than {needed} rows, least "
+                    f"{rows_text(least[0])} in {least[1]}")
+            results.append(Result("iv-points", FAIL, text, scope, column))
+        elif counts:
+            text = f"{len(counts)} windows from {where}, least {rows_text(least[0])} in {least[1]}"
+            results.append(Result("iv-points", PASS, text, scope, column))
+        else:
+            results.append(Result("iv-points", PASS, f"no inflection found on {where}", scope, column))
+    return results
+
+
+def transition_rows(time, voltage):
+    """Rows from the first past the low share of the swing to the last short of the high share."""
+    low, high = limit("vt_points", "transition_low"), limit("vt_points", "transition_high")
+    swing = voltage[-1] - voltage[0]
+    if swing == 0:
+        return None
+    share = (voltage - voltage[0]) / swing
+
+    # A row printed at exactly 10% or 90% must count, though its binary share
+    # can land a unit in the last place outside.
+    above = np.flatnonzero(share >= low - SHARE_MARGIN)
+    below = np.flatnonzero(share <= high + SHARE_MARGIN)
+    if len(above) == 0 or len(below) == 0 or below[-1] < above[0]:
+        return None
+    return int(np.count_nonzero((time >= time[above[0]]) & (time <= time[below[-1]])))
+
+
+def waveform_label(kind, waveform):
+    fixture = waveform.fixture
+    parts = []
+    if fixture.get("R_fixture") is not None:
+        parts.append(f"R_fixture={fixture['R_fixture'].text}")
+    if fixture.get("V_fixture") is not None:
+        parts.append(f"V_fixture={fixture['V_fixture'].text}")
+    return f"[{kind}] {' '.join(parts)}".strip()
+
+
+def rule_vt_points(model):
+    """Item 5.4.2: at least the limit's rows across each waveform's transition, in every column."""
+    scope = model_scope(model)
+    needed = int(limit("vt_points", "rows_across_edge"))
+    waveforms = [("Rising Waveform", w) for w in model.rising] + [("Falling Waveform", w) for w in model.falling]
+    if not waveforms:
+        return [Result("vt-points", NA, "no waveform", scope)]
+    by_column = {}
+    for kind, waveform in waveforms:
+        for column in COLUMNS:
+            voltage = waveform.column(column)
+            keep = np.isfinite(voltage)
+            if not np.any(keep):
+                continue
+            rows = transition_rows(waveform.time[keep], voltage[keep])
+            by_column.setdefault(column, []).append((waveform_label(kind, waveform), rows))
+    results = []
+    for column in COLUMNS:
+        if column not in by_column:
+            continue
+        entries = by_column[column]
+        short = [f"{label} has no transition" if rows is None else f"{label} has {rows_text(rows)}"
+                 for label, rows in entries if rows is None or rows < needed]
+        if short:
+            results.append(Result("vt-points", FAIL, f"fewer than {needed} rows across a transition: "
+                                                     + "; ".join(short), scope, column))
+        else:
+            least = min(rows for _, rows in entries)
+            results.append(Result("vt-points", PASS, f"{len(entries)} waveforms, least {least} rows across "
+                                                     f"the transition", scope, column))
+    return results
+
+
+def model_results(model, fine=None):
+    return [rule_order(model), rule_ccomp(model), rule_temperature(model), rule_voltage(model),
+            *rule_sweep(model), *rule_monotonic(model), *rule_iv_points(model, fine), *rule_vt_points(model)]

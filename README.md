@@ -55,8 +55,17 @@ under typ, and the merge edit joins the three row by row.
 | File | Holds |
 |---|---|
 | `build/models/gpiov2.ibs` | The three corners, tt under typ, ss under min and ff under max. Playback and signoff read this file. |
+| `build/models/gpiov2_iq.md` | The IQ check of the merged file, each rule's result and reason |
 | `build/models/CORNER/gpiov2_CORNER.ibs` | One corner under typ, on the shared grid. The merge edit reads it. |
 | `build/models/CORNER/MODEL_dc.npz` | The fine tables and knee windows of one corner that the rows were cut from |
+
+`ubis models` then gives the merged file its IBIS Quality (IQ) level with the
+rules of `ubis check`, finding the inflection windows on each corner's fine
+sweep, and writes the `|IQ` summary after [Notes] and a report beside the file.
+IBISCHK is not on this machine, so our own parser stands in for it, and every
+summary says so. Where a table combined with its clamp falls as the pad voltage
+rises, a comment before the table documents it with the fall measured.
+`ubis_ledger/check/README.md` gives the rules and the level rule.
 
 C_comp is the one value that does not follow corner order. Its min and max
 columns hold the smallest and largest C_comp of the three corners, as IBIS asks,
@@ -105,6 +114,7 @@ the other driver conducts.
 | `make check` | The test command: writes the sample afresh, runs the tests, then `signoff run signoff/ubis.toml` |
 | `make bench` | Times each step of the sample and prints it beside the architecture's budget |
 | `make models-all` | Every built drive mode (only dm110_fast so far) |
+| `ubis check FILE [-o OUT] [--fine COLUMN=DIR]` | The IQ rules and levels of any IBIS file, a Markdown report, and with `-o` a copy with the `\|IQ` summary after [Notes] |
 | `ubis fmt FILE -o OUT` | Reads any IBIS file and writes it back in the project's layout, keeping every value's text, comment and unmodelled keyword |
 | `ubis edit subset\|merge\|scale\|header ...` | The four edits of the file layer, each writing a new file; `ubis_ledger/ibis/README.md` gives their rules |
 
@@ -178,6 +188,7 @@ test compares them with the locked `signoff/ubis.limits.toml`.
 | `ubis_ledger/spice/` | Netlist preparation, deck rendering, the ngspice runner and raw reader, the substitution bound |
 | `ubis_ledger/extract/` | Corners, drive modes, DC sweeps, knees, row reduction, waveforms, C_comp, model assembly |
 | `ubis_ledger/playback/` | Behavioural driver, switching coefficients, loads, timing and the playback bench |
+| `ubis_ledger/check/` | The IQ checker, its rules, level rule, `\|IQ` summary and `limits.toml` |
 | `ubis_ledger/report/` | Histograms and `make bench` |
 | `decks/` | SPICE deck templates and `substitutions.toml` |
 | `signoff/` | `ubis.toml`, the locked `ubis.limits.toml` and `pending` |

@@ -1,0 +1,68 @@
+# IQ checker
+
+## Design
+
+`ubis check` gives an IBIS file its IBIS Quality (IQ) level. It reads the file with ubis-ledger's own parser, runs one function per rule on the header and on each [Model], and applies the level rule of the checklist form of IQ Rev. 2.0 to the results. IBISCHK, the official IBIS parser, is not on this machine, so it was never run. Our parser stands in for item 2.1, and every report and every `|IQ` block says so.
+
+Each rule returns PASS, FAIL, NA or EXCEPTION with a one-line reason. Rules that look at one corner's data give one result per column (typ, min, max), so a model has a level for each column as well as its own. Every limit a rule uses is in `limits.toml`, with its source by title and section, or marked as the project's own with its reason. Extraction reads the knee and row limits from the same file.
+
+## Normal use
+
+| Command | Result |
+|---|---|
+| `ubis check FILE` | Each rule's result, the levels, and the report `build/check/STEM_iq.md` |
+| `ubis check FILE -o OUT` | The same, and a copy of FILE with the `\|IQ` summary after [Notes] |
+| `ubis check FILE --fine typ=DIR ...` | Inflection windows of that column from the fine sweeps `DIR/MODEL_dc.npz` that `ubis models` writes |
+| `ubis check FILE --report PATH` | The report written to PATH |
+
+`ubis models` runs the same check on `build/models/gpiov2.ibs`, with each corner's fine sweeps, writes the summary into the file and the report to `build/models/gpiov2_iq.md`.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | Every rule gave PASS, NA or a documented EXCEPTION |
+| 1 | A rule gave FAIL, or the annotated copy failed its re-check and was not written |
+| 2 | The command could not run, such as a missing file, a missing fine sweep or a garbled option |
+
+## Rules
+
+| Rule | Item | Level | Checks | Results |
+|---|---|---|---|---|
+| parse | 2.1 | 1 | The file reads with our parser | header |
+| format | 2004 slides | 1 | No tab and no line over 80 characters | header |
+| order | 5.1.1 | 2 | C_comp min <= typ <= max, and [Pullup] and [Pulldown] magnitudes in the same order at the rows between 0 and the least Vcc | model |
+| ccomp | 5.1.2 | 2 | C_comp present, every value from 0.1 pF to 20 pF | model |
+| temperature | 5.1.3 | 2 | [Temperature Range] present, within -40 C to 125 C, min column no colder than max | model |
+| voltage | 5.1.4 | 2 | [Voltage Range] present and min < typ < max, or the four references with the supplies in that order | model |
+| sweep | 2004 slides, 4.3.4 | 2 | [Pullup] and [Pulldown] rows reach -Vcc and 2*Vcc for the largest Vcc, and no NA in the first or last row of a column that holds data | column |
+| monotonic | 2004 slides, 4.3.4 | 2 | [Pullup] plus [POWER Clamp], and [Pulldown] plus [GND Clamp], never fall as the pad voltage rises | column |
+| iv-points | 5.3.14 | 2 | At least 10 rows inside every inflection window of every I-V table | column |
+| vt-points | 5.4.2 | 2 | At least 10 rows from the first past 10% of a waveform's swing to the last short of 90% | column |
+
+The order rule leaves clamp tables out, because hot leakage puts the slow column above the fast one at low bias in a correct model. It takes a difference smaller than one part in a million of the table's largest current as equal, and so does the monotonic rule for a fall.
+
+The monotonic rule puts the pull-up side on the pad-voltage axis as Vcc less the table voltage, using [Pullup Reference] and [POWER Clamp Reference] where the file gives them. Beyond a table's last row its current is held at that row's value. A fall is an EXCEPTION only when the model's own comments document it in this form, with an amount no smaller than the fall.
+
+```
+| [Pullup] with [POWER Clamp] is non-monotonic in the min column, falling by
+| up to 1.02 mA
+```
+
+`ubis models` writes such a comment before [Pullup] or [Pulldown] for each column whose combined curve falls, with the fall it measured on the written table.
+
+## Inflection windows
+
+An inflection is a local maximum of the discrete curvature, and its window runs from where the slope has moved 10% of the way across the knee to where it has moved 90% (`extract/knees.py`). On a model `ubis models` extracted, `--fine` gives the sweep the table was cut from, and the windows are found on its points on the 100 mV lattice, as extraction found them. On a file from elsewhere they are found on the table's own rows.
+
+The row method does not suit a table whose rows were cut unevenly. Our merged file has 100 rows placed where the curve bends, and on those rows the curvature peaks wherever the row spacing changes, so windows of one or two rows appear and the rule fails every column. With the fine sweeps the same file passes.
+
+## Levels
+
+The IQ level is the highest level whose checks all pass, and FAIL when none does. The checks of a level are the items of that level in the checklist form of IQ Rev. 2.0 (IBIS Quality Checklist Rev. 2.0, DesignCon 2010 IBIS Summit), its two curve checks, the sweep and monotonic rules of Using the IBIS Quality Checklist (2004), and the project's double-count rule. NA counts as passing. A documented EXCEPTION counts as passing and adds the X suffix, and an undocumented one is a FAIL. A level that holds an item without a rule is not claimed, so every model stands at level 1 until the level-2 items in `signoff/pending` are built. Level 4 lists no item of the checklist form and rests on the full IQ specification, which was not read.
+
+A column's level counts the results of that column and those that hold for the whole model. A model's level counts all of them with the header's, and the file's level all sheets together.
+
+## The |IQ summary
+
+The summary is a block of `|IQ` comment lines put directly after the [Notes] block, as the 2004 slides show. A file without [Notes] gets one ahead of its first keyword after the header. Any older `|IQ` lines are removed first. The annotated text is then checked again. It must have no tab and no line over 80 characters, it must parse, and apart from the `|IQ` lines it must read the same as the original. If any of these fails, the copy is not written and the command fails. The summary lines are not wrapped where they carry a component or model name, so a name too long for the summary shows up here.
+
+The edits that change model data (subset, merge and scale) remove the summary, because it no longer describes the file.
