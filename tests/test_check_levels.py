@@ -107,3 +107,17 @@ def test_the_checklist_items_of_levels_one_and_two_are_all_listed():
     assert {"2.1", "3.1.1", "3.1.2", "3.2.1", "3.3.1", "4.1", "4.2", "5.1.1", "5.1.2", "5.1.3", "5.1.4", "5.2.5",
             "5.2.6", "5.2.7", "5.2.8", "5.3.14", "5.4.2"} <= listed
     assert {item.level for item in ITEMS if item.item in ("5.2.5", "5.2.8", "5.3.14", "5.4.2")} == {2}
+
+
+def test_documented_dip_of_a_file_carries_the_x_suffix():
+    from pathlib import Path
+
+    from ubis_ledger.check.checker import check_text
+    path = Path(__file__).parent / "cases" / "check" / "dip.ibs"
+    check = check_text(path.read_text(), str(path))
+    assert {r.status for r in check.results if r.rule == "monotonic"} == {EXCEPTION}
+    others = [r for r in check.results if r.rule != "monotonic"]
+    passing = [Result(r.rule, PASS, r.reason, r.scope, r.column) for r in others]
+    monotonic = [r for r in check.results if r.rule == "monotonic"]
+    items = [Item(i.item, i.level, i.sheet, i.description, i.source, i.rule or "order") for i in ITEMS]
+    assert level_of(items, passing + monotonic)[0] == "4X"

@@ -4,7 +4,7 @@ import numpy as np
 
 from ..check.limits import limit
 from ..check.rules import SIDES, documentation_sentence, measured_falls
-from ..ibis.model import (Note, Component, IbisFile, IVTable, Model, ModelSelector, Pin, Ramp, Row,
+from ..ibis.model import (Component, IbisFile, IVTable, Model, ModelSelector, Note, Pin, Ramp, Row,
                           Triple, Waveform)
 from ..ibis.numbers import Number
 from .dc import GOVERNING_STATE

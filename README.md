@@ -106,6 +106,22 @@ is real. The driver that turns off swings its gate by the full supply in about
 half a nanosecond and pushes the pad through its gate-drain capacitance before
 the other driver conducts.
 
+The transistor sweeps are not monotonic everywhere. Below ground the pull-up's
+current passes a peak and falls before it rises again, and a little above 4 V
+the pull-down's current dips. Combined with its clamp, the fine sweep falls as
+follows at tt and ss, against the written table (`.ci/run` at 4f95315). At ff
+neither side falls.
+
+| Side | tt sweep (mA) | tt table (mA) | ss sweep (mA) | ss table (mA) |
+|---|---|---|---|---|
+| [Pullup] with [POWER Clamp] | 0.142 | 0.100 | 1.067 | 1.015 |
+| [Pulldown] with [GND Clamp] | 0.098 | none | 0.249 | 0.101 |
+
+The pull-down dips lie above VDDIO, where no local bound applies and the row
+cut places rows by the error against the table's largest current, so the table
+keeps only part of them. A comment before each table documents the fall
+of the table, and the monotonic rule gives EXCEPTION for those columns.
+
 ## Commands
 
 | Command | What it does |
@@ -144,10 +160,11 @@ What is left comes from the tighter transient limits that the step-halving run
 asked for and from the true DC checks of the ramp pairs. The budget's 10
 minutes for faults are not spent yet, since the faults are not built.
 
-A clean `.ci/run` at commit 9bcab82, held to two cores with taskset, spent
-1791 s (30 minutes) in `make check` and ended in SIGNOFF PASS. Of that, `make
-models` took 18.0 minutes and the three playback corners in signoff 11.4
-minutes. On the same day and cores, `make models` of the commit before the
+A clean `.ci/run` at commit 4f95315, held to two cores with taskset, spent
+1769 s (29 minutes) in `make check` and ended in SIGNOFF PASS. Of that, `make
+models` took 16.3 minutes, with the IQ check of the merged file, and the three
+playback corners in signoff 12.7 minutes. At commit 9bcab82, before the
+checker, the same run took 1791 s. On the same day and cores, `make models` of the commit before the
 shared grid (ff853c4) took 13.7 minutes. Most of the difference is the falling
 edge into 50 ohm to VDDIO, which has not settled after 100 ns at ss. Since the
 three corners of a waveform share one time grid, it runs again for 200 ns at

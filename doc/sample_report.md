@@ -1,6 +1,6 @@
 # dm110_fast sample results
 
-Written by `ubis report` from the build of `.ci/run on a clean clone at 9bcab82, held to two cores`, at commit 9bcab82, with ngspice-45, on 2026-12-20. Run the same to renew it.
+Written by `ubis report` from the build of `.ci/run on a clean clone at 4f95315, held to two cores`, at commit 4f95315, with ngspice-45, on 2026-12-20. Run the same to renew it.
 
 ## Playback
 
@@ -19,6 +19,28 @@ These cases miss the time bound. They stand in `signoff/pending` and are left ou
 | Corner | Load | Edge | Transistor (ps) | Model (ps) | Time ratio |
 |---|---|---|---|---|---|
 | tt | drawn_rc | falling | 5037.3 | 4719.8 | 1.261 |
+
+## IQ check
+
+IBISCHK, the official IBIS parser, was not run, because it is not on this machine. ubis-ledger's own parser stands in for item 2.1. The rules are those of `ubis check`, with the inflection windows found on each corner's fine sweep. The merged file carries the same summary after [Notes], and `build/models/gpiov2_iq.md` gives every reason.
+
+| Item | Rule | tt (typ) | ss (min) | ff (max) |
+|---|---|---|---|---|
+| 2.1 | parse | PASS | PASS | PASS |
+| format | format | PASS | PASS | PASS |
+| 5.1.1 | order | PASS | PASS | PASS |
+| 5.1.2 | ccomp | PASS | PASS | PASS |
+| 5.1.3 | temperature | PASS | PASS | PASS |
+| 5.1.4 | voltage | PASS | PASS | PASS |
+| 4.3.4 sweep | sweep | PASS | PASS | PASS |
+| 4.3.4 monotonic | monotonic | EXCEPTION | EXCEPTION | PASS |
+| 5.3.14 | iv-points | PASS | PASS | PASS |
+| 5.4.2 | vt-points | PASS | PASS | PASS |
+| Level | | 1 | 1 | 1 |
+
+The exceptions are documented in the file: at typ, the pull-up side falls 0.1 mA below its peak, at pad -1.3 V, documented as up to 0.101 mA; at min, the pull-up side falls 1.02 mA below its peak, at pad -1 V, documented as up to 1.02 mA; the pull-down side falls 0.101 mA below its peak, at pad 5.1 V, documented as up to 0.101 mA.
+
+Level 2 is not claimed, because these level-2 items are not implemented yet: 3.1.1, 3.1.2, 3.2.1, 3.3.1, 4.1, 4.2, 5.2.5, 5.2.6, 5.2.7, 5.2.8, double-count.
 
 ## Switching coefficients
 
@@ -83,20 +105,20 @@ Run seconds are each ngspice process's wall time, one thread each.
 
 | Corner | Pass | Points | Runs | Run seconds |
 |---|---|---|---|---|
-| tt | coarse | 582 | 3 | 182 |
+| tt | coarse | 582 | 3 | 152 |
 | tt | fine | 157 | 3 | 76 |
-| tt | dc_check | 30 | 3 | 45 |
-| tt | waveforms | 5430 | 6 | 293 |
-| tt | ccomp | 216 | 2 | 34 |
-| ss | coarse | 573 | 3 | 205 |
-| ss | fine | 201 | 3 | 75 |
-| ss | dc_check | 30 | 3 | 58 |
-| ss | waveforms | 4329 | 5 | 238 |
-| ss | ccomp | 1 | 1 | 14 |
-| ff | coarse | 648 | 3 | 229 |
-| ff | fine | 140 | 3 | 73 |
-| ff | dc_check | 30 | 3 | 126 |
-| ff | waveforms | 4835 | 5 | 308 |
-| ff | ccomp | 1 | 1 | 15 |
+| tt | dc_check | 30 | 3 | 46 |
+| tt | waveforms | 5430 | 6 | 261 |
+| tt | ccomp | 216 | 2 | 25 |
+| ss | coarse | 573 | 3 | 182 |
+| ss | fine | 201 | 3 | 77 |
+| ss | dc_check | 30 | 3 | 42 |
+| ss | waveforms | 4329 | 5 | 228 |
+| ss | ccomp | 1 | 1 | 8 |
+| ff | coarse | 648 | 3 | 236 |
+| ff | fine | 140 | 3 | 79 |
+| ff | dc_check | 30 | 3 | 108 |
+| ff | waveforms | 4835 | 5 | 273 |
+| ff | ccomp | 1 | 1 | 10 |
 
 Histograms of the three playback errors per corner are drawn under `build/report/`.
