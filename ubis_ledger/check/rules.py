@@ -114,11 +114,11 @@ def rule_order(model):
     0 and the least Vcc. Clamp tables are left out, because hot leakage puts a slow column above a fast
     one at low bias in a correct model."""
     scope = model_scope(model)
-    problems, compared = [], 0
+    problems, compared = [], []
     values = values_of(model.c_comp)
     for low, high in (("min", "typ"), ("typ", "max"), ("min", "max")):
         if low in values and high in values:
-            compared += 1
+            compared.append("C_comp")
             if values[low] > values[high]:
                 problems.append(f"C_comp {low} {values[low] * 1e12:.4g} pF is above {high} "
                                 f"{values[high] * 1e12:.4g} pF")
@@ -143,7 +143,7 @@ def rule_order(model):
         for low, high in pairs:
             if low not in currents or high not in currents:
                 continue
-            compared += 1
+            compared.append(f"[{name}]")
             excess = currents[low] - currents[high]
             excess[~np.isfinite(excess)] = -np.inf
             worst = int(np.argmax(excess)) if len(excess) else None
@@ -152,9 +152,9 @@ def rule_order(model):
                                 f"{x[inside][worst]:g} V")
     if problems:
         return Result("order", FAIL, "; ".join(problems), scope)
-    if compared == 0:
+    if not compared:
         return Result("order", NA, "no min or max column to order", scope)
-    return Result("order", PASS, "C_comp, [Pullup] and [Pulldown] in min, typ, max order", scope)
+    return Result("order", PASS, f"{', '.join(dict.fromkeys(compared))} in min, typ, max order", scope)
 
 
 def rule_ccomp(model):
@@ -277,7 +277,7 @@ def rule_sweep(model):
             results.append(Result("sweep", PASS, "[Pullup] and [Pulldown] cover -Vcc to 2*Vcc, no NA end row",
                                   scope, column))
         else:
-            results.append(Result("sweep", PASS, "no [Pullup] or [Pulldown]; no NA end row", scope, column))
+            results.append(Result("sweep", PASS, "no NA end row, and no [Pullup] or [Pulldown] whose range to check", scope, column))
     return results
 
 
