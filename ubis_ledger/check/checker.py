@@ -71,6 +71,10 @@ def check_text(text, source="<text>", fine=None, fine_sources=None):
     were reduced from.
     """
     parse_result, ibis_file = rule_parse(text, source)
+    return check_parsed(text, source, parse_result, ibis_file, fine, fine_sources)
+
+
+def check_parsed(text, source, parse_result, ibis_file, fine=None, fine_sources=None):
     results = [parse_result, rule_format(text)]
     fine = fine or {}
     if ibis_file is not None:
@@ -82,13 +86,10 @@ def check_text(text, source="<text>", fine=None, fine_sources=None):
     return FileCheck(source, results, ibis_file, dict(fine_sources or {}))
 
 
-def check_path(path, fine=None, fine_sources=None):
-    text, problem = read_text(path)
-    if text is None:
-        results = [Result("parse", FAIL, f"ubis-ledger's parser refused the file: {problem}"),
-                   Result("format", FAIL, f"not checked for tabs and line length: {problem}")]
-        return FileCheck(str(path), results), None
-    return check_text(text, str(path), fine, fine_sources), text
+def unreadable(source, problem):
+    """The check of a file that is not text: both header rules fail, and nothing else can run."""
+    return FileCheck(source, [Result("parse", FAIL, f"ubis-ledger's parser refused the file: {problem}"),
+                              Result("format", FAIL, f"not checked for tabs and line length: {problem}")])
 
 
 def fine_sweeps(ibis_file, directories):
@@ -219,8 +220,9 @@ class Recheck:
         return all(status == PASS for _, status, _ in self.results)
 
 
-def recheck(original, annotated, source):
-    """The annotated text checked for tabs and long lines, parsed, and compared with the original."""
+def recheck(original, annotated, source, before=None):
+    """The annotated text checked for tabs and long lines, parsed, and compared with the original, which
+    before gives already parsed."""
     checks = []
     format_result = rule_format(annotated)
     checks.append(("format", format_result.status, format_result.reason))
@@ -230,11 +232,12 @@ def recheck(original, annotated, source):
         checks.append(("parse", FAIL, str(error).splitlines()[0]))
         return Recheck(checks)
     checks.append(("parse", PASS, "the annotated file parses"))
-    try:
-        before = parse_text(original, source)
-    except IbisError:
-        checks.append(("content", NA, "the original does not parse, so there is nothing to compare"))
-        return Recheck(checks)
+    if before is None:
+        try:
+            before = parse_text(original, source)
+        except IbisError:
+            checks.append(("content", NA, "the original does not parse, so there is nothing to compare"))
+            return Recheck(checks)
     before, after = copy.deepcopy(before), copy.deepcopy(after)
     remove_iq_summary(before)
     remove_iq_summary(after)
@@ -316,7 +319,6 @@ def result_lines(check):
     return lines
 
 
-
 def run_check(path, fine_directories=None, out=None, report=None, command=None, rewrite=False):
     """Check one file, write its report, and with out the annotated copy; returns (check, recheck or None).
 
@@ -328,18 +330,14 @@ def run_check(path, fine_directories=None, out=None, report=None, command=None, 
     if wrong:
         raise CheckError(f"--fine {wrong[0]}=...: the column must be typ, min or max")
     text, problem = read_text(path)
-    fine, sources = {}, {}
-    if text is not None and fine_directories:
-        try:
-            ibis_file = parse_text(text, str(path))
-        except IbisError:
-            ibis_file = None
-        if ibis_file is not None:
-            fine, sources = fine_sweeps(ibis_file, fine_directories)
     if text is None:
-        check, _ = check_path(path)
+        check = unreadable(str(path), problem)
     else:
-        check = check_text(text, str(path), fine, sources)
+        parse_result, ibis_file = rule_parse(text, str(path))
+        fine, sources = {}, {}
+        if ibis_file is not None and fine_directories:
+            fine, sources = fine_sweeps(ibis_file, fine_directories)
+        check = check_parsed(text, str(path), parse_result, ibis_file, fine, sources)
     again = None
     if out is not None:
         if text is None:
@@ -348,7 +346,7 @@ def run_check(path, fine_directories=None, out=None, report=None, command=None, 
             annotated = annotate_text(text, summary_lines(check))
             if rewrite:
                 annotated = writer_layout(annotated, str(path))
-            again = recheck(text, annotated, str(path))
+            again = recheck(text, annotated, str(path), check.ibis_file)
             if again.passed:
                 Path(out).parent.mkdir(parents=True, exist_ok=True)
                 Path(out).write_text(annotated)
