@@ -1,7 +1,8 @@
 import pytest
 
 from ubis_ledger.check.limits import LIMITS, OWN, LimitsError, read_limits
-from ubis_ledger.extract import dc, knees, waveforms
+from ubis_ledger.check import knees
+from ubis_ledger.extract import dc, waveforms
 
 REFERENCES = ("IBIS Quality Checklist Rev. 2.0 (DesignCon 2010 IBIS Summit)",
               "Using the IBIS Quality Checklist (IBIS Quality Subcommittee, 2004)")

@@ -9,7 +9,7 @@ from ubis_ledger.check.limits import limit
 from ubis_ledger.check.rules import (documentation_sentence, documented_falls, inflection_windows, rule_ccomp,
                                      rule_format, rule_iv_points, rule_monotonic, rule_order, rule_parse,
                                      rule_sweep, rule_temperature, rule_voltage, rule_vt_points)
-from ubis_ledger.extract.knees import knee_windows
+from ubis_ledger.check.knees import knee_windows
 from ubis_ledger.ibis import parse_file
 from ubis_ledger.ibis.model import IVTable, Model, Note, Row, Triple, Waveform
 from ubis_ledger.ibis.numbers import Number

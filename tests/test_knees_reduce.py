@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ubis_ledger.extract.knees import curvature, knee_windows
+from ubis_ledger.check.knees import curvature, knee_windows
 from ubis_ledger.extract.reduce import ReductionError, interpolation_error, reduce_rows
 
 

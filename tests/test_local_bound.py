@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from ubis_ledger.extract.dc import AXES, ExtractionError
-from ubis_ledger.extract.models import fine_key, read_fine_data
+from ubis_ledger.check.fine import FineDataError, fine_key, read_fine_data
+from ubis_ledger.check.rules import ALL_TABLES
+from ubis_ledger.extract.dc import AXES
 from ubis_ledger.extract.reduce import ReductionError, local_allowance, local_figure, reduce_rows
 
 SCATTER = 1e-4
@@ -86,12 +87,16 @@ def test_fine_data_file_reads_back(tmp_path):
     assert tables["Pullup"][0][-1] == 1.0
 
 
+def test_fine_data_holds_the_tables_extraction_sweeps():
+    assert tuple(AXES) == ALL_TABLES
+
+
 def test_garbled_fine_data_files_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
         read_fine_data(tmp_path / "none.npz")
     text = tmp_path / "text.npz"
     text.write_text("Pulldown 0.0 0.0\n")
-    with pytest.raises(ExtractionError, match="not a fine data file"):
+    with pytest.raises(FineDataError, match="not a fine data file"):
         read_fine_data(text)
     edits = {
         "lacks pullup_windows": lambda a: a.pop("pullup_windows"),
@@ -105,5 +110,5 @@ def test_garbled_fine_data_files_fail(tmp_path):
         edit(arrays)
         path = tmp_path / "garbled.npz"
         np.savez(path, **arrays)
-        with pytest.raises(ExtractionError, match=words):
+        with pytest.raises(FineDataError, match=words):
             read_fine_data(path)

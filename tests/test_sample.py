@@ -6,7 +6,7 @@ import pytest
 from ubis_ledger.extract.corners import IBIS_COLUMN, choose_header
 from ubis_ledger.extract.dc import AXES
 from ubis_ledger.extract.modes import CI_SAMPLE, drive_mode
-from ubis_ledger.extract.models import read_fine_data
+from ubis_ledger.check.fine import read_fine_data
 from ubis_ledger.ibis import Number, parse_file
 from ubis_ledger.playback.bench import Bench
 from ubis_ledger.playback.driver import driver_subckt, table_current
@@ -183,7 +183,7 @@ def test_sample_has_a_level_at_every_corner_and_no_failed_rule(name):
 def test_checker_finds_the_windows_extraction_found(corner):
     from ubis_ledger.check.limits import limit
     from ubis_ledger.check.rules import coarse_points
-    from ubis_ledger.extract.knees import knee_windows
+    from ubis_ledger.check.knees import knee_windows
     for name in CI_SAMPLE:
         for table, (x, y, stored) in read_fine_data(BUILD / corner / f"{name}_dc.npz").items():
             found = knee_windows(*coarse_points(x, y, limit("iv_points", "fine_step")))

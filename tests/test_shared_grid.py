@@ -7,7 +7,7 @@ from ubis_ledger.extract.assemble import (TABLE_HEADING, TABLE_ORDER, WAVEFORM_H
 from ubis_ledger.extract.ccomp import CComp
 from ubis_ledger.extract.corners import Corner
 from ubis_ledger.extract.dc import AXES, LATTICE, DCResult, ExtractionError, Validation
-from ubis_ledger.extract.knees import Window
+from ubis_ledger.check.knees import Window
 from ubis_ledger.extract.models import corner_file, write_merged
 from ubis_ledger.extract.modes import drive_mode
 from ubis_ledger.extract.reduce import ReductionError, local_figure, resample

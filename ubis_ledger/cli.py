@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from .check.checker import CheckError
+from .check.fine import FineDataError
 from .check.limits import LimitsError
 from .extract.corners import CornerError
 from .extract.dc import ExtractionError
@@ -21,8 +22,8 @@ class UsageError(Exception):
     pass
 
 
-ERRORS = (CheckError, CornerError, DeckError, ExtractionError, IbisError, LimitsError, ModeError, PlaybackError,
-          PrepError, RampError, RunError, RuntimeError, UsageError)
+ERRORS = (CheckError, CornerError, DeckError, ExtractionError, FineDataError, IbisError, LimitsError, ModeError,
+          PlaybackError, PrepError, RampError, RunError, RuntimeError, UsageError)
 
 KIT_NETLIST = "libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"
 

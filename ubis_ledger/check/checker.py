@@ -9,6 +9,7 @@ from ..ibis import IbisError, parse_text, write_text
 from ..ibis.edits import IQ_WORD, is_iq_line, remove_iq_summary
 from ..ibis.keywords import DEFAULT_COMMENT, keyword_key
 from ..ibis.parser import comment_marks, read_text
+from .fine import read_fine_data
 from .items import COLUMNS, EXCEPTION, FAIL, ITEMS, NA, OFFICIAL_PARSER, PASS, combined_status, \
     level_of, sheet_items
 from .limits import LIMITS, limit
@@ -100,7 +101,6 @@ def check_parsed(text, source, parse_result, ibis_file, fine=None, fine_sources=
 
 def fine_sweeps(ibis_file, directories):
     """{model: {column: {table: (voltage, current)}}} from COLUMN=DIR pairs, each DIR holding MODEL_dc.npz."""
-    from ..extract.models import read_fine_data
     fine, sources = {}, {}
     for column, directory in directories.items():
         if column not in COLUMNS:

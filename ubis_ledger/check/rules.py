@@ -3,11 +3,11 @@ from decimal import ROUND_CEILING, Decimal
 
 import numpy as np
 
-from ..extract.knees import knee_windows
 from ..ibis import IbisError, parse_text
 from ..ibis.parser import comment_setting, keyword_line_key
 from ..ibis.numbers import decimal_of
 from .items import COLUMNS, EXCEPTION, FAIL, NA, PASS, Result
+from .knees import knee_windows
 from .limits import limit
 
 SIDES = {

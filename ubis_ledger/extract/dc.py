@@ -6,7 +6,7 @@ import numpy as np
 from ..check.limits import limit
 from ..spice.deck import pwl_pairs, render_deck
 from ..spice.runner import Run, run_all
-from .knees import knee_windows
+from ..check.knees import knee_windows
 from .modes import STATES, pad_fields
 from .ramp import VALIDATION_SHARE, compare_with_dc, ramp_currents, ramp_run, validation_volts
 

@@ -5,15 +5,15 @@ import time
 from dataclasses import asdict
 from pathlib import Path
 
-import numpy as np
-
+from ..check.checker import CheckError, level_line, run_check
+from ..check.fine import save_fine_data
 from ..ibis import parse_file, write_text
 from ..ibis.edits import merge, set_header
 from ..spice.setup import Setup, kit_header
 from .assemble import build_file, build_model, document_dips, merged_notes, shared_tables
 from .ccomp import check_ccomp_by_ramp, extract_ccomp
 from .corners import corners as kit_corners
-from .dc import AXES, ExtractionError, Pass, extract_dc
+from .dc import Pass, extract_dc
 from .modes import drive_mode
 from .waveforms import extract_waveforms, step_halving
 
@@ -85,7 +85,8 @@ def extract_all(mode_names, build=BUILD, quiet=False):
     first = side_by_side({corner.name: (lambda corner=corner: corner_work(corner)) for corner in chosen})
     for corner in chosen:
         for mode in modes:
-            save_fine_data(folders[corner.name] / f"{mode.name}_dc.npz", first[corner.name][mode.name][0])
+            dc = first[corner.name][mode.name][0]
+            save_fine_data(folders[corner.name] / f"{mode.name}_dc.npz", dc.tables, dc.windows)
 
     check = next(corner for corner in chosen if corner.name == CHECK_CORNER)
     models = {corner.name: [] for corner in chosen}
@@ -146,7 +147,6 @@ def iq_report(build=BUILD):
 
 def check_merged(build, chosen, quiet=False):
     """The IQ checker on the merged file, with each column's fine sweeps; its |IQ block goes into the file."""
-    from ..check.checker import CheckError, level_line, run_check
     path = merged_file(build)
     directories = {corner.column: corner_file(corner.name, build).parent for corner in chosen}
     command = "ubis models (" + ", ".join(f"{column} {folder}" for column, folder in directories.items()) + ")"
@@ -181,44 +181,3 @@ def write_merged(build, chosen, modes, ccomps):
 def merge_costs(first, second):
     return Pass(first.name, first.points + second.points, first.runs + second.runs,
                 first.run_seconds + second.run_seconds, first.wall_seconds + second.wall_seconds)
-
-
-def fine_key(name):
-    return name.replace(" ", "_").lower()
-
-
-def save_fine_data(path, dc):
-    arrays = {}
-    for name, (x, y) in dc.tables.items():
-        key = fine_key(name)
-        arrays[f"{key}_voltage"] = x
-        arrays[f"{key}_current"] = y
-        arrays[f"{key}_windows"] = np.array([[w.low, w.high] for w in dc.windows[name]]).reshape(-1, 2)
-    np.savez(path, **arrays)
-
-
-def read_fine_data(path):
-    """The fine tables a model was reduced from, as (voltage, current, windows) for each table."""
-    path = Path(path)
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing; 'ubis models' writes it with the model")
-    try:
-        data = np.load(path, allow_pickle=False)
-        arrays = {name: data[name] for name in data.files}
-    except (OSError, ValueError, EOFError) as error:
-        raise ExtractionError(f"{path} is not a fine data file ({error})")
-    tables = {}
-    for name in AXES:
-        key = fine_key(name)
-        missing = [f"{key}_{part}" for part in ("voltage", "current", "windows") if f"{key}_{part}" not in arrays]
-        if missing:
-            raise ExtractionError(f"{path} lacks {', '.join(missing)}")
-        x, y, windows = (arrays[f"{key}_{part}"] for part in ("voltage", "current", "windows"))
-        if x.ndim != 1 or x.shape != y.shape or len(x) < 2:
-            raise ExtractionError(f"{path}: [{name}] voltages and currents are not two columns of one length")
-        if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.all(np.diff(x) > 0)):
-            raise ExtractionError(f"{path}: [{name}] holds a voltage out of order or a value that is not a number")
-        if windows.ndim != 2 or windows.shape[1] != 2 or np.any(windows[:, 1] <= windows[:, 0]):
-            raise ExtractionError(f"{path}: [{name}] windows are not (low, high) pairs")
-        tables[name] = (x, y, windows)
-    return tables

@@ -5,7 +5,8 @@ from pathlib import Path
 
 from ..extract.dc import GOVERNING_STATE
 from ..extract.corners import IBIS_COLUMN
-from ..extract.models import merged_file, read_fine_data
+from ..check.fine import read_fine_data
+from ..extract.models import merged_file
 from ..extract.reduce import local_figure
 from ..ibis import parse_file
 

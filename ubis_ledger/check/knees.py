@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..check.limits import limit
+from .limits import limit
 
 # Knees whose curvature is below this share of the curve's largest are taken as
 # noise, and so are knees that turn the slope of the unit-box curve by less than

@@ -53,7 +53,7 @@ The monotonic rule puts the pull-up side on the pad-voltage axis as Vcc less the
 
 ## Inflection windows
 
-An inflection is a local maximum of the discrete curvature, and its window runs from where the slope has moved 10% of the way across the knee to where it has moved 90% (`extract/knees.py`). On a model `ubis models` extracted, `--fine` gives the sweep the table was cut from, and the windows are found on its points on the 100 mV lattice, as extraction found them. On a file from elsewhere they are found on the table's own rows.
+An inflection is a local maximum of the discrete curvature, and its window runs from where the slope has moved 10% of the way across the knee to where it has moved 90% (`check/knees.py`). On a model `ubis models` extracted, `--fine` gives the sweep the table was cut from, and the windows are found on its points on the 100 mV lattice, as extraction found them. On a file from elsewhere they are found on the table's own rows.
 
 The row method does not suit a table whose rows were cut unevenly. Our merged file has 100 rows placed where the curve bends, and on those rows the curvature peaks wherever the row spacing changes, so windows of one or two rows appear and the rule fails every column of the merged file that `.ci/run` built at 4f95315. With the fine sweeps the same file passes.
 
