@@ -57,6 +57,36 @@ def test_subset_keeps_the_default_first_when_it_is_remapped():
     assert len(result.selectors[0].entries) == 1
 
 
+def test_subset_keeps_the_comment_of_the_entry_it_replaces():
+    source = parse_file(EVERY)
+    selector = source.selectors[0]
+    selector.notes["strong"] = Note(("| chosen at reset",), "| the default")
+    result = subset(source, ["weak"], {"strong": "weak"})
+    assert result.selectors[0].notes["weak"] == Note(("| chosen at reset",), "| the default")
+    assert parse_text(write_text(result)).selectors[0] == result.selectors[0]
+
+
+def test_subset_joins_two_entries_comments_in_file_order():
+    source = parse_file(EVERY)
+    selector = source.selectors[0]
+    selector.notes["strong"] = Note(("| chosen at reset",), "| the default")
+    selector.notes["weak"] = Note(("| for long lines",), "| half strength")
+    result = subset(source, ["weak"], {"strong": "weak"})
+    assert result.selectors[0].entries == [("weak", "weak drive")]
+    assert result.selectors[0].notes["weak"] == Note(("| chosen at reset", "| for long lines", "| half strength"),
+                                                     "| the default")
+    assert parse_text(write_text(result)).selectors[0] == result.selectors[0]
+
+
+def test_subset_moves_the_comment_to_a_model_the_selector_did_not_name():
+    source = parse_file(EVERY)
+    source.selectors[0].entries = [("strong", "strong drive, fast edge")]
+    result = subset(source, ["weak"], {"strong": "weak"})
+    assert result.selectors[0].entries == [("weak", "strong drive, fast edge")]
+    assert result.selectors[0].notes["weak"] == Note((), "| the default")
+    assert "strong" not in result.selectors[0].notes
+
+
 @pytest.mark.parametrize("keep, replacements, found", [
     (["absent"], {}, "no \\[Model\\] absent"),
     (["weak"], {"strong": "absent"}, "neither a kept model"),

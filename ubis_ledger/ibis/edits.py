@@ -105,18 +105,21 @@ def subset(ibis_file, keep, replacements=None):
     # Selectors
     unresolved = []
     for selector in result.selectors:
-        entries = []
+        entries, notes = [], {"": selector.notes[""]} if "" in selector.notes else {}
         for model, description in selector.entries:
+            note = selector.notes.get(model)
             if model in removed:
                 if model not in replacements:
                     unresolved.append(f"[Model Selector] {selector.name} names {model}")
                     continue
-                selector.notes.pop(model, None)
                 model = replacements[model]
                 description = next((d for m, d in selector.entries if m == model), description)
             if model not in (m for m, _ in entries):
                 entries.append((model, description))
+            if note is not None:
+                notes[model] = joined_note(notes[model], note) if model in notes else note
         selector.entries = entries
+        selector.notes = notes
 
     # Pins
     for component in result.components:
@@ -131,6 +134,15 @@ def subset(ibis_file, keep, replacements=None):
                             "(old=new) for each\n  " + "\n  ".join(unresolved))
     remove_iq_summary(result)
     return result
+
+
+def joined_note(first, second):
+    """Two entries' notes as one, comments in file order; a second end-of-line remark becomes a comment
+    line of its own, since one line holds one remark."""
+    comments = first.comments + second.comments
+    if first.remark and second.remark:
+        return Note(comments + (second.remark,), first.remark)
+    return Note(comments, first.remark or second.remark)
 
 
 def _renumber(order, kind, index_map):
