@@ -44,7 +44,7 @@ The edits are functions in `edits.py` that return a changed copy and leave their
 
 | Edit | Rule |
 | --- | --- |
-| `subset(f, keep, replacements)` | Keeps the named models with their own raw blocks. A selector entry or pin that names a removed model is an error unless `replacements` maps it to a kept model or selector. A remapped default stays first in its selector. |
+| `subset(f, keep, replacements)` | Keeps the named models with their own raw blocks. A selector entry or pin that names a removed model is an error unless `replacements` maps it to a kept model or selector. A remapped default stays first in its selector, and the replaced entry's comments go with it. |
 | `merge(typ, minimum, maximum)` | Takes three single-corner files and puts each file's typ column under typ, min and max, for tables, waveforms, [Ramp], [Package], ranges, references and [Model Spec]. C_comp min and max are the smallest and largest of the three, as IBIS asks, so they follow value order. Rows that coincide are merged row by row, others on the union of the grids with NA where a corner has no point. |
 | `scale(f, model, table, column, factor or letter)` | Multiplies one column of an I-V table or waveform, such as 1e-3 for a table written in mA, or writes the same values with another scale letter. The arithmetic is decimal, so `33.5` times `1e-3` gives `0.0335` exactly. |
 | `set_header(f, values)` | Sets [IBIS Ver], [File Name], [File Rev], [Date], [Source], [Notes], [Disclaimer] or [Copyright]. |
