@@ -684,7 +684,7 @@ def test_iv_points_fails_a_table_without_a_fine_sweep():
 def test_iv_points_finds_windows_on_the_table_rows_without_a_fine_sweep():
     points = ((-1.0, 0.0), (0.0, 0.0), (1.0, 0.0), (2.0, 1.0), (3.0, 2.0))
     [result] = rule_iv_points(typ_model({"Pulldown": points}))
-    assert (result.status, "from the table rows" in result.reason) == (FAIL, True)
+    assert (result.status, "from the resampled table rows" in result.reason) == (FAIL, True)
 
 
 def test_iv_points_passes_a_straight_table():

@@ -190,6 +190,36 @@ def test_checker_finds_the_windows_extraction_found(corner):
             assert np.array([[w.low, w.high] for w in found]).reshape(-1, 2) == pytest.approx(stored), table
 
 
+def listed_differences():
+    import tomllib
+    path = Path(__file__).parent / "cases" / "check" / "row_way_differences.toml"
+    entries = tomllib.loads(path.read_text())["difference"]
+    ends = (lambda value: None if value == "none" else tuple(value))
+    return {(e["model"], e["column"], e["table"], ends(e["fine"]), ends(e["rows"])): e["reason"] for e in entries}
+
+
+def same_ends(found, listed):
+    if found is None or listed is None:
+        return found is None and listed is None
+    return abs(found.low - listed[0]) < 0.0005 and abs(found.high - listed[1]) < 0.0005
+
+
+def test_row_way_and_fine_way_agree_but_for_the_listed_windows():
+    check = checked_sample()
+    listed = listed_differences()
+    unlisted, matched = [], set()
+    for name, pairs in check.window_pairs.items():
+        for pair in (p for p in pairs if not p.agree):
+            key = next((k for k in listed if k[:3] == (name, pair.column, pair.table)
+                        and same_ends(pair.fine, k[3]) and same_ends(pair.rows, k[4])), None)
+            if key is None:
+                unlisted.append(f"{name} {pair.column} [{pair.table}] fine {pair.fine} rows {pair.rows}")
+            else:
+                matched.add(key)
+    assert unlisted == [], "differences not listed in row_way_differences.toml"
+    assert sorted(set(listed) - matched) == [], "listed differences that now agree or are gone"
+
+
 @pytest.mark.parametrize("name", CI_SAMPLE)
 def test_negated_pulldown_fails_the_monotonic_rule(name):
     import copy

@@ -13,7 +13,7 @@ from .fine import read_fine_data
 from .items import COLUMNS, EXCEPTION, FAIL, ITEMS, NA, OFFICIAL_PARSER, PASS, combined_status, \
     level_of, sheet_items
 from .limits import LIMITS, limit
-from .rules import model_results, parsed, rule_format, rule_parse
+from .rules import compare_ways, model_results, parsed, rule_format, rule_parse
 
 WIDTH = int(limit("format", "line_length"))
 HEADER_BEFORE_NOTES = {keyword_key(name) for name in ("IBIS Ver", "Comment Char", "File Name", "File Rev",
@@ -32,6 +32,7 @@ class FileCheck:
     results: list
     ibis_file: object = None
     fine_sources: dict = field(default_factory=dict)
+    window_pairs: dict = field(default_factory=dict)
 
     def failed(self):
         return [r for r in self.results if r.status == FAIL or (r.status == EXCEPTION and not r.documented)]
@@ -96,7 +97,8 @@ def check_parsed(text, source, parse_result, ibis_file, fine=None, fine_sources=
             raise CheckError(f"fine sweeps given for {', '.join(unknown)}, which the file does not hold")
         for model in ibis_file.models:
             results += model_results(model, fine.get(model.name))
-    return FileCheck(source, results, ibis_file, dict(fine_sources or {}))
+    pairs = {name: compare_ways(ibis_file.model(name), sweeps) for name, sweeps in fine.items()}
+    return FileCheck(source, results, ibis_file, dict(fine_sources or {}), pairs)
 
 
 def fine_sweeps(ibis_file, directories):
@@ -318,7 +320,20 @@ def report_markdown(check, command=None, annotation=None):
         out.append("Windows of the iv-points rule come from the fine sweeps " + ", ".join(windows)
                    + ", and from the table rows for any other column.")
     else:
-        out.append("No fine sweep was given, so the iv-points rule finds its windows on the table rows.")
+        out.append("No fine sweep was given, so the iv-points rule finds its windows on the resampled table "
+                   "rows.")
+    if check.window_pairs:
+        step = limit("iv_points", "fine_step")
+        out += ["", "## Row way beside the fine way", "",
+                f"Windows found on the resampled table rows beside those found on the fine sweep, paired where "
+                f"they overlap. They agree when both ends lie within one fine step ({step * 1e3:g} mV).", "",
+                "| Model | Column | Table | Fine way (V) | Rows | Row way (V) | Rows | Agree |",
+                "|---|---|---|---|---|---|---|---|"]
+        for name, pairs in check.window_pairs.items():
+            for pair in pairs:
+                out.append(f"| {cell(name)} | {pair.column} | [{pair.table}] | {span_text(pair.fine)} | "
+                           f"{pair.fine_rows} | {span_text(pair.rows)} | {pair.row_rows} | "
+                           f"{'yes' if pair.agree else 'no'} |")
     out += ["", "## Not run", "", "These items are not implemented, so no level that holds them is claimed.",
             "", "| Item | Level | Sheet | Description | Source |", "|---|---|---|---|---|"]
     out += [f"| {i.item} | {i.level} | {i.sheet} | {cell(i.description)} | {cell(i.source)} |"
@@ -338,6 +353,10 @@ def report_markdown(check, command=None, annotation=None):
         source = entry.source if not entry.own else f"project's own: {entry.reason}"
         out.append(f"| {entry.rule}.{entry.name} | {entry.value:g} | {entry.unit} | {cell(source)} |")
     return "\n".join(out) + "\n"
+
+
+def span_text(window):
+    return "none" if window is None else f"{window.low:.3f} to {window.high:.3f}"
 
 
 def result_lines(check):

@@ -1,4 +1,5 @@
 import re
+from dataclasses import dataclass
 from decimal import ROUND_CEILING, Decimal
 
 import numpy as np
@@ -7,7 +8,7 @@ from ..ibis import IbisError, parse_text
 from ..ibis.parser import comment_setting, keyword_line_key
 from ..ibis.numbers import decimal_of
 from .items import COLUMNS, EXCEPTION, FAIL, NA, PASS, Result
-from .knees import knee_windows
+from .knees import KneeError, Window, knee_windows, row_windows
 from .limits import limit
 
 SIDES = {
@@ -430,14 +431,67 @@ def coarse_points(x, y, step):
 
 def inflection_windows(table, column, fine=None):
     """Windows of a column's inflections: from the fine sweep's points on the coarse lattice when given,
-    else from the table's own rows."""
+    else from the table's own rows resampled (the row way)."""
     if fine is not None:
         x, y = coarse_points(*fine, limit("iv_points", "fine_step"))
         return knee_windows(x, y)
     points = table_points(table, column)
     if points is None:
         return []
-    return knee_windows(*points)
+    return row_windows(*points)
+
+
+@dataclass(frozen=True)
+class WindowPair:
+    column: str
+    table: str
+    fine: Window = None
+    rows: Window = None
+    fine_rows: int = 0
+    row_rows: int = 0
+
+    @property
+    def agree(self):
+        step = limit("iv_points", "fine_step")
+        return self.fine is not None and self.rows is not None and \
+            abs(self.fine.low - self.rows.low) <= step and abs(self.fine.high - self.rows.high) <= step
+
+
+def compare_ways(model, fine):
+    """Each column's windows found the fine way beside those found the row way, paired where they overlap
+    most; a window of either way without a partner stands alone.
+
+    fine maps a column to {table: (voltage, current)}, as for rule_iv_points.
+    """
+    pairs = []
+    for column in data_columns(model):
+        sweeps = fine.get(column)
+        if sweeps is None:
+            continue
+        for name in ALL_TABLES:
+            points = table_points(model.tables.get(name), column)
+            if points is None or name not in sweeps:
+                continue
+            x = points[0]
+            by_fine = inflection_windows(None, column, sweeps[name])
+            try:
+                by_rows = inflection_windows(model.tables[name], column)
+            except KneeError:
+                by_rows = []
+            free = list(by_rows)
+            for window in by_fine:
+                overlaps = [min(window.high, other.high) - max(window.low, other.low) for other in free]
+                partner = None
+                if overlaps and max(overlaps) > 0:
+                    partner = free.pop(int(np.argmax(overlaps)))
+                pairs.append(WindowPair(column, name, window, partner, rows_inside(window, x),
+                                        rows_inside(partner, x)))
+            pairs += [WindowPair(column, name, None, window, 0, rows_inside(window, x)) for window in free]
+    return pairs
+
+
+def rows_inside(window, x):
+    return 0 if window is None else int(np.count_nonzero(window.contains(x)))
 
 
 def rule_iv_points(model, fine=None):
@@ -463,10 +517,15 @@ def rule_iv_points(model, fine=None):
             if sweeps is not None and name not in sweeps:
                 missing.append(f"[{name}] has no fine sweep")
                 continue
-            for window in inflection_windows(table, column, sweeps[name] if sweeps is not None else None):
+            try:
+                windows = inflection_windows(table, column, sweeps[name] if sweeps is not None else None)
+            except KneeError as error:
+                missing.append(f"[{name}] {error}")
+                continue
+            for window in windows:
                 rows = int(np.count_nonzero(window.contains(points[0])))
                 counts.append((rows, f"[{name}] {window.low:.3f} to {window.high:.3f} V"))
-        where = "the fine sweep" if sweeps is not None else "the table rows"
+        where = "the fine sweep" if sweeps is not None else "the resampled table rows"
         short = [entry for entry in counts if entry[0] < needed]
         least = min(counts) if counts else None
         if missing:
