@@ -758,13 +758,22 @@ def test_vt_points_passes_naming_the_least_of_two_waveforms(rising, falling):
     assert f"least {NEEDED_EDGE_ROWS} rows" in rule_vt_points(ibis_model)[0].reason
 
 
+@pytest.mark.parametrize("count, status", [(NEEDED_EDGE_ROWS, PASS), (NEEDED_EDGE_ROWS - 1, FAIL), (0, FAIL)])
+def test_vt_points_gives_the_row_count_across_the_transition(count, status):
+    [result] = rule_vt_points(model(rising=[edge(0.0, 2.0, (0.05, *across(count, 0.05), 0.95))]))
+    assert result.status == status
+    assert (f"least {count} rows" if status == PASS else f"has {count} rows") in result.reason
+
+
 def test_vt_points_fails_a_waveform_with_no_swing():
     flat = Waveform({"R_fixture": number(50.0)}, rows([(0.0, 1.0), (1e-9, 1.0), (2e-9, 1.0)]))
-    assert vt_statuses([flat]) == {"typ": FAIL}
+    [result] = rule_vt_points(model(rising=[flat]))
+    assert (result.status, "has no swing" in result.reason) == (FAIL, True)
 
 
 def test_vt_points_fails_a_step_with_no_row_inside_the_transition():
-    assert vt_statuses([edge(0.0, 2.0, (0.05, 0.95))]) == {"typ": FAIL}
+    [result] = rule_vt_points(model(rising=[edge(0.0, 2.0, (0.05, 0.95))]))
+    assert (result.status, "has 0 rows" in result.reason) == (FAIL, True)
 
 
 def test_vt_points_does_not_check_a_column_that_is_all_na():

@@ -484,7 +484,8 @@ def rule_iv_points(model, fine=None):
 
 
 def transition_rows(time, voltage):
-    """Rows from the first past the low share of the swing to the last short of the high share."""
+    """Rows from the first past the low share of the swing to the last short of the high share, 0 when no
+    row lies between them, and None for a waveform with no swing."""
     low, high = limit("vt_points", "transition_low"), limit("vt_points", "transition_high")
     swing = voltage[-1] - voltage[0]
     if swing == 0:
@@ -496,7 +497,7 @@ def transition_rows(time, voltage):
     above = np.flatnonzero(share >= low - SHARE_MARGIN)
     below = np.flatnonzero(share <= high + SHARE_MARGIN)
     if len(above) == 0 or len(below) == 0 or below[-1] < above[0]:
-        return None
+        return 0
     return int(np.count_nonzero((time >= time[above[0]]) & (time <= time[below[-1]])))
 
 
@@ -517,6 +518,8 @@ def rule_vt_points(model):
     waveforms = [("Rising Waveform", w) for w in model.rising] + [("Falling Waveform", w) for w in model.falling]
     if not waveforms:
         return [Result("vt-points", NA, "no waveform", scope)]
+
+    # Rows across each transition
     by_column = {}
     for kind, waveform in waveforms:
         for column in COLUMNS:
@@ -526,13 +529,15 @@ def rule_vt_points(model):
                 continue
             rows = transition_rows(waveform.time[keep], voltage[keep])
             by_column.setdefault(column, []).append((waveform_label(kind, waveform), rows))
+
+    # Verdict per column
     results = []
     for column in COLUMNS:
         if column not in by_column:
             continue
         entries = by_column[column]
-        short = [f"{label} has no transition" if rows is None else f"{label} has {rows_text(rows)}"
-                 for label, rows in entries if rows is None or rows < needed]
+        short = [f"{label} has no swing, since its first and last values are equal" if rows is None
+                 else f"{label} has {rows_text(rows)}" for label, rows in entries if rows is None or rows < needed]
         if short:
             results.append(Result("vt-points", FAIL, f"fewer than {needed} rows across a transition: "
                                                      + "; ".join(short), scope, column))
