@@ -4,7 +4,9 @@ from pathlib import Path
 import pytest
 
 from ubis_ledger import cli
-from ubis_ledger.check.checker import ADDED_NOTES, annotate_text, check_text, recheck, summary_lines
+from ubis_ledger.check.checker import (ADDED_NOTES, annotate_text, check_text, recheck, report_markdown,
+                                       summary_lines)
+from ubis_ledger.check.limits import LIMITS
 from ubis_ledger.check.items import OFFICIAL_PARSER
 from ubis_ledger.ibis import parse_text, write_text
 from ubis_ledger.ibis.edits import iq_summary_lines, remove_iq_summary
@@ -114,6 +116,12 @@ def test_check_writes_report_and_annotated_copy(tmp_path, capsys):
     assert report.read_text().startswith("# IQ check of ff.ibs\n\n" + OFFICIAL_PARSER)
     assert "IQ level of ff.ibs: 1" in printed.out
     assert code == (1 if "FAIL " in printed.out else 0)
+
+
+def test_report_limits_table_gives_how_we_read_a_source():
+    report = report_markdown(check_text(SINGLE.read_text(), str(SINGLE)))
+    [row] = [line for line in report.splitlines() if line.startswith("| sweep.low |")]
+    assert row.endswith(f"| {LIMITS[('sweep', 'low')].reading} |")
 
 
 def test_check_fails_with_a_rule_fail(tmp_path, capsys):

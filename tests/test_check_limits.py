@@ -29,6 +29,8 @@ def test_extraction_builds_to_the_checked_limits():
     ('[a.b]\nvalue = "ten"\nunit = "V"\nsource = "x"\n', "not a number"),
     (f'[a.b]\nvalue = 1\nunit = "V"\nsource = "{OWN}"\n', "gives no reason"),
     ('[a.b]\nvalue = 1\nunit = "V"\nsource = ""\n', "empty source"),
+    ('[a.b]\nvalue = 1\nunit = "V"\nsource = "x"\nreason = "y"\n', "gives a reason"),
+    (f'[a.b]\nvalue = 1\nunit = "V"\nsource = "{OWN}"\nreasn = "y"\n', "has reasn"),
     ("[a.b\nvalue = 1\n", "not TOML"),
 ])
 def test_garbled_limits_file_is_refused(tmp_path, text, message):
@@ -41,3 +43,13 @@ def test_garbled_limits_file_is_refused(tmp_path, text, message):
 def test_missing_limits_file_is_refused(tmp_path):
     with pytest.raises(LimitsError, match="missing"):
         read_limits(tmp_path / "limits.toml")
+
+
+def test_a_limit_carries_how_we_read_its_source(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[a.b]\nvalue = 1\nunit = "V"\nsource = "x"\nreading = "y"\n')
+    assert read_limits(path)[("a", "b")].reading == "y"
+
+
+def test_the_sweep_limits_say_which_vcc_they_read():
+    assert "supply of each column" in LIMITS[("sweep", "low")].reading

@@ -332,11 +332,12 @@ def report_markdown(check, command=None, annotation=None):
         out += ["", "| Re-check | Result | Reason |", "|---|---|---|"]
         out += [f"| {what} | {status} | {cell(reason)} |" for what, status, reason in annotation[1].results]
     used = sorted({(l.rule, l.name) for l in LIMITS.values()})
-    out += ["", "## Limits", "", "| Limit | Value | Unit | Source |", "|---|---|---|---|"]
+    out += ["", "## Limits", "", "| Limit | Value | Unit | Source | Reading |", "|---|---|---|---|---|"]
     for key in used:
         entry = LIMITS[key]
         source = entry.source if not entry.own else f"project's own: {entry.reason}"
-        out.append(f"| {entry.rule}.{entry.name} | {entry.value:g} | {entry.unit} | {cell(source)} |")
+        out.append(f"| {entry.rule}.{entry.name} | {entry.value:g} | {entry.unit} | {cell(source)} "
+                   f"| {cell(entry.reading)} |")
     return "\n".join(out) + "\n"
 
 
