@@ -420,26 +420,32 @@ def test_sweep_passes_the_pad_model():
     assert statuses(rule_sweep(pad())) == {"typ": PASS, "min": PASS, "max": PASS}
 
 
-@pytest.mark.parametrize("volts", [(3.3, 3.0, PAD_VCC), (3.3, PAD_VCC, 3.0), (PAD_VCC, 3.0, 3.3)])
-def test_sweep_passes_rows_at_exactly_minus_vcc_and_twice_vcc_of_the_largest_column(volts):
-    ibis_model = pad()
-    ibis_model.voltage_range = triple(*volts)
-    assert set(statuses(rule_sweep(ibis_model)).values()) == {PASS}
+# Unequal supplies per column, with min's Vcc the least and then the largest
+SUPPLIES = [(3.3, 3.0, 3.6), (3.3, 3.6, 3.0)]
 
 
-@pytest.mark.parametrize("volts", [(3.3, 3.0, PAD_VCC), (3.3, PAD_VCC, 3.0), (PAD_VCC, 3.0, 3.3)])
-def test_sweep_fails_rows_that_reach_only_a_smaller_vcc(volts):
-    ibis_model = with_ends(with_ends(pad(), "Pullup", *sweep_ends(3.3)), "Pulldown", *sweep_ends(3.3))
+@pytest.mark.parametrize("volts", SUPPLIES)
+@pytest.mark.parametrize("column", ["typ", "min", "max"])
+@pytest.mark.parametrize("end", ["low", "high"])
+@pytest.mark.parametrize("short", [False, True])
+def test_sweep_holds_each_column_to_its_own_vcc(volts, column, end, short):
+    vcc = dict(zip(("typ", "min", "max"), volts))
+    reach = limit("sweep", end) * vcc[column] * (1 - NUDGE if short else 1)
+    ends = (reach, None) if end == "low" else (None, reach)
+    ibis_model = with_ends(with_ends(pad(), "Pullup", *ends), "Pulldown", *ends)
     ibis_model.voltage_range = triple(*volts)
-    assert set(statuses(rule_sweep(ibis_model)).values()) == {FAIL}
+    expected = {other: FAIL if vcc[other] > vcc[column] or (other == column and short) else PASS
+                for other in vcc}
+    assert statuses(rule_sweep(ibis_model)) == expected
 
 
 @pytest.mark.parametrize("name", ["Pullup", "Pulldown"])
 @pytest.mark.parametrize("first, last", [(sweep_ends(PAD_VCC)[0] * (1 - NUDGE), None),
                                          (None, sweep_ends(PAD_VCC)[1] * (1 - NUDGE))])
 def test_sweep_fails_a_driver_just_short_at_either_end(name, first, last):
-    ibis_model = with_ends(pad(), name, first, last)
-    assert set(statuses(rule_sweep(ibis_model)).values()) == {FAIL}
+    results = rule_sweep(with_ends(pad(), name, first, last))
+    assert statuses(results) == {"typ": PASS, "min": PASS, "max": FAIL}
+    assert f"the max column's Vcc of {PAD_VCC:g} V" in results[-1].reason
 
 
 @pytest.mark.parametrize("vcc, status", [(PAD_VCC, PASS), (PAD_VCC * (1 + NUDGE), FAIL)])
@@ -447,14 +453,14 @@ def test_sweep_takes_vcc_from_pullup_reference_without_voltage_range(vcc, status
     ibis_model = pad()
     ibis_model.voltage_range = None
     ibis_model.references["Pullup Reference"] = triple(3.3, 3.0, vcc)
-    assert set(statuses(rule_sweep(ibis_model)).values()) == {status}
+    assert statuses(rule_sweep(ibis_model)) == {"typ": PASS, "min": PASS, "max": status}
 
 
-@pytest.mark.parametrize("reference, status", [(3.6, PASS), (3.6 * (1 + NUDGE), FAIL)])
-def test_sweep_takes_the_larger_of_voltage_range_and_pullup_reference(reference, status):
+@pytest.mark.parametrize("volts, status", [((3.6, None, None), PASS), ((3.6 * (1 + NUDGE), None, None), FAIL)])
+def test_sweep_takes_typ_vcc_for_a_column_with_na_vcc(volts, status):
     ibis_model = pad()
-    ibis_model.references["Pullup Reference"] = triple(3.3, 3.0, reference)
-    assert set(statuses(rule_sweep(ibis_model)).values()) == {status}
+    ibis_model.voltage_range = triple(*volts)
+    assert statuses(rule_sweep(ibis_model)) == {"typ": status, "min": status, "max": status}
 
 
 def test_sweep_fails_a_driver_without_a_vcc():

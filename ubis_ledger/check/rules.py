@@ -97,14 +97,19 @@ def values_of(triple):
     return {name: number.value for name, number in column_values(triple).items()}
 
 
-def supplies(model):
-    """Vcc of each column from [Voltage Range], else [Pullup Reference]; an NA min or max takes typ, as
-    IBIS reads it."""
+def supply_numbers(model):
+    """Vcc of each column as written, from [Voltage Range], else [Pullup Reference]; an NA min or max takes
+    typ, as IBIS reads it."""
     triple = model.voltage_range or model.references.get("Pullup Reference")
-    given = values_of(triple)
+    given = column_values(triple)
     if "typ" not in given:
         return given
     return {name: given.get(name, given["typ"]) for name in COLUMNS}
+
+
+def supplies(model):
+    """Vcc of each column in volts, as supply_numbers gives it."""
+    return {name: number.value for name, number in supply_numbers(model).items()}
 
 
 def rows_text(count):
@@ -248,33 +253,35 @@ def rule_voltage(model):
 
 
 def rule_sweep(model):
-    """The 2004 slides' 4.3.4: [Pullup] and [Pulldown] rows reach -Vcc and 2*Vcc of the largest Vcc, and no
-    column that holds data has NA in its first or last row of any I-V table."""
+    """The 2004 slides' 4.3.4: [Pullup] and [Pulldown] rows reach -Vcc and 2*Vcc of the column's own Vcc,
+    and no column that holds data has NA in its first or last row of any I-V table."""
     scope = model_scope(model)
     columns = data_columns(model)
     if not columns:
         return [Result("sweep", NA, "no I-V table", scope)]
-    range_problems = []
     drivers = [name for name in DRIVER_TABLES if name in model.tables]
-    if drivers:
-        triples = [model.voltage_range, model.references.get("Pullup Reference")]
-        given = [decimal_of(number) for triple in triples for number in column_values(triple).values()]
-        if not given:
-            range_problems.append("no Vcc in [Voltage Range] or [Pullup Reference]")
-        else:
-            vcc = max(given)
-            low = Decimal(repr(limit("sweep", "low"))) * vcc
-            high = Decimal(repr(limit("sweep", "high"))) * vcc
+    vcc = {column: decimal_of(number) for column, number in supply_numbers(model).items()}
+    low_share = Decimal(repr(limit("sweep", "low")))
+    high_share = Decimal(repr(limit("sweep", "high")))
+
+    results = []
+    for column in columns:
+        problems = []
+
+        # Driver range
+        if drivers and column not in vcc:
+            problems.append(f"no Vcc for the {column} column in [Voltage Range] or [Pullup Reference]")
+        elif drivers:
+            low, high = low_share * vcc[column], high_share * vcc[column]
             for name in drivers:
                 rows = model.tables[name].rows
                 first, last = sorted((decimal_of(rows[0].x), decimal_of(rows[-1].x)))
                 if first > low or last < high:
-                    range_problems.append(f"[{name}] runs {first.normalize():f} to {last.normalize():f} V, "
-                                          f"short of {low.normalize():f} to {high.normalize():f} V "
-                                          f"(Vcc {vcc.normalize():f} V)")
-    results = []
-    for column in columns:
-        problems = list(range_problems)
+                    problems.append(f"[{name}] runs {first.normalize():f} to {last.normalize():f} V, short of "
+                                    f"{low.normalize():f} to {high.normalize():f} V for the {column} column's "
+                                    f"Vcc of {vcc[column].normalize():f} V")
+
+        # NA end rows
         for name in ALL_TABLES:
             table = model.tables.get(name)
             if table is None:
@@ -285,13 +292,16 @@ def rule_sweep(model):
             ends = [end for end, value in (("first", values[0]), ("last", values[-1])) if not np.isfinite(value)]
             if ends:
                 problems.append(f"[{name}] {column} is NA in its {' and '.join(ends)} row")
+
         if problems:
             results.append(Result("sweep", FAIL, "; ".join(problems), scope, column))
         elif drivers:
-            results.append(Result("sweep", PASS, "[Pullup] and [Pulldown] cover -Vcc to 2*Vcc, no NA end row",
+            results.append(Result("sweep", PASS, f"[Pullup] and [Pulldown] cover -Vcc to 2*Vcc of the {column} "
+                                                 f"column's Vcc of {vcc[column].normalize():f} V, no NA end row",
                                   scope, column))
         else:
-            results.append(Result("sweep", PASS, "no NA end row, and no [Pullup] or [Pulldown] whose range to check", scope, column))
+            results.append(Result("sweep", PASS, "no NA end row, and no [Pullup] or [Pulldown] whose range to "
+                                                 "check", scope, column))
     return results
 
 

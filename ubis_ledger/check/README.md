@@ -4,7 +4,7 @@
 
 `ubis check` gives an IBIS file its IBIS Quality (IQ) level. It reads the file with ubis-ledger's own parser, runs one function per rule on the header and on each [Model], and applies the level rule of the checklist form of IQ Rev. 2.0 to the results. IBISCHK, the official IBIS parser, is not on this machine, so it was never run. Our parser stands in for item 2.1, and every report and every IQ summary says so.
 
-Each rule returns PASS, FAIL, NA or EXCEPTION with a one-line reason. Rules that look at one corner's data give one result per column (typ, min, max), so a model has a level for each column as well as its own. Every limit a rule uses is in `limits.toml`, with its source by title and section, or marked as the project's own with its reason. Extraction reads the knee and row limits from the same file.
+Each rule returns PASS, FAIL, NA or EXCEPTION with a one-line reason. Rules that look at one corner's data give one result per column (typ, min, max), so a model has a level for each column as well as its own. Every limit a rule uses is in `limits.toml`, with its source by title and section, or marked as the project's own with its reason. A limit from a reference may add how we read it, and the report's Limits table shows that reading. Extraction reads the knee and row limits from the same file.
 
 ## Normal use
 
@@ -35,12 +35,14 @@ A file that does not parse gets the same line from `ubis check` as from `ubis fm
 | ccomp | 5.1.2 | 2 | C_comp present, every value from 0.1 pF to 20 pF | model |
 | temperature | 5.1.3 | 2 | [Temperature Range] present, within -40 C to 125 C, min column no colder than max | model |
 | voltage | 5.1.4 | 2 | [Voltage Range] present and min < typ < max, or the four references with the supplies in that order | model |
-| sweep | 2004 slides, 4.3.4 | 2 | [Pullup] and [Pulldown] rows reach -Vcc and 2*Vcc for the largest Vcc, and no NA in the first or last row of a column that holds data | column |
+| sweep | 2004 slides, 4.3.4 | 2 | [Pullup] and [Pulldown] rows reach -Vcc and 2*Vcc of the column's own Vcc, and no NA in the first or last row of a column that holds data | column |
 | monotonic | 2004 slides, 4.3.4 | 2 | [Pullup] plus [POWER Clamp], and [Pulldown] plus [GND Clamp], never fall as the pad voltage rises | column |
 | iv-points | 5.3.14 | 2 | At least 10 rows inside every inflection window of every I-V table | column |
 | vt-points | 5.4.2 | 2 | At least 10 rows from the first past 10% of a waveform's swing to the last short of 90% | column |
 
 The order rule leaves clamp tables out, because hot leakage puts the slow column above the fast one at low bias in a correct model. It takes a difference smaller than one part in a million of the table's largest current as equal, and so does the monotonic rule for a fall.
+
+The sweep rule takes each column's Vcc from [Voltage Range], else [Pullup Reference], and an NA min or max takes typ. We hold each column to its own Vcc, because [Voltage Range] gives the supply each column is taken at. Holding every column to the largest Vcc would fail a table cut at the typ supply in every column.
 
 The monotonic rule puts the pull-up side on the pad-voltage axis as Vcc less the table voltage, using [Pullup Reference] and [POWER Clamp Reference] where the file gives them. Beyond a table's last row its current is held at that row's value. A fall is an EXCEPTION only when the model's own comments document it in this form, with an amount no smaller than the fall.
 
