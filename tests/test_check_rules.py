@@ -201,22 +201,79 @@ def test_order_of_driver_columns(name, columns, status):
     assert rule_order(ibis_model).status == status
 
 
+@pytest.mark.parametrize("share, status", [(0.98, PASS), (1.02, FAIL)])
+def test_order_takes_a_difference_below_the_leakage_floor_as_leakage(share, status):
+    leakage = 10.0e-6
+    excess = share * limit("order", "leakage_floor")
+    points = (PULLDOWN_3[0], (0.0, leakage, leakage + excess, leakage), *PULLDOWN_3[2:])
+    result = rule_order(model({"Pulldown": points}))
+    assert result.status == status
+    assert status == PASS or "[Pulldown] at 0 V" in result.reason
+
+
 @pytest.mark.parametrize("share, status", [(0.9, PASS), (1.1, FAIL)])
 def test_order_takes_a_difference_below_the_resolution_as_equal(share, status):
-    excess = share * limit("resolution", "share") * 0.1
-    points = ((0.0, 0.0, 0.0), (1.0, 0.05, 0.05 + excess), (3.0, 0.1, 0.09), (7.2, 0.11, 0.1))
+    # At 100 A one part in a million lies above the leakage floor.
+    largest = 100.0
+    excess = share * limit("resolution", "share") * largest
+    points = ((0.0, 0.0, 0.0), (1.0, 50.0, 50.0 + excess), (3.0, largest, 90.0), (7.2, 110.0, 100.0))
     assert rule_order(model({"Pulldown": points})).status == status
 
 
+@pytest.mark.parametrize("low, high", [("min", "typ"), ("typ", "max")])
+@pytest.mark.parametrize("swapped, status", [(False, PASS), (True, FAIL)])
+def test_order_of_two_columns_where_the_driver_conducts(low, high, swapped, status):
+    values = {"typ": 29.0e-3, "min": 21.0e-3, "max": 35.0e-3}
+    if swapped:
+        values[low], values[high] = values[high], values[low]
+    points = (*PULLDOWN_3[:2], (1.0, values["typ"], values["min"], values["max"]), *PULLDOWN_3[3:])
+    result = rule_order(model({"Pulldown": points}))
+    assert result.status == status
+    shown = ", ".join(f"{column} {values[column] * 1e3:g} mA" for column in ("typ", "min", "max"))
+    difference = abs(values[low] - values[high]) * 1e3
+    assert status == PASS or result.reason == f"[Pulldown] at 1 V {shown}, |{high}| below |{low}| by {difference:g} mA"
+
+
+def test_order_finds_a_fault_above_the_least_vcc_within_the_vcc_of_its_pair():
+    points = ((0.0, 0.0, 0.0, 0.0), (1.35, -26.46e-3, -24.75e-3, -22.82e-3), (3.0, -30.0e-3, -28.0e-3, -32.0e-3))
+    result = rule_order(model({"Pulldown": points}, voltage_range=triple(1.5, 1.3, 1.6)))
+    assert result.reason == ("[Pulldown] at 1.35 V typ -26.46 mA, min -24.75 mA, max -22.82 mA, |max| below |typ| "
+                             "by 3.64 mA")
+
+
+# Max weaker than typ at typ's Vcc, between rows, and at a row where min is NA
+@pytest.mark.parametrize("points, reason", [
+    ((*PULLDOWN_3[:2], (3.0, 49.0e-3, 35.0e-3, 50.0e-3), (3.6, 51.0e-3, 37.0e-3, 40.0e-3), PULLDOWN_3[4]),
+     "[Pulldown] at 3.3 V, interpolated, typ 50 mA, min 36 mA, max 45 mA, |max| below |typ| by 5 mA"),
+    ((*PULLDOWN_3[:2], (1.0, 29.0e-3, None, 26.0e-3), *PULLDOWN_3[3:]),
+     "[Pulldown] at 1 V typ 29 mA, min 11.67 mA (interpolated), max 26 mA, |max| below |typ| by 3 mA"),
+])
+def test_order_says_which_values_are_interpolated(points, reason):
+    assert rule_order(model({"Pulldown": points})).reason == reason
+
+
+# A fault at 3.2 V, where max is weaker than typ
+@pytest.mark.parametrize("volts, status", [
+    ((3.3, 3.0, 3.6), FAIL),
+    ((3.6, 3.0, 3.3), FAIL),
+    ((3.3, 3.0, 3.1), PASS),
+    ((3.1, 3.0, 3.3), PASS),
+])
+def test_order_compares_typ_and_max_up_to_the_smaller_of_their_vcc(volts, status):
+    points = PULLDOWN_3[:4] + ((3.2, 50.0e-3, 36.0e-3, 49.0e-3),) + PULLDOWN_3[4:]
+    assert rule_order(model({"Pulldown": points}, voltage_range=triple(*volts))).status == status
+
+
+# A fault at 3.2 V, where typ is weaker than min
 @pytest.mark.parametrize("volts, status", [
     ((3.3, 3.1, 3.6), PASS),
-    ((3.3, 3.6, 3.1), PASS),
+    ((3.3, 3.6, 3.1), FAIL),
     ((3.1, 3.3, 3.6), PASS),
     ((3.3, 3.2, 3.6), FAIL),
     ((3.3, 3.6, 3.2), FAIL),
     ((3.2, 3.3, 3.6), FAIL),
 ])
-def test_order_compares_rows_up_to_the_least_vcc(volts, status):
+def test_order_compares_min_and_typ_up_to_the_smaller_of_their_vcc(volts, status):
     points = PULLDOWN_3[:4] + ((3.2, 49.5e-3, 50.0e-3, 61.0e-3),) + PULLDOWN_3[4:]
     assert rule_order(model({"Pulldown": points}, voltage_range=triple(*volts))).status == status
 
@@ -226,7 +283,7 @@ def test_order_does_not_compare_rows_below_zero():
     assert rule_order(model({"Pulldown": points})).status == PASS
 
 
-@pytest.mark.parametrize("volts, status", [((3.3, None, None), FAIL), ((3.3, 3.1, None), PASS)])
+@pytest.mark.parametrize("volts, status", [((3.3, None, None), FAIL), ((3.3, 3.0, None), PASS)])
 def test_order_takes_typ_vcc_for_a_column_with_na_vcc(volts, status):
     points = ((0.0, 0.0, 0.0), (1.0, 29.0e-3, 21.0e-3), (3.2, 49.5e-3, 50.0e-3), (7.2, 54.0e-3, 39.0e-3))
     assert rule_order(model({"Pulldown": points}, voltage_range=triple(*volts))).status == status
@@ -236,12 +293,19 @@ def test_order_fails_a_driver_column_without_a_vcc():
     assert rule_order(model({"Pulldown": PULLDOWN_3}, voltage_range=triple(None, 3.0, 3.6))).status == FAIL
 
 
+def test_order_fails_a_column_whose_rows_stop_short_of_its_range():
+    points = tuple((x, typ, low, None if x > 3.0 else high) for x, typ, low, high in PULLDOWN_3)
+    result = rule_order(model({"Pulldown": points}))
+    assert (result.status, result.reason) == (FAIL, "[Pulldown] max holds data from -3.6 to 3 V, short of 0 to 3.3 V")
+
+
 def test_order_leaves_out_a_clamp_whose_min_column_exceeds_max_at_low_bias():
     assert rule_order(model({"Pulldown": PULLDOWN_3, "GND Clamp": LEAKAGE})).status == PASS
 
 
-def test_order_fails_the_leakage_rows_under_pulldown():
-    assert rule_order(model({"Pulldown": LEAKAGE})).status == FAIL
+def test_order_takes_the_leakage_rows_under_pulldown_as_leakage():
+    points = LEAKAGE + ((3.6, 1.4e-9, 13.0e-9, 0.6e-9),)
+    assert rule_order(model({"Pulldown": points})).status == PASS
 
 
 @pytest.mark.parametrize("low, high, status", [(21.0e-3, 35.0e-3, PASS), (35.0e-3, 21.0e-3, FAIL)])

@@ -128,12 +128,92 @@ def data_columns(model, tables=ALL_TABLES):
     return [column for column in COLUMNS if column in columns]
 
 
+def amperes_text(current):
+    """A current in amperes, written in A, mA, uA or nA as its size suits."""
+    for unit, scale in (("A", 1.0), ("mA", 1e-3), ("uA", 1e-6)):
+        if abs(current) >= scale:
+            return f"{current / scale:.4g} {unit}"
+    return f"{current / 1e-9:.4g} nA"
+
+
+def order_pairs(present):
+    if "typ" in present:
+        return [(low, high) for low, high in (("min", "typ"), ("typ", "max")) if low in present and high in present]
+    return [("min", "max")] if "min" in present and "max" in present else []
+
+
+def values_at(points, voltage):
+    """Every column's current at a voltage, as text, interpolated where the column has no row there."""
+    interpolated = {column: not np.any(x == voltage) for column, (x, _) in points.items()}
+    shown = []
+    for column in COLUMNS:
+        if column not in points:
+            continue
+        text = f"{column} {amperes_text(float(np.interp(voltage, *points[column])))}"
+        if interpolated[column] and not all(interpolated.values()):
+            text += " (interpolated)"
+        shown.append(text)
+    where = f"at {voltage:g} V" + (", interpolated," if all(interpolated.values()) else "")
+    return f"{where} {', '.join(shown)}"
+
+
+def driver_order(name, table, vcc):
+    """Problems of one [Pullup] or [Pulldown] in min, typ, max order, and whether any pair was compared.
+
+    Each pair is compared where the driver conducts, from 0 V to the smaller Vcc of the two columns, on
+    the table's rows in that range and its two ends, with each column interpolated on its own rows.
+    """
+    points = {column: table_points(table, column) for column in COLUMNS}
+    points = {column: found for column, found in points.items() if found is not None}
+    pairs = order_pairs(points)
+    if not pairs:
+        return [], False
+    floor = limit("order", "leakage_floor")
+    share = limit("resolution", "share")
+    problems = []
+    for low, high in pairs:
+
+        # Range of the pair
+        if low not in vcc or high not in vcc:
+            problems.append(f"[{name}] {low} and {high} have no Vcc for each to bound the rows by")
+            continue
+        top = min(vcc[low], vcc[high])
+        if top <= 0:
+            problems.append(f"[{name}] has no range to order {low} and {high} in, since a Vcc of theirs is "
+                            f"{top:g} V")
+            continue
+        short = [f"[{name}] {column} holds data from {points[column][0][0]:g} to {points[column][0][-1]:g} V, "
+                 f"short of 0 to {top:g} V" for column in (low, high)
+                 if points[column][0][0] > 0 or points[column][0][-1] < top]
+        if short:
+            problems += short
+            continue
+
+        # Currents on common voltages
+        x = table.voltage
+        voltages = np.unique(np.concatenate([[0.0, top], x[(x >= 0) & (x <= top)]]))
+        currents = {column: np.abs(np.interp(voltages, *points[column])) for column in (low, high)}
+        largest = max(float(np.max(current)) for current in currents.values())
+        tolerance = max(floor, share * largest)
+
+        # Worst excess of the weaker column
+        excess = currents[low] - currents[high]
+        worst = int(np.argmax(excess))
+        if excess[worst] > tolerance:
+            problems.append(f"[{name}] {values_at(points, voltages[worst])}, |{high}| below |{low}| by "
+                            f"{amperes_text(float(excess[worst]))}")
+    return problems, True
+
+
 def rule_order(model):
-    """Item 5.1.1: C_comp min <= typ <= max, and [Pullup] and [Pulldown] magnitudes in that order between
-    0 and the least Vcc. Clamp tables are left out, because hot leakage puts a slow column above a fast
-    one at low bias in a correct model."""
+    """Item 5.1.1: C_comp min <= typ <= max, and [Pullup] and [Pulldown] magnitudes in that order where the
+    driver conducts, from 0 V to the smaller Vcc of the two columns compared. A difference below the
+    leakage floor is taken as leakage. Clamp tables are left out, because hot leakage puts a slow column
+    above a fast one at low bias in a correct model."""
     scope = model_scope(model)
     problems, compared = [], []
+
+    # C_comp
     values = values_of(model.c_comp)
     for low, high in (("min", "typ"), ("typ", "max"), ("min", "max")):
         if low in values and high in values:
@@ -141,34 +221,18 @@ def rule_order(model):
             if values[low] > values[high]:
                 problems.append(f"C_comp {low} {values[low] * 1e12:.4g} pF is above {high} "
                                 f"{values[high] * 1e12:.4g} pF")
+
+    # Drivers
     vcc = supplies(model)
     for name in DRIVER_TABLES:
         table = model.tables.get(name)
         if table is None:
             continue
-        present = [c for c in COLUMNS if np.any(np.isfinite(table.column(c)))]
-        if len(present) < 2:
-            continue
-        if not all(c in vcc for c in present):
-            problems.append(f"[{name}] has columns without a Vcc to bound the rows by")
-            continue
-        top = min(vcc[c] for c in present)
-        x = table.voltage
-        inside = (x >= 0) & (x <= top)
-        currents = {c: np.abs(table.column(c)[inside]) for c in present}
-        largest = max(np.nanmax(v) if np.any(np.isfinite(v)) else 0.0 for v in currents.values())
-        tolerance = limit("resolution", "share") * largest
-        pairs = (("min", "typ"), ("typ", "max")) if "typ" in currents else (("min", "max"),)
-        for low, high in pairs:
-            if low not in currents or high not in currents:
-                continue
+        found, any_pair = driver_order(name, table, vcc)
+        problems += found
+        if any_pair:
             compared.append(f"[{name}]")
-            excess = currents[low] - currents[high]
-            excess[~np.isfinite(excess)] = -np.inf
-            worst = int(np.argmax(excess)) if len(excess) else None
-            if worst is not None and excess[worst] > tolerance:
-                problems.append(f"[{name}] |{low}| is above |{high}| by {excess[worst]:.3g} A at "
-                                f"{x[inside][worst]:g} V")
+
     if problems:
         return Result("order", FAIL, "; ".join(problems), scope)
     if not compared:

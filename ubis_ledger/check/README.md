@@ -31,7 +31,7 @@ A file that does not parse gets the same line from `ubis check` as from `ubis fm
 |---|---|---|---|---|
 | parse | 2.1 | 1 | The file reads with our parser | header |
 | format | 2004 slides | 1 | No tab and no line over 80 characters. A [Comment Char] is reported in the reason, as item 2.3 of the 2004 slides asks files not to use it, without failing the rule, since IQ Rev. 2.0 dropped that item | header |
-| order | 5.1.1 | 2 | C_comp min <= typ <= max, and [Pullup] and [Pulldown] magnitudes in the same order at the rows between 0 and the least Vcc | model |
+| order | 5.1.1 | 2 | C_comp min <= typ <= max, and [Pullup] and [Pulldown] magnitudes in the same order from 0 V to the smaller Vcc of each pair of columns | model |
 | ccomp | 5.1.2 | 2 | C_comp present, every value from 0.1 pF to 20 pF | model |
 | temperature | 5.1.3 | 2 | [Temperature Range] present, within -40 C to 125 C, min column no colder than max | model |
 | voltage | 5.1.4 | 2 | [Voltage Range] present and min < typ < max, or the four references with the supplies in that order | model |
@@ -40,7 +40,7 @@ A file that does not parse gets the same line from `ubis check` as from `ubis fm
 | iv-points | 5.3.14 | 2 | At least 10 rows inside every inflection window of every I-V table | column |
 | vt-points | 5.4.2 | 2 | At least 10 rows from the first past 10% of a waveform's swing to the last short of 90% | column |
 
-The order rule leaves clamp tables out, because hot leakage puts the slow column above the fast one at low bias in a correct model. It takes a difference smaller than one part in a million of the table's largest current as equal, and so does the monotonic rule for a fall.
+The order rule compares min with typ and typ with max, or min with max when typ is NA, where the driver conducts. That is from 0 V to the smaller Vcc of the two columns, on the table's rows in that range and its two ends, with each column interpolated on its own rows. It takes a difference below 50 uA as leakage, or below one part in a million of the largest current compared where that is more. A FAIL names the table, the voltage and the typ, min and max values there, and says which of them were interpolated. A column whose rows do not reach both ends of the range fails. Clamp tables are left out, because hot leakage puts the slow column above the fast one at low bias in a correct model. The monotonic rule takes a fall smaller than one part in a million of the curve's largest current as none.
 
 The sweep rule takes each column's Vcc from [Voltage Range], else [Pullup Reference], and an NA min or max takes typ. We hold each column to its own Vcc, because [Voltage Range] gives the supply each column is taken at. Holding every column to the largest Vcc would fail a table cut at the typ supply in every column.
 
