@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from ubis_ledger.ibis import IbisParseError, parse_file, parse_text, unmodelled, write_text
+from ubis_ledger.ibis import IbisParseError, parse_file, parse_text, split_c_comp, unmodelled, write_text
 
 CASE = Path(__file__).parent / "cases" / "ibis" / "single_corner.ibs"
 
@@ -76,6 +76,25 @@ def test_keyword_inside_the_wrong_section(old, new, found, expected):
     error = failure(text)
     assert_names_the_line(error, error.line_number, found, expected)
     assert error.line_number in (number, number + 1)
+
+
+@pytest.mark.parametrize("line, found", [
+    ("C_comp_pullup  0.5p  0.4p", "2 values"),
+    ("C_COMP_GND_CLAMP  0.5p  0.4p  0.6p  0.7p", "4 values"),
+    ("C_comp_pulldown  0.5p  x  0.6p", "'x' is not a number"),
+])
+def test_split_c_comp_line_that_does_not_hold_three_values(line, found):
+    text, number = edited("C_comp      1.56700e-12  NA  NA\n", f"C_comp      1.56700e-12  NA  NA\n{line}\n")
+    error = failure(text)
+    assert_names_the_line(error, number + 1, found, "3 values" if "values" in found else "a number")
+
+
+def test_split_c_comp_reads_in_any_case_and_writes_back_as_read():
+    line = "C_Comp_Power_Clamp  0.2pF  NA  0.3pF"
+    text, _ = edited("C_comp      1.56700e-12  NA  NA\n", f"C_comp      1.56700e-12  NA  NA\n{line}\n")
+    model = parse_text(text).models[0]
+    assert split_c_comp(model)["C_comp_power_clamp"].values() == (0.2e-12, None, 0.3e-12)
+    assert line in write_text(parse_text(text))
 
 
 def test_truncated_file():

@@ -2,13 +2,18 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .numbers import Number
+from .errors import IbisNumberError
+from .numbers import Number, parse_number
 
 TABLE_KEYWORDS = ("Pulldown", "Pullup", "GND Clamp", "POWER Clamp")
 REFERENCE_KEYWORDS = ("Pullup Reference", "Pulldown Reference", "POWER Clamp Reference", "GND Clamp Reference")
 FIXTURE_NAMES = ("R_fixture", "V_fixture", "V_fixture_min", "V_fixture_max",
                  "C_fixture", "L_fixture", "R_dut", "L_dut", "C_dut")
 PIN_COLUMNS = ("R_pin", "L_pin", "C_pin")
+
+# Die capacitance split by the table whose reference it connects to (IBIS
+# specification, Section 6, [Model]). The model keeps these lines as text.
+SPLIT_C_COMP = ("C_comp_pullup", "C_comp_pulldown", "C_comp_power_clamp", "C_comp_gnd_clamp")
 
 
 @dataclass(frozen=True)
@@ -162,3 +167,22 @@ class IbisFile:
             if model.name == name:
                 return model
         raise KeyError(f"no [Model] {name}; the file has {', '.join(m.name for m in self.models)}")
+
+
+def split_c_comp(model):
+    """{name: Triple} of the model's C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp,
+    read from the text the model keeps; a line that does not hold the name and three numbers or NA raises
+    ValueError."""
+    names = {name.lower(): name for name in SPLIT_C_COMP}
+    found = {}
+    for name, text in model.other_subparameters.items():
+        if name.lower() not in names:
+            continue
+        fields = text.split() if isinstance(text, str) else []
+        if len(fields) != 4 or fields[0].lower() != name.lower():
+            raise ValueError(f"[Model] {model.name} keeps {name} as {text!r}, not as {name} and three values")
+        try:
+            found[names[name.lower()]] = Triple(*(parse_number(field) for field in fields[1:]))
+        except IbisNumberError as error:
+            raise ValueError(f"[Model] {model.name} {name}: {error}") from None
+    return found

@@ -9,8 +9,8 @@ from .errors import IbisNumberError, IbisParseError
 from .keywords import (COMMENT_CHARACTERS, COMPONENT_KEYWORDS, DEFAULT_COMMENT, HEADER_KEYS, HEADER_KEYWORDS,
                        KEYWORD_BY_KEY, MODEL_KEYWORDS, MODEL_NUMBERS, MODEL_WORDS, PACKAGE_NAMES, RAW_SECTION_KEYS,
                        RESERVED_MODEL_NAMES, SECTION_START_KEYS, TEXT_KEYWORDS, WAVEFORM_KEYWORDS, keyword_key)
-from .model import (FIXTURE_NAMES, PIN_COLUMNS, REFERENCE_KEYWORDS, TABLE_KEYWORDS, Component, IbisFile,
-                    IVTable, Model, ModelSelector, Note, Pin, RawBlock, Ramp, Row, Triple, Waveform)
+from .model import (FIXTURE_NAMES, PIN_COLUMNS, REFERENCE_KEYWORDS, SPLIT_C_COMP, TABLE_KEYWORDS, Component,
+                    IbisFile, IVTable, Model, ModelSelector, Note, Pin, RawBlock, Ramp, Row, Triple, Waveform)
 from .numbers import parse_number
 
 # Line length by [IBIS Ver]: 80 characters, and 120 from IBIS 4.0 on (IBIS
@@ -51,6 +51,10 @@ SECTION_NAMES = {Component: "[Component]", ModelSelector: "[Model Selector]", Mo
 WORD_FIELDS = {name.lower(): (name, attribute) for name, attribute in MODEL_WORDS}
 NUMBER_FIELDS = {name.lower(): (name, attribute) for name, attribute in MODEL_NUMBERS}
 RESERVED_KEYS = {name.lower() for name in RESERVED_MODEL_NAMES}
+
+# Split C_comp lines must hold three values like C_comp, and are kept as text
+# that the writer gives back as read.
+SPLIT_KEYS = {name.lower() for name in SPLIT_C_COMP}
 
 
 @dataclass
@@ -638,6 +642,9 @@ class _Builder:
             elif name.startswith("["):
                 self.fail(line, "a keyword line that does not start in column 1",
                           "the [ of a keyword at the start of its line")
+            elif key in SPLIT_KEYS:
+                self.triple(line, values)
+                model.other_subparameters[name] = line.data.strip()
             else:
                 model.other_subparameters[name] = line.data.strip()
             self.keep(model.notes, name, self.note(line))

@@ -57,7 +57,7 @@ Subset, merge and scale drop the IQ summary lines of the file, each the comment 
 
 A keyword the data model does not cover is kept with its lines, up to the next keyword, as a `RawBlock` of the section it stands in: the file, a [Component] or a [Model]. So a subset that removes a model removes its [Driver Schedule] too, and never hands it to another model. A few keywords open a section of their own ([Submodel], [Test Data], [Test Load], [Define Package Model], [Begin Board Description], [External Circuit] and [Interconnect Model Set]). Everything up to the next [Component], [Model Selector], [Model], header keyword or another of these is one raw block at file level, because a [Submodel] holds its own [Pulldown] and [GND Clamp] tables, which must not be read into the model before it.
 
-[Model] subparameters outside the data model, such as `C_comp_pullup`, are kept as their line text in `other_subparameters` and listed by `unmodelled` in the same way.
+[Model] subparameters outside the data model, such as `C_comp_pullup`, are kept as their line text in `other_subparameters` and listed by `unmodelled` in the same way. The parser refuses a C_comp_pullup, C_comp_pulldown, C_comp_power_clamp or C_comp_gnd_clamp line, in any case, that does not hold three numbers or NA, as it does for C_comp. `split_c_comp(model)` reads those four as triples, which is how the checker sees them.
 
 ## Errors
 
