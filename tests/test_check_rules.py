@@ -85,6 +85,11 @@ def documented(sentence):
     return {"": Note((f"| {sentence}",))}
 
 
+def split_lines(values):
+    """Split C_comp lines as the parser keeps them, from {name: (typ, min, max)} in farads."""
+    return {name: " ".join([name, *(number(value).text for value in triple)]) for name, triple in values.items()}
+
+
 # Parse
 def test_parse_passes_a_file_the_parser_reads():
     result, ibis_file = rule_parse(PAD.read_text(), str(PAD))
@@ -181,6 +186,21 @@ def test_order_passes_the_pad_model():
 def test_order_of_c_comp(picofarads, status):
     farads = [None if value is None else value * 1e-12 for value in picofarads]
     assert rule_order(model({"Pulldown": PULLDOWN_3}, c_comp=triple(*farads))).status == status
+
+
+@pytest.mark.parametrize("name", ["C_comp_pullup", "C_comp_gnd_clamp"])
+@pytest.mark.parametrize("picofarads, status", [
+    ((0.5, 0.4, 0.6), PASS),
+    ((0.5, 0.6, 0.7), FAIL),
+    ((0.5, 0.4, 0.45), FAIL),
+    ((0.5, 0.55, 0.45), FAIL),
+])
+def test_order_of_split_c_comp(name, picofarads, status):
+    values = {name: tuple(value * 1e-12 for value in picofarads)}
+    ibis_model = model({"Pulldown": PULLDOWN_3}, other_subparameters=split_lines(values))
+    result = rule_order(ibis_model)
+    assert result.status == status
+    assert status == PASS or result.reason.startswith(name)
 
 
 @pytest.mark.parametrize("name", ["Pullup", "Pulldown"])
@@ -346,9 +366,73 @@ def test_ccomp_fails_a_model_without_c_comp():
     assert rule_ccomp(model(c_comp=None)).status == FAIL
 
 
-def test_ccomp_does_not_take_c_comp_pullup_for_c_comp():
+def split_model(values, c_comp=None):
+    return model(c_comp=c_comp, other_subparameters=split_lines(values))
+
+
+SPLIT = {"C_comp_pullup": (0.5e-12, 0.4e-12, 0.6e-12), "C_comp_pulldown": (0.6e-12, 0.5e-12, 0.7e-12)}
+
+
+def test_ccomp_passes_split_values_without_c_comp():
+    result = rule_ccomp(split_model(SPLIT))
+    assert result.status == PASS
+    assert "total 1.1, 0.9, 1.3 pF within" in result.reason
+
+
+@pytest.mark.parametrize("end, factor, status", [
+    ("low", 1.0, PASS),
+    ("low", 1 - NUDGE, FAIL),
+    ("high", 1.0, PASS),
+    ("high", 1 + NUDGE, FAIL),
+])
+def test_ccomp_holds_the_total_of_the_split_values_to_the_limits(end, factor, status):
+    half = limit("ccomp", end) / 2
+    values = {"C_comp_pullup": (half, None, None), "C_comp_gnd_clamp": (half * factor, None, None)}
+    assert rule_ccomp(split_model(values)).status == status
+
+
+@pytest.mark.parametrize("column", [1, 2])
+def test_ccomp_holds_the_total_of_each_column_to_the_limits(column):
+    high = limit("ccomp", "high")
+    pullup, pulldown = [1.0e-12] * 3, [1.0e-12] * 3
+    pulldown[column] = high * (1 + NUDGE) - pullup[column]
+    result = rule_ccomp(split_model({"C_comp_pullup": pullup, "C_comp_pulldown": pulldown}))
+    assert (result.status, f"the total of C_comp_pullup and C_comp_pulldown {('min', 'max')[column - 1]}"
+            in result.reason) == (FAIL, True)
+
+
+def test_ccomp_fails_a_model_without_c_comp_or_split_values():
+    result = rule_ccomp(model(c_comp=None))
+    assert result.status == FAIL
+    assert all(name in result.reason for name in ("C_comp ", "C_comp_pullup", "C_comp_pulldown",
+                                                  "C_comp_power_clamp", "C_comp_gnd_clamp"))
+
+
+def test_ccomp_fails_a_split_value_with_typ_na():
+    values = {**SPLIT, "C_comp_power_clamp": (None, 0.1e-12, 0.2e-12)}
+    assert rule_ccomp(split_model(values)).reason == "typ is NA in C_comp_power_clamp"
+
+
+def test_ccomp_fails_a_split_value_below_zero():
+    values = {**SPLIT, "C_comp_power_clamp": (0.1e-12, -0.1e-12, 0.2e-12)}
+    result = rule_ccomp(split_model(values))
+    assert (result.status, result.reason) == (FAIL, "C_comp_power_clamp min -0.1 pF below 0")
+
+
+@pytest.mark.parametrize("c_comp, split, status", [
+    (1.1e-12, 1.1e-12, PASS),
+    (limit("ccomp", "high") * (1 + NUDGE), 1.1e-12, FAIL),
+    (1.1e-12, limit("ccomp", "high") * (1 + NUDGE), FAIL),
+])
+def test_ccomp_judges_both_c_comp_and_split_values_when_both_are_given(c_comp, split, status):
+    result = rule_ccomp(split_model({"C_comp_pullup": (split, None, None)}, c_comp=triple(c_comp)))
+    assert result.status == status
+    assert "both given and both judged" in result.reason and "to the simulator" in result.reason
+
+
+def test_ccomp_fails_a_split_line_kept_without_its_name():
     ibis_model = model(c_comp=None, other_subparameters={"C_comp_pullup": "0.5pF 0.4pF 0.6pF"})
-    assert "C_comp_pullup given in place of C_comp" in rule_ccomp(ibis_model).reason
+    assert rule_ccomp(ibis_model).status == FAIL
 
 
 def test_ccomp_fails_typ_na():

@@ -4,6 +4,7 @@ from decimal import ROUND_CEILING, Decimal
 import numpy as np
 
 from ..ibis import IbisError, parse_text
+from ..ibis.model import SPLIT_C_COMP, split_c_comp
 from ..ibis.parser import comment_setting, keyword_line_key
 from ..ibis.numbers import decimal_of
 from .items import COLUMNS, EXCEPTION, FAIL, NA, PASS, Result
@@ -206,21 +207,28 @@ def driver_order(name, table, vcc):
 
 
 def rule_order(model):
-    """Item 5.1.1: C_comp min <= typ <= max, and [Pullup] and [Pulldown] magnitudes in that order where the
-    driver conducts, from 0 V to the smaller Vcc of the two columns compared. A difference below the
-    leakage floor is taken as leakage. Clamp tables are left out, because hot leakage puts a slow column
-    above a fast one at low bias in a correct model."""
+    """Item 5.1.1: C_comp and each split value min <= typ <= max, as IBIS puts the smallest capacitance in
+    min, and [Pullup] and [Pulldown] magnitudes in that order where the driver conducts, from 0 V to the
+    smaller Vcc of the two columns compared. A difference below the leakage floor is taken as leakage.
+    Clamp tables are left out, because hot leakage puts a slow column above a fast one at low bias in a
+    correct model."""
     scope = model_scope(model)
     problems, compared = [], []
 
-    # C_comp
-    values = values_of(model.c_comp)
-    for low, high in (("min", "typ"), ("typ", "max"), ("min", "max")):
-        if low in values and high in values:
-            compared.append("C_comp")
-            if values[low] > values[high]:
-                problems.append(f"C_comp {low} {values[low] * 1e12:.4g} pF is above {high} "
-                                f"{values[high] * 1e12:.4g} pF")
+    # C_comp and its split values
+    try:
+        given = capacitances(model)
+    except ValueError as error:
+        problems.append(str(error))
+        given = {}
+    for name, triple in given.items():
+        values = values_of(triple)
+        for low, high in (("min", "typ"), ("typ", "max"), ("min", "max")):
+            if low in values and high in values:
+                compared.append(name)
+                if values[low] > values[high]:
+                    problems.append(f"{name} {low} {values[low] * 1e12:.4g} pF is above {high} "
+                                    f"{values[high] * 1e12:.4g} pF")
 
     # Drivers
     vcc = supplies(model)
@@ -240,25 +248,65 @@ def rule_order(model):
     return Result("order", PASS, f"{', '.join(dict.fromkeys(compared))} in min, typ, max order", scope)
 
 
+def capacitances(model):
+    """C_comp and its split values as {name: Triple}; a garbled split line raises ValueError."""
+    given = {"C_comp": model.c_comp} if model.c_comp is not None else {}
+    return given | split_c_comp(model)
+
+
+def picofarads_text(values):
+    return ", ".join(f"{value * 1e12:.4g}" for value in values) + " pF"
+
+
 def rule_ccomp(model):
-    """Item 5.1.2: C_comp present, with every value within the limits."""
+    """Item 5.1.2: C_comp, or its split values, present with typ given, and within the limits in every
+    column. An NA min or max takes typ. The split values may not go below 0, and their total is the pad's
+    capacitance. When C_comp and split values are both given, both are judged, because the IBIS
+    specification leaves the choice between them to the simulator (IBIS specification, Section 6, [Model])."""
     scope = model_scope(model)
     low, high = limit("ccomp", "low"), limit("ccomp", "high")
-    if model.c_comp is None:
-        others = [name for name in model.other_subparameters if name.lower().startswith("c_comp")]
-        if others:
-            return Result("ccomp", FAIL, f"{', '.join(others)} given in place of C_comp, which this rule "
-                                         f"does not read", scope)
-        return Result("ccomp", FAIL, "no C_comp", scope)
-    values = values_of(model.c_comp)
-    if "typ" not in values:
-        return Result("ccomp", FAIL, "C_comp typ is NA", scope)
-    outside = [f"{name} {value * 1e12:.4g} pF" for name, value in values.items() if not low <= value <= high]
+    try:
+        given = capacitances(model)
+    except ValueError as error:
+        return Result("ccomp", FAIL, str(error), scope)
+    split = {name: triple for name, triple in given.items() if name != "C_comp"}
+    if not given:
+        return Result("ccomp", FAIL, f"no C_comp and no {', '.join(SPLIT_C_COMP[:-1])} or {SPLIT_C_COMP[-1]}",
+                      scope)
+
+    # Values per column
+    missing = [name for name, triple in given.items() if "typ" not in values_of(triple)]
+    if missing:
+        return Result("ccomp", FAIL, f"typ is NA in {' and '.join(missing)}", scope)
+    columns = {}
+    for name, triple in given.items():
+        values = values_of(triple)
+        columns[name] = {column: values.get(column, values["typ"]) for column in COLUMNS}
+
+    # Split values below 0
+    negative = [f"{name} {column} {value * 1e12:.4g} pF" for name in split
+                for column, value in columns[name].items() if value < 0]
+    if negative:
+        return Result("ccomp", FAIL, f"{', '.join(negative)} below 0", scope)
+
+    # Window
+    judged = []
+    if "C_comp" in columns:
+        judged.append(("C_comp", values_of(model.c_comp)))
+    if split:
+        total = {column: sum(columns[name][column] for name in split) for column in COLUMNS}
+        judged.append((f"the total of {' and '.join(split)}" if len(split) > 1 else next(iter(split)), total))
+    outside = [f"{what} {column} {value * 1e12:.4g} pF" for what, values in judged
+               for column, value in values.items() if not low <= value <= high]
+    both = ("; C_comp and split values are both given and both judged, since the IBIS specification leaves "
+            "the choice between them to the simulator" if "C_comp" in columns and split else "")
+    window = f"{low * 1e12:g} to {high * 1e12:g} pF"
     if outside:
-        return Result("ccomp", FAIL, f"C_comp {', '.join(outside)} outside {low * 1e12:g} to "
-                                     f"{high * 1e12:g} pF", scope)
-    shown = ", ".join(f"{value * 1e12:.4g}" for value in values.values())
-    return Result("ccomp", PASS, f"C_comp {shown} pF within {low * 1e12:g} to {high * 1e12:g} pF", scope)
+        return Result("ccomp", FAIL, f"{', '.join(outside)} outside {window}{both}", scope)
+    shown = [f"{name} {picofarads_text(values_of(triple).values())}" for name, triple in given.items()]
+    if len(split) > 1:
+        shown.append(f"total {picofarads_text(total.values())}")
+    return Result("ccomp", PASS, f"{', '.join(shown)} within {window}{both}", scope)
 
 
 def rule_temperature(model):

@@ -31,8 +31,8 @@ A file that does not parse gets the same line from `ubis check` as from `ubis fm
 |---|---|---|---|---|
 | parse | 2.1 | 1 | The file reads with our parser | header |
 | format | 2004 slides | 1 | No tab and no line over 80 characters. A [Comment Char] is reported in the reason, as item 2.3 of the 2004 slides asks files not to use it, without failing the rule, since IQ Rev. 2.0 dropped that item | header |
-| order | 5.1.1 | 2 | C_comp min <= typ <= max, and [Pullup] and [Pulldown] magnitudes in the same order from 0 V to the smaller Vcc of each pair of columns | model |
-| ccomp | 5.1.2 | 2 | C_comp present, every value from 0.1 pF to 20 pF | model |
+| order | 5.1.1 | 2 | C_comp and each split value min <= typ <= max, and [Pullup] and [Pulldown] magnitudes in the same order from 0 V to the smaller Vcc of each pair of columns | model |
+| ccomp | 5.1.2 | 2 | C_comp or split values present with typ given, no split value below 0, and C_comp and the total of the split values from 0.1 pF to 20 pF in every column | model |
 | temperature | 5.1.3 | 2 | [Temperature Range] present, within -40 C to 125 C, min column no colder than max | model |
 | voltage | 5.1.4 | 2 | [Voltage Range] present and min < typ < max, or the four references with the supplies in that order | model |
 | sweep | 2004 slides, 4.3.4 | 2 | [Pullup] and [Pulldown] rows reach -Vcc and 2*Vcc of the column's own Vcc, and no NA in the first or last row of a column that holds data | column |
@@ -41,6 +41,8 @@ A file that does not parse gets the same line from `ubis check` as from `ubis fm
 | vt-points | 5.4.2 | 2 | At least 10 rows from the first past 10% of a waveform's swing to the last short of 90% | column |
 
 The order rule compares min with typ and typ with max, or min with max when typ is NA, where the driver conducts. That is from 0 V to the smaller Vcc of the two columns, on the table's rows in that range and its two ends, with each column interpolated on its own rows. It takes a difference below 50 uA as leakage, or below one part in a million of the largest current compared where that is more. A FAIL names the table, the voltage and the typ, min and max values there, and says which of them were interpolated. A column whose rows do not reach both ends of the range fails. Clamp tables are left out, because hot leakage puts the slow column above the fast one at low bias in a correct model. The monotonic rule takes a fall smaller than one part in a million of the curve's largest current as none.
+
+A model may give its die capacitance split by structure as C_comp_pullup, C_comp_pulldown, C_comp_power_clamp and C_comp_gnd_clamp, each from the pad to the reference of its table. The ccomp rule then judges their total, the pad's capacitance, and an NA min or max takes typ. When a model gives both C_comp and split values, both are judged and the reason says so, because the IBIS specification leaves the choice between them to the simulator.
 
 The sweep rule takes each column's Vcc from [Voltage Range], else [Pullup Reference], and an NA min or max takes typ. We hold each column to its own Vcc, because [Voltage Range] gives the supply each column is taken at. Holding every column to the largest Vcc would fail a table cut at the typ supply in every column.
 
