@@ -173,15 +173,14 @@ def driver_order(name, table, vcc):
     share = limit("resolution", "share")
     problems = []
     for low, high in pairs:
-
         # Range of the pair
         if low not in vcc or high not in vcc:
-            problems.append(f"[{name}] {low} and {high} have no Vcc for each to bound the rows by")
+            problems.append(f"[{name}] {low} or {high} has no Vcc to bound the rows by")
             continue
         top = min(vcc[low], vcc[high])
         if top <= 0:
-            problems.append(f"[{name}] has no range to order {low} and {high} in, since a Vcc of theirs is "
-                            f"{top:g} V")
+            problems.append(f"[{name}] has no range to order {low} and {high} in, since the smaller of their "
+                            f"Vcc is {top:g} V")
             continue
         short = [f"[{name}] {column} holds data from {points[column][0][0]:g} to {points[column][0][-1]:g} V, "
                  f"short of 0 to {top:g} V" for column in (low, high)
@@ -254,6 +253,11 @@ def capacitances(model):
     return given | split_c_comp(model)
 
 
+def names_text(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 def picofarads_text(values):
     return ", ".join(f"{value * 1e12:.4g}" for value in values) + " pF"
 
@@ -277,7 +281,7 @@ def rule_ccomp(model):
     # Values per column
     missing = [name for name, triple in given.items() if "typ" not in values_of(triple)]
     if missing:
-        return Result("ccomp", FAIL, f"typ is NA in {' and '.join(missing)}", scope)
+        return Result("ccomp", FAIL, f"typ is NA in {names_text(missing)}", scope)
     columns = {}
     for name, triple in given.items():
         values = values_of(triple)
@@ -295,9 +299,12 @@ def rule_ccomp(model):
         judged.append(("C_comp", values_of(model.c_comp)))
     if split:
         total = {column: sum(columns[name][column] for name in split) for column in COLUMNS}
-        judged.append((f"the total of {' and '.join(split)}" if len(split) > 1 else next(iter(split)), total))
-    outside = [f"{what} {column} {value * 1e12:.4g} pF" for what, values in judged
-               for column, value in values.items() if not low <= value <= high]
+        judged.append((f"the total of {names_text(split)}" if len(split) > 1 else names_text(split), total))
+    outside = []
+    for what, values in judged:
+        found = [f"{column} {value * 1e12:.4g} pF" for column, value in values.items() if not low <= value <= high]
+        if found:
+            outside.append(f"{what} {', '.join(found)}")
     both = ("; C_comp and split values are both given and both judged, since the IBIS specification leaves "
             "the choice between them to the simulator" if "C_comp" in columns and split else "")
     window = f"{low * 1e12:g} to {high * 1e12:g} pF"

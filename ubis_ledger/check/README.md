@@ -46,6 +46,8 @@ A model may give its die capacitance split by structure as C_comp_pullup, C_comp
 
 The sweep rule takes each column's Vcc from [Voltage Range], else [Pullup Reference], and an NA min or max takes typ. We hold each column to its own Vcc, because [Voltage Range] gives the supply each column is taken at. Holding every column to the largest Vcc would fail a table cut at the typ supply in every column.
 
+The vt-points rule gives the count of rows across each transition that falls short, so a step with no row between 10% and 90% has 0 rows. A waveform whose first and last values are equal has no swing and fails with that reason.
+
 The monotonic rule puts the pull-up side on the pad-voltage axis as Vcc less the table voltage, using [Pullup Reference] and [POWER Clamp Reference] where the file gives them. Beyond a table's last row its current is held at that row's value. A fall is an EXCEPTION only when the model's own comments document it in this form, with an amount no smaller than the fall.
 
 ```
