@@ -401,6 +401,14 @@ def test_ccomp_holds_the_total_of_each_column_to_the_limits(column):
             in result.reason) == (FAIL, True)
 
 
+def test_ccomp_names_every_split_value_in_the_total():
+    third = limit("ccomp", "high") * (1 + NUDGE) / 3
+    values = {name: (third, None, None) for name in ("C_comp_pullup", "C_comp_pulldown", "C_comp_gnd_clamp")}
+    result = rule_ccomp(split_model(values))
+    assert result.status == FAIL
+    assert result.reason.startswith("the total of C_comp_pullup, C_comp_pulldown and C_comp_gnd_clamp typ")
+
+
 def test_ccomp_fails_a_model_without_c_comp_or_split_values():
     result = rule_ccomp(model(c_comp=None))
     assert result.status == FAIL
