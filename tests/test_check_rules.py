@@ -85,6 +85,11 @@ def documented(sentence):
     return {"": Note((f"| {sentence}",))}
 
 
+def split_lines(values):
+    """Split C_comp lines as the parser keeps them, from {name: (typ, min, max)} in farads."""
+    return {name: " ".join([name, *(number(value).text for value in triple)]) for name, triple in values.items()}
+
+
 # Parse
 def test_parse_passes_a_file_the_parser_reads():
     result, ibis_file = rule_parse(PAD.read_text(), str(PAD))
@@ -183,6 +188,21 @@ def test_order_of_c_comp(picofarads, status):
     assert rule_order(model({"Pulldown": PULLDOWN_3}, c_comp=triple(*farads))).status == status
 
 
+@pytest.mark.parametrize("name", ["C_comp_pullup", "C_comp_gnd_clamp"])
+@pytest.mark.parametrize("picofarads, status", [
+    ((0.5, 0.4, 0.6), PASS),
+    ((0.5, 0.6, 0.7), FAIL),
+    ((0.5, 0.4, 0.45), FAIL),
+    ((0.5, 0.55, 0.45), FAIL),
+])
+def test_order_of_split_c_comp(name, picofarads, status):
+    values = {name: tuple(value * 1e-12 for value in picofarads)}
+    ibis_model = model({"Pulldown": PULLDOWN_3}, other_subparameters=split_lines(values))
+    result = rule_order(ibis_model)
+    assert result.status == status
+    assert status == PASS or result.reason.startswith(name)
+
+
 @pytest.mark.parametrize("name", ["Pullup", "Pulldown"])
 @pytest.mark.parametrize("columns, status", [
     (None, PASS),
@@ -201,22 +221,79 @@ def test_order_of_driver_columns(name, columns, status):
     assert rule_order(ibis_model).status == status
 
 
+@pytest.mark.parametrize("share, status", [(0.98, PASS), (1.02, FAIL)])
+def test_order_takes_a_difference_below_the_leakage_floor_as_leakage(share, status):
+    leakage = 10.0e-6
+    excess = share * limit("order", "leakage_floor")
+    points = (PULLDOWN_3[0], (0.0, leakage, leakage + excess, leakage), *PULLDOWN_3[2:])
+    result = rule_order(model({"Pulldown": points}))
+    assert result.status == status
+    assert status == PASS or "[Pulldown] at 0 V" in result.reason
+
+
 @pytest.mark.parametrize("share, status", [(0.9, PASS), (1.1, FAIL)])
 def test_order_takes_a_difference_below_the_resolution_as_equal(share, status):
-    excess = share * limit("resolution", "share") * 0.1
-    points = ((0.0, 0.0, 0.0), (1.0, 0.05, 0.05 + excess), (3.0, 0.1, 0.09), (7.2, 0.11, 0.1))
+    # At 100 A one part in a million lies above the leakage floor.
+    largest = 100.0
+    excess = share * limit("resolution", "share") * largest
+    points = ((0.0, 0.0, 0.0), (1.0, 50.0, 50.0 + excess), (3.0, largest, 90.0), (7.2, 110.0, 100.0))
     assert rule_order(model({"Pulldown": points})).status == status
 
 
+@pytest.mark.parametrize("low, high", [("min", "typ"), ("typ", "max")])
+@pytest.mark.parametrize("swapped, status", [(False, PASS), (True, FAIL)])
+def test_order_of_two_columns_where_the_driver_conducts(low, high, swapped, status):
+    values = {"typ": 29.0e-3, "min": 21.0e-3, "max": 35.0e-3}
+    if swapped:
+        values[low], values[high] = values[high], values[low]
+    points = (*PULLDOWN_3[:2], (1.0, values["typ"], values["min"], values["max"]), *PULLDOWN_3[3:])
+    result = rule_order(model({"Pulldown": points}))
+    assert result.status == status
+    shown = ", ".join(f"{column} {values[column] * 1e3:g} mA" for column in ("typ", "min", "max"))
+    difference = abs(values[low] - values[high]) * 1e3
+    assert status == PASS or result.reason == f"[Pulldown] at 1 V {shown}, |{high}| below |{low}| by {difference:g} mA"
+
+
+def test_order_finds_a_fault_above_the_least_vcc_within_the_vcc_of_its_pair():
+    points = ((0.0, 0.0, 0.0, 0.0), (1.35, -26.46e-3, -24.75e-3, -22.82e-3), (3.0, -30.0e-3, -28.0e-3, -32.0e-3))
+    result = rule_order(model({"Pulldown": points}, voltage_range=triple(1.5, 1.3, 1.6)))
+    assert result.reason == ("[Pulldown] at 1.35 V typ -26.46 mA, min -24.75 mA, max -22.82 mA, |max| below |typ| "
+                             "by 3.64 mA")
+
+
+# Max weaker than typ at typ's Vcc, between rows, and at a row where min is NA
+@pytest.mark.parametrize("points, reason", [
+    ((*PULLDOWN_3[:2], (3.0, 49.0e-3, 35.0e-3, 50.0e-3), (3.6, 51.0e-3, 37.0e-3, 40.0e-3), PULLDOWN_3[4]),
+     "[Pulldown] at 3.3 V, interpolated, typ 50 mA, min 36 mA, max 45 mA, |max| below |typ| by 5 mA"),
+    ((*PULLDOWN_3[:2], (1.0, 29.0e-3, None, 26.0e-3), *PULLDOWN_3[3:]),
+     "[Pulldown] at 1 V typ 29 mA, min 11.67 mA (interpolated), max 26 mA, |max| below |typ| by 3 mA"),
+])
+def test_order_says_which_values_are_interpolated(points, reason):
+    assert rule_order(model({"Pulldown": points})).reason == reason
+
+
+# A fault at 3.2 V, where max is weaker than typ
+@pytest.mark.parametrize("volts, status", [
+    ((3.3, 3.0, 3.6), FAIL),
+    ((3.6, 3.0, 3.3), FAIL),
+    ((3.3, 3.0, 3.1), PASS),
+    ((3.1, 3.0, 3.3), PASS),
+])
+def test_order_compares_typ_and_max_up_to_the_smaller_of_their_vcc(volts, status):
+    points = PULLDOWN_3[:4] + ((3.2, 50.0e-3, 36.0e-3, 49.0e-3),) + PULLDOWN_3[4:]
+    assert rule_order(model({"Pulldown": points}, voltage_range=triple(*volts))).status == status
+
+
+# A fault at 3.2 V, where typ is weaker than min
 @pytest.mark.parametrize("volts, status", [
     ((3.3, 3.1, 3.6), PASS),
-    ((3.3, 3.6, 3.1), PASS),
+    ((3.3, 3.6, 3.1), FAIL),
     ((3.1, 3.3, 3.6), PASS),
     ((3.3, 3.2, 3.6), FAIL),
     ((3.3, 3.6, 3.2), FAIL),
     ((3.2, 3.3, 3.6), FAIL),
 ])
-def test_order_compares_rows_up_to_the_least_vcc(volts, status):
+def test_order_compares_min_and_typ_up_to_the_smaller_of_their_vcc(volts, status):
     points = PULLDOWN_3[:4] + ((3.2, 49.5e-3, 50.0e-3, 61.0e-3),) + PULLDOWN_3[4:]
     assert rule_order(model({"Pulldown": points}, voltage_range=triple(*volts))).status == status
 
@@ -226,7 +303,7 @@ def test_order_does_not_compare_rows_below_zero():
     assert rule_order(model({"Pulldown": points})).status == PASS
 
 
-@pytest.mark.parametrize("volts, status", [((3.3, None, None), FAIL), ((3.3, 3.1, None), PASS)])
+@pytest.mark.parametrize("volts, status", [((3.3, None, None), FAIL), ((3.3, 3.0, None), PASS)])
 def test_order_takes_typ_vcc_for_a_column_with_na_vcc(volts, status):
     points = ((0.0, 0.0, 0.0), (1.0, 29.0e-3, 21.0e-3), (3.2, 49.5e-3, 50.0e-3), (7.2, 54.0e-3, 39.0e-3))
     assert rule_order(model({"Pulldown": points}, voltage_range=triple(*volts))).status == status
@@ -236,12 +313,19 @@ def test_order_fails_a_driver_column_without_a_vcc():
     assert rule_order(model({"Pulldown": PULLDOWN_3}, voltage_range=triple(None, 3.0, 3.6))).status == FAIL
 
 
+def test_order_fails_a_column_whose_rows_stop_short_of_its_range():
+    points = tuple((x, typ, low, None if x > 3.0 else high) for x, typ, low, high in PULLDOWN_3)
+    result = rule_order(model({"Pulldown": points}))
+    assert (result.status, result.reason) == (FAIL, "[Pulldown] max holds data from -3.6 to 3 V, short of 0 to 3.3 V")
+
+
 def test_order_leaves_out_a_clamp_whose_min_column_exceeds_max_at_low_bias():
     assert rule_order(model({"Pulldown": PULLDOWN_3, "GND Clamp": LEAKAGE})).status == PASS
 
 
-def test_order_fails_the_leakage_rows_under_pulldown():
-    assert rule_order(model({"Pulldown": LEAKAGE})).status == FAIL
+def test_order_takes_the_leakage_rows_under_pulldown_as_leakage():
+    points = LEAKAGE + ((3.6, 1.4e-9, 13.0e-9, 0.6e-9),)
+    assert rule_order(model({"Pulldown": points})).status == PASS
 
 
 @pytest.mark.parametrize("low, high, status", [(21.0e-3, 35.0e-3, PASS), (35.0e-3, 21.0e-3, FAIL)])
@@ -282,9 +366,81 @@ def test_ccomp_fails_a_model_without_c_comp():
     assert rule_ccomp(model(c_comp=None)).status == FAIL
 
 
-def test_ccomp_does_not_take_c_comp_pullup_for_c_comp():
+def split_model(values, c_comp=None):
+    return model(c_comp=c_comp, other_subparameters=split_lines(values))
+
+
+SPLIT = {"C_comp_pullup": (0.5e-12, 0.4e-12, 0.6e-12), "C_comp_pulldown": (0.6e-12, 0.5e-12, 0.7e-12)}
+
+
+def test_ccomp_passes_split_values_without_c_comp():
+    result = rule_ccomp(split_model(SPLIT))
+    assert result.status == PASS
+    assert "total 1.1, 0.9, 1.3 pF within" in result.reason
+
+
+@pytest.mark.parametrize("end, factor, status", [
+    ("low", 1.0, PASS),
+    ("low", 1 - NUDGE, FAIL),
+    ("high", 1.0, PASS),
+    ("high", 1 + NUDGE, FAIL),
+])
+def test_ccomp_holds_the_total_of_the_split_values_to_the_limits(end, factor, status):
+    half = limit("ccomp", end) / 2
+    values = {"C_comp_pullup": (half, None, None), "C_comp_gnd_clamp": (half * factor, None, None)}
+    assert rule_ccomp(split_model(values)).status == status
+
+
+@pytest.mark.parametrize("column", [1, 2])
+def test_ccomp_holds_the_total_of_each_column_to_the_limits(column):
+    high = limit("ccomp", "high")
+    pullup, pulldown = [1.0e-12] * 3, [1.0e-12] * 3
+    pulldown[column] = high * (1 + NUDGE) - pullup[column]
+    result = rule_ccomp(split_model({"C_comp_pullup": pullup, "C_comp_pulldown": pulldown}))
+    assert (result.status, f"the total of C_comp_pullup and C_comp_pulldown {('min', 'max')[column - 1]}"
+            in result.reason) == (FAIL, True)
+
+
+def test_ccomp_names_every_split_value_in_the_total():
+    third = limit("ccomp", "high") * (1 + NUDGE) / 3
+    values = {name: (third, None, None) for name in ("C_comp_pullup", "C_comp_pulldown", "C_comp_gnd_clamp")}
+    result = rule_ccomp(split_model(values))
+    assert result.status == FAIL
+    assert result.reason.startswith("the total of C_comp_pullup, C_comp_pulldown and C_comp_gnd_clamp typ")
+
+
+def test_ccomp_fails_a_model_without_c_comp_or_split_values():
+    result = rule_ccomp(model(c_comp=None))
+    assert result.status == FAIL
+    assert all(name in result.reason for name in ("C_comp ", "C_comp_pullup", "C_comp_pulldown",
+                                                  "C_comp_power_clamp", "C_comp_gnd_clamp"))
+
+
+def test_ccomp_fails_a_split_value_with_typ_na():
+    values = {**SPLIT, "C_comp_power_clamp": (None, 0.1e-12, 0.2e-12)}
+    assert rule_ccomp(split_model(values)).reason == "typ is NA in C_comp_power_clamp"
+
+
+def test_ccomp_fails_a_split_value_below_zero():
+    values = {**SPLIT, "C_comp_power_clamp": (0.1e-12, -0.1e-12, 0.2e-12)}
+    result = rule_ccomp(split_model(values))
+    assert (result.status, result.reason) == (FAIL, "C_comp_power_clamp min -0.1 pF below 0")
+
+
+@pytest.mark.parametrize("c_comp, split, status", [
+    (1.1e-12, 1.1e-12, PASS),
+    (limit("ccomp", "high") * (1 + NUDGE), 1.1e-12, FAIL),
+    (1.1e-12, limit("ccomp", "high") * (1 + NUDGE), FAIL),
+])
+def test_ccomp_judges_both_c_comp_and_split_values_when_both_are_given(c_comp, split, status):
+    result = rule_ccomp(split_model({"C_comp_pullup": (split, None, None)}, c_comp=triple(c_comp)))
+    assert result.status == status
+    assert "both given and both judged" in result.reason and "to the simulator" in result.reason
+
+
+def test_ccomp_fails_a_split_line_kept_without_its_name():
     ibis_model = model(c_comp=None, other_subparameters={"C_comp_pullup": "0.5pF 0.4pF 0.6pF"})
-    assert "C_comp_pullup given in place of C_comp" in rule_ccomp(ibis_model).reason
+    assert rule_ccomp(ibis_model).status == FAIL
 
 
 def test_ccomp_fails_typ_na():
@@ -420,26 +576,32 @@ def test_sweep_passes_the_pad_model():
     assert statuses(rule_sweep(pad())) == {"typ": PASS, "min": PASS, "max": PASS}
 
 
-@pytest.mark.parametrize("volts", [(3.3, 3.0, PAD_VCC), (3.3, PAD_VCC, 3.0), (PAD_VCC, 3.0, 3.3)])
-def test_sweep_passes_rows_at_exactly_minus_vcc_and_twice_vcc_of_the_largest_column(volts):
-    ibis_model = pad()
-    ibis_model.voltage_range = triple(*volts)
-    assert set(statuses(rule_sweep(ibis_model)).values()) == {PASS}
+# Unequal supplies per column, with min's Vcc the least and then the largest
+SUPPLIES = [(3.3, 3.0, 3.6), (3.3, 3.6, 3.0)]
 
 
-@pytest.mark.parametrize("volts", [(3.3, 3.0, PAD_VCC), (3.3, PAD_VCC, 3.0), (PAD_VCC, 3.0, 3.3)])
-def test_sweep_fails_rows_that_reach_only_a_smaller_vcc(volts):
-    ibis_model = with_ends(with_ends(pad(), "Pullup", *sweep_ends(3.3)), "Pulldown", *sweep_ends(3.3))
+@pytest.mark.parametrize("volts", SUPPLIES)
+@pytest.mark.parametrize("column", ["typ", "min", "max"])
+@pytest.mark.parametrize("end", ["low", "high"])
+@pytest.mark.parametrize("short", [False, True])
+def test_sweep_holds_each_column_to_its_own_vcc(volts, column, end, short):
+    vcc = dict(zip(("typ", "min", "max"), volts))
+    reach = limit("sweep", end) * vcc[column] * (1 - NUDGE if short else 1)
+    ends = (reach, None) if end == "low" else (None, reach)
+    ibis_model = with_ends(with_ends(pad(), "Pullup", *ends), "Pulldown", *ends)
     ibis_model.voltage_range = triple(*volts)
-    assert set(statuses(rule_sweep(ibis_model)).values()) == {FAIL}
+    expected = {other: FAIL if vcc[other] > vcc[column] or (other == column and short) else PASS
+                for other in vcc}
+    assert statuses(rule_sweep(ibis_model)) == expected
 
 
 @pytest.mark.parametrize("name", ["Pullup", "Pulldown"])
 @pytest.mark.parametrize("first, last", [(sweep_ends(PAD_VCC)[0] * (1 - NUDGE), None),
                                          (None, sweep_ends(PAD_VCC)[1] * (1 - NUDGE))])
 def test_sweep_fails_a_driver_just_short_at_either_end(name, first, last):
-    ibis_model = with_ends(pad(), name, first, last)
-    assert set(statuses(rule_sweep(ibis_model)).values()) == {FAIL}
+    results = rule_sweep(with_ends(pad(), name, first, last))
+    assert statuses(results) == {"typ": PASS, "min": PASS, "max": FAIL}
+    assert f"the max column's Vcc of {PAD_VCC:g} V" in results[-1].reason
 
 
 @pytest.mark.parametrize("vcc, status", [(PAD_VCC, PASS), (PAD_VCC * (1 + NUDGE), FAIL)])
@@ -447,14 +609,14 @@ def test_sweep_takes_vcc_from_pullup_reference_without_voltage_range(vcc, status
     ibis_model = pad()
     ibis_model.voltage_range = None
     ibis_model.references["Pullup Reference"] = triple(3.3, 3.0, vcc)
-    assert set(statuses(rule_sweep(ibis_model)).values()) == {status}
+    assert statuses(rule_sweep(ibis_model)) == {"typ": PASS, "min": PASS, "max": status}
 
 
-@pytest.mark.parametrize("reference, status", [(3.6, PASS), (3.6 * (1 + NUDGE), FAIL)])
-def test_sweep_takes_the_larger_of_voltage_range_and_pullup_reference(reference, status):
+@pytest.mark.parametrize("volts, status", [((3.6, None, None), PASS), ((3.6 * (1 + NUDGE), None, None), FAIL)])
+def test_sweep_takes_typ_vcc_for_a_column_with_na_vcc(volts, status):
     ibis_model = pad()
-    ibis_model.references["Pullup Reference"] = triple(3.3, 3.0, reference)
-    assert set(statuses(rule_sweep(ibis_model)).values()) == {status}
+    ibis_model.voltage_range = triple(*volts)
+    assert statuses(rule_sweep(ibis_model)) == {"typ": status, "min": status, "max": status}
 
 
 def test_sweep_fails_a_driver_without_a_vcc():
@@ -758,13 +920,22 @@ def test_vt_points_passes_naming_the_least_of_two_waveforms(rising, falling):
     assert f"least {NEEDED_EDGE_ROWS} rows" in rule_vt_points(ibis_model)[0].reason
 
 
+@pytest.mark.parametrize("count, status", [(NEEDED_EDGE_ROWS, PASS), (NEEDED_EDGE_ROWS - 1, FAIL), (0, FAIL)])
+def test_vt_points_gives_the_row_count_across_the_transition(count, status):
+    [result] = rule_vt_points(model(rising=[edge(0.0, 2.0, (0.05, *across(count, 0.05), 0.95))]))
+    assert result.status == status
+    assert (f"least {count} rows" if status == PASS else f"has {count} rows") in result.reason
+
+
 def test_vt_points_fails_a_waveform_with_no_swing():
     flat = Waveform({"R_fixture": number(50.0)}, rows([(0.0, 1.0), (1e-9, 1.0), (2e-9, 1.0)]))
-    assert vt_statuses([flat]) == {"typ": FAIL}
+    [result] = rule_vt_points(model(rising=[flat]))
+    assert (result.status, "has no swing" in result.reason) == (FAIL, True)
 
 
 def test_vt_points_fails_a_step_with_no_row_inside_the_transition():
-    assert vt_statuses([edge(0.0, 2.0, (0.05, 0.95))]) == {"typ": FAIL}
+    [result] = rule_vt_points(model(rising=[edge(0.0, 2.0, (0.05, 0.95))]))
+    assert (result.status, "has 0 rows" in result.reason) == (FAIL, True)
 
 
 def test_vt_points_does_not_check_a_column_that_is_all_na():

@@ -5,6 +5,7 @@ from decimal import ROUND_CEILING, Decimal
 import numpy as np
 
 from ..ibis import IbisError, parse_text
+from ..ibis.model import SPLIT_C_COMP, split_c_comp
 from ..ibis.parser import comment_setting, keyword_line_key
 from ..ibis.numbers import decimal_of
 from .items import COLUMNS, EXCEPTION, FAIL, NA, PASS, Result
@@ -98,14 +99,19 @@ def values_of(triple):
     return {name: number.value for name, number in column_values(triple).items()}
 
 
-def supplies(model):
-    """Vcc of each column from [Voltage Range], else [Pullup Reference]; an NA min or max takes typ, as
-    IBIS reads it."""
+def supply_numbers(model):
+    """Vcc of each column as written, from [Voltage Range], else [Pullup Reference]; an NA min or max takes
+    typ, as IBIS reads it."""
     triple = model.voltage_range or model.references.get("Pullup Reference")
-    given = values_of(triple)
+    given = column_values(triple)
     if "typ" not in given:
         return given
     return {name: given.get(name, given["typ"]) for name in COLUMNS}
+
+
+def supplies(model):
+    """Vcc of each column in volts, as supply_numbers gives it."""
+    return {name: number.value for name, number in supply_numbers(model).items()}
 
 
 def rows_text(count):
@@ -124,47 +130,117 @@ def data_columns(model, tables=ALL_TABLES):
     return [column for column in COLUMNS if column in columns]
 
 
+def amperes_text(current):
+    """A current in amperes, written in A, mA, uA or nA as its size suits."""
+    for unit, scale in (("A", 1.0), ("mA", 1e-3), ("uA", 1e-6)):
+        if abs(current) >= scale:
+            return f"{current / scale:.4g} {unit}"
+    return f"{current / 1e-9:.4g} nA"
+
+
+def order_pairs(present):
+    if "typ" in present:
+        return [(low, high) for low, high in (("min", "typ"), ("typ", "max")) if low in present and high in present]
+    return [("min", "max")] if "min" in present and "max" in present else []
+
+
+def values_at(points, voltage):
+    """Every column's current at a voltage, as text, interpolated where the column has no row there."""
+    interpolated = {column: not np.any(x == voltage) for column, (x, _) in points.items()}
+    shown = []
+    for column in COLUMNS:
+        if column not in points:
+            continue
+        text = f"{column} {amperes_text(float(np.interp(voltage, *points[column])))}"
+        if interpolated[column] and not all(interpolated.values()):
+            text += " (interpolated)"
+        shown.append(text)
+    where = f"at {voltage:g} V" + (", interpolated," if all(interpolated.values()) else "")
+    return f"{where} {', '.join(shown)}"
+
+
+def driver_order(name, table, vcc):
+    """Problems of one [Pullup] or [Pulldown] in min, typ, max order, and whether any pair was compared.
+
+    Each pair is compared where the driver conducts, from 0 V to the smaller Vcc of the two columns, on
+    the table's rows in that range and its two ends, with each column interpolated on its own rows.
+    """
+    points = {column: table_points(table, column) for column in COLUMNS}
+    points = {column: found for column, found in points.items() if found is not None}
+    pairs = order_pairs(points)
+    if not pairs:
+        return [], False
+    floor = limit("order", "leakage_floor")
+    share = limit("resolution", "share")
+    problems = []
+    for low, high in pairs:
+        # Range of the pair
+        if low not in vcc or high not in vcc:
+            problems.append(f"[{name}] {low} or {high} has no Vcc to bound the rows by")
+            continue
+        top = min(vcc[low], vcc[high])
+        if top <= 0:
+            problems.append(f"[{name}] has no range to order {low} and {high} in, since the smaller of their "
+                            f"Vcc is {top:g} V")
+            continue
+        short = [f"[{name}] {column} holds data from {points[column][0][0]:g} to {points[column][0][-1]:g} V, "
+                 f"short of 0 to {top:g} V" for column in (low, high)
+                 if points[column][0][0] > 0 or points[column][0][-1] < top]
+        if short:
+            problems += short
+            continue
+
+        # Currents on common voltages
+        x = table.voltage
+        voltages = np.unique(np.concatenate([[0.0, top], x[(x >= 0) & (x <= top)]]))
+        currents = {column: np.abs(np.interp(voltages, *points[column])) for column in (low, high)}
+        largest = max(float(np.max(current)) for current in currents.values())
+        tolerance = max(floor, share * largest)
+
+        # Worst excess of the weaker column
+        excess = currents[low] - currents[high]
+        worst = int(np.argmax(excess))
+        if excess[worst] > tolerance:
+            problems.append(f"[{name}] {values_at(points, voltages[worst])}, |{high}| below |{low}| by "
+                            f"{amperes_text(float(excess[worst]))}")
+    return problems, True
+
+
 def rule_order(model):
-    """Item 5.1.1: C_comp min <= typ <= max, and [Pullup] and [Pulldown] magnitudes in that order between
-    0 and the least Vcc. Clamp tables are left out, because hot leakage puts a slow column above a fast
-    one at low bias in a correct model."""
+    """Item 5.1.1: C_comp and each split value min <= typ <= max, as IBIS puts the smallest capacitance in
+    min, and [Pullup] and [Pulldown] magnitudes in that order where the driver conducts, from 0 V to the
+    smaller Vcc of the two columns compared. A difference below the leakage floor is taken as leakage.
+    Clamp tables are left out, because hot leakage puts a slow column above a fast one at low bias in a
+    correct model."""
     scope = model_scope(model)
     problems, compared = [], []
-    values = values_of(model.c_comp)
-    for low, high in (("min", "typ"), ("typ", "max"), ("min", "max")):
-        if low in values and high in values:
-            compared.append("C_comp")
-            if values[low] > values[high]:
-                problems.append(f"C_comp {low} {values[low] * 1e12:.4g} pF is above {high} "
-                                f"{values[high] * 1e12:.4g} pF")
+
+    # C_comp and its split values
+    try:
+        given = capacitances(model)
+    except ValueError as error:
+        problems.append(str(error))
+        given = {}
+    for name, triple in given.items():
+        values = values_of(triple)
+        for low, high in (("min", "typ"), ("typ", "max"), ("min", "max")):
+            if low in values and high in values:
+                compared.append(name)
+                if values[low] > values[high]:
+                    problems.append(f"{name} {low} {values[low] * 1e12:.4g} pF is above {high} "
+                                    f"{values[high] * 1e12:.4g} pF")
+
+    # Drivers
     vcc = supplies(model)
     for name in DRIVER_TABLES:
         table = model.tables.get(name)
         if table is None:
             continue
-        present = [c for c in COLUMNS if np.any(np.isfinite(table.column(c)))]
-        if len(present) < 2:
-            continue
-        if not all(c in vcc for c in present):
-            problems.append(f"[{name}] has columns without a Vcc to bound the rows by")
-            continue
-        top = min(vcc[c] for c in present)
-        x = table.voltage
-        inside = (x >= 0) & (x <= top)
-        currents = {c: np.abs(table.column(c)[inside]) for c in present}
-        largest = max(np.nanmax(v) if np.any(np.isfinite(v)) else 0.0 for v in currents.values())
-        tolerance = limit("resolution", "share") * largest
-        pairs = (("min", "typ"), ("typ", "max")) if "typ" in currents else (("min", "max"),)
-        for low, high in pairs:
-            if low not in currents or high not in currents:
-                continue
+        found, any_pair = driver_order(name, table, vcc)
+        problems += found
+        if any_pair:
             compared.append(f"[{name}]")
-            excess = currents[low] - currents[high]
-            excess[~np.isfinite(excess)] = -np.inf
-            worst = int(np.argmax(excess)) if len(excess) else None
-            if worst is not None and excess[worst] > tolerance:
-                problems.append(f"[{name}] |{low}| is above |{high}| by {excess[worst]:.3g} A at "
-                                f"{x[inside][worst]:g} V")
+
     if problems:
         return Result("order", FAIL, "; ".join(problems), scope)
     if not compared:
@@ -172,25 +248,73 @@ def rule_order(model):
     return Result("order", PASS, f"{', '.join(dict.fromkeys(compared))} in min, typ, max order", scope)
 
 
+def capacitances(model):
+    """C_comp and its split values as {name: Triple}; a garbled split line raises ValueError."""
+    given = {"C_comp": model.c_comp} if model.c_comp is not None else {}
+    return given | split_c_comp(model)
+
+
+def names_text(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def picofarads_text(values):
+    return ", ".join(f"{value * 1e12:.4g}" for value in values) + " pF"
+
+
 def rule_ccomp(model):
-    """Item 5.1.2: C_comp present, with every value within the limits."""
+    """Item 5.1.2: C_comp, or its split values, present with typ given, and within the limits in every
+    column. An NA min or max takes typ. The split values may not go below 0, and their total is the pad's
+    capacitance. When C_comp and split values are both given, both are judged, because the IBIS
+    specification leaves the choice between them to the simulator (IBIS specification, Section 6, [Model])."""
     scope = model_scope(model)
     low, high = limit("ccomp", "low"), limit("ccomp", "high")
-    if model.c_comp is None:
-        others = [name for name in model.other_subparameters if name.lower().startswith("c_comp")]
-        if others:
-            return Result("ccomp", FAIL, f"{', '.join(others)} given in place of C_comp, which this rule "
-                                         f"does not read", scope)
-        return Result("ccomp", FAIL, "no C_comp", scope)
-    values = values_of(model.c_comp)
-    if "typ" not in values:
-        return Result("ccomp", FAIL, "C_comp typ is NA", scope)
-    outside = [f"{name} {value * 1e12:.4g} pF" for name, value in values.items() if not low <= value <= high]
+    try:
+        given = capacitances(model)
+    except ValueError as error:
+        return Result("ccomp", FAIL, str(error), scope)
+    split = {name: triple for name, triple in given.items() if name != "C_comp"}
+    if not given:
+        return Result("ccomp", FAIL, f"no C_comp and no {', '.join(SPLIT_C_COMP[:-1])} or {SPLIT_C_COMP[-1]}",
+                      scope)
+
+    # Values per column
+    missing = [name for name, triple in given.items() if "typ" not in values_of(triple)]
+    if missing:
+        return Result("ccomp", FAIL, f"typ is NA in {names_text(missing)}", scope)
+    columns = {}
+    for name, triple in given.items():
+        values = values_of(triple)
+        columns[name] = {column: values.get(column, values["typ"]) for column in COLUMNS}
+
+    # Split values below 0
+    negative = [f"{name} {column} {value * 1e12:.4g} pF" for name in split
+                for column, value in columns[name].items() if value < 0]
+    if negative:
+        return Result("ccomp", FAIL, f"{', '.join(negative)} below 0", scope)
+
+    # Window
+    judged = []
+    if "C_comp" in columns:
+        judged.append(("C_comp", values_of(model.c_comp)))
+    if split:
+        total = {column: sum(columns[name][column] for name in split) for column in COLUMNS}
+        judged.append((f"the total of {names_text(split)}" if len(split) > 1 else names_text(split), total))
+    outside = []
+    for what, values in judged:
+        found = [f"{column} {value * 1e12:.4g} pF" for column, value in values.items() if not low <= value <= high]
+        if found:
+            outside.append(f"{what} {', '.join(found)}")
+    both = ("; C_comp and split values are both given and both judged, since the IBIS specification leaves "
+            "the choice between them to the simulator" if "C_comp" in columns and split else "")
+    window = f"{low * 1e12:g} to {high * 1e12:g} pF"
     if outside:
-        return Result("ccomp", FAIL, f"C_comp {', '.join(outside)} outside {low * 1e12:g} to "
-                                     f"{high * 1e12:g} pF", scope)
-    shown = ", ".join(f"{value * 1e12:.4g}" for value in values.values())
-    return Result("ccomp", PASS, f"C_comp {shown} pF within {low * 1e12:g} to {high * 1e12:g} pF", scope)
+        return Result("ccomp", FAIL, f"{', '.join(outside)} outside {window}{both}", scope)
+    shown = [f"{name} {picofarads_text(values_of(triple).values())}" for name, triple in given.items()]
+    if len(split) > 1:
+        shown.append(f"total {picofarads_text(total.values())}")
+    return Result("ccomp", PASS, f"{', '.join(shown)} within {window}{both}", scope)
 
 
 def rule_temperature(model):
@@ -249,33 +373,35 @@ def rule_voltage(model):
 
 
 def rule_sweep(model):
-    """The 2004 slides' 4.3.4: [Pullup] and [Pulldown] rows reach -Vcc and 2*Vcc of the largest Vcc, and no
-    column that holds data has NA in its first or last row of any I-V table."""
+    """The 2004 slides' 4.3.4: [Pullup] and [Pulldown] rows reach -Vcc and 2*Vcc of the column's own Vcc,
+    and no column that holds data has NA in its first or last row of any I-V table."""
     scope = model_scope(model)
     columns = data_columns(model)
     if not columns:
         return [Result("sweep", NA, "no I-V table", scope)]
-    range_problems = []
     drivers = [name for name in DRIVER_TABLES if name in model.tables]
-    if drivers:
-        triples = [model.voltage_range, model.references.get("Pullup Reference")]
-        given = [decimal_of(number) for triple in triples for number in column_values(triple).values()]
-        if not given:
-            range_problems.append("no Vcc in [Voltage Range] or [Pullup Reference]")
-        else:
-            vcc = max(given)
-            low = Decimal(repr(limit("sweep", "low"))) * vcc
-            high = Decimal(repr(limit("sweep", "high"))) * vcc
+    vcc = {column: decimal_of(number) for column, number in supply_numbers(model).items()}
+    low_share = Decimal(repr(limit("sweep", "low")))
+    high_share = Decimal(repr(limit("sweep", "high")))
+
+    results = []
+    for column in columns:
+        problems = []
+
+        # Driver range
+        if drivers and column not in vcc:
+            problems.append(f"no Vcc for the {column} column in [Voltage Range] or [Pullup Reference]")
+        elif drivers:
+            low, high = low_share * vcc[column], high_share * vcc[column]
             for name in drivers:
                 rows = model.tables[name].rows
                 first, last = sorted((decimal_of(rows[0].x), decimal_of(rows[-1].x)))
                 if first > low or last < high:
-                    range_problems.append(f"[{name}] runs {first.normalize():f} to {last.normalize():f} V, "
-                                          f"short of {low.normalize():f} to {high.normalize():f} V "
-                                          f"(Vcc {vcc.normalize():f} V)")
-    results = []
-    for column in columns:
-        problems = list(range_problems)
+                    problems.append(f"[{name}] runs {first.normalize():f} to {last.normalize():f} V, short of "
+                                    f"{low.normalize():f} to {high.normalize():f} V for the {column} column's "
+                                    f"Vcc of {vcc[column].normalize():f} V")
+
+        # NA end rows
         for name in ALL_TABLES:
             table = model.tables.get(name)
             if table is None:
@@ -286,13 +412,16 @@ def rule_sweep(model):
             ends = [end for end, value in (("first", values[0]), ("last", values[-1])) if not np.isfinite(value)]
             if ends:
                 problems.append(f"[{name}] {column} is NA in its {' and '.join(ends)} row")
+
         if problems:
             results.append(Result("sweep", FAIL, "; ".join(problems), scope, column))
         elif drivers:
-            results.append(Result("sweep", PASS, "[Pullup] and [Pulldown] cover -Vcc to 2*Vcc, no NA end row",
+            results.append(Result("sweep", PASS, f"[Pullup] and [Pulldown] cover -Vcc to 2*Vcc of the {column} "
+                                                 f"column's Vcc of {vcc[column].normalize():f} V, no NA end row",
                                   scope, column))
         else:
-            results.append(Result("sweep", PASS, "no NA end row, and no [Pullup] or [Pulldown] whose range to check", scope, column))
+            results.append(Result("sweep", PASS, "no NA end row, and no [Pullup] or [Pulldown] whose range to "
+                                                 "check", scope, column))
     return results
 
 
@@ -543,7 +672,8 @@ def rule_iv_points(model, fine=None):
 
 
 def transition_rows(time, voltage):
-    """Rows from the first past the low share of the swing to the last short of the high share."""
+    """Rows from the first past the low share of the swing to the last short of the high share, 0 when no
+    row lies between them, and None for a waveform with no swing."""
     low, high = limit("vt_points", "transition_low"), limit("vt_points", "transition_high")
     swing = voltage[-1] - voltage[0]
     if swing == 0:
@@ -555,7 +685,7 @@ def transition_rows(time, voltage):
     above = np.flatnonzero(share >= low - SHARE_MARGIN)
     below = np.flatnonzero(share <= high + SHARE_MARGIN)
     if len(above) == 0 or len(below) == 0 or below[-1] < above[0]:
-        return None
+        return 0
     return int(np.count_nonzero((time >= time[above[0]]) & (time <= time[below[-1]])))
 
 
@@ -576,6 +706,8 @@ def rule_vt_points(model):
     waveforms = [("Rising Waveform", w) for w in model.rising] + [("Falling Waveform", w) for w in model.falling]
     if not waveforms:
         return [Result("vt-points", NA, "no waveform", scope)]
+
+    # Rows across each transition
     by_column = {}
     for kind, waveform in waveforms:
         for column in COLUMNS:
@@ -585,13 +717,15 @@ def rule_vt_points(model):
                 continue
             rows = transition_rows(waveform.time[keep], voltage[keep])
             by_column.setdefault(column, []).append((waveform_label(kind, waveform), rows))
+
+    # Verdict per column
     results = []
     for column in COLUMNS:
         if column not in by_column:
             continue
         entries = by_column[column]
-        short = [f"{label} has no transition" if rows is None else f"{label} has {rows_text(rows)}"
-                 for label, rows in entries if rows is None or rows < needed]
+        short = [f"{label} has no swing, since its first and last values are equal" if rows is None
+                 else f"{label} has {rows_text(rows)}" for label, rows in entries if rows is None or rows < needed]
         if short:
             results.append(Result("vt-points", FAIL, f"fewer than {needed} rows across a transition: "
                                                      + "; ".join(short), scope, column))
