@@ -286,8 +286,8 @@ Review of the file layer for files from elsewhere
 
 After release 1 landed, a review ran the file layer and the checker on public
 IBIS files and on bad input. Findings 16 and 17 were shown on the landed code
-and the others follow from the plan's text. The numbers are those of
-``design-review.md`` in the plan.
+and the others follow from the plan's text. Rows 21 and 22 are the review's
+two lesser notes. The numbers are those of ``design-review.md`` in the plan.
 
 .. list-table::
    :header-rows: 1
@@ -339,3 +339,22 @@ and the others follow from the plan's text. The numbers are those of
        every verb parses its output before writing it.
      - ``test_header_edit_to_an_older_version_is_refused_with_the_line`` in
        ``tests/test_ibis_elsewhere.py``.
+   * - 21
+     - A knee whose curvature does not fall to half before the end of the table
+       got no window, so iv-points passed a knee that the sweep range cut off.
+     - Such a knee gets a window that runs to that end of the table, and one
+       cut off at the start gets a window from the start.
+     - ``test_knee_near_the_end_keeps_a_window_to_the_end``,
+       ``test_knee_near_the_start_keeps_a_window_from_the_start`` and
+       ``test_knee_near_the_end_fails_iv_points_on_sparse_rows`` in
+       ``tests/test_check_rows.py``.
+   * - 22
+     - Resampled onto a fixed lattice, the rows' windows would move with the
+       phase of the lattice and not with the data.
+     - The rows are resampled onto a step that divides 100 mV and is no coarser
+       than the closest rows, and the slopes are taken 100 mV apart at every
+       resampled point.
+     - ``test_resampling_step_divides_the_fine_step_and_is_no_coarser_than_the_closest_rows``,
+       ``test_even_and_uneven_rows_give_windows_within_one_fine_step`` and
+       ``test_half_step_shift_changes_no_window_count_by_more_than_one`` in
+       ``tests/test_check_rows.py``.

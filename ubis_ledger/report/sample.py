@@ -3,9 +3,13 @@ import subprocess
 from datetime import datetime, timezone
 from pathlib import Path
 
+import pandas
+
+from ..check.checker import NOT_IMPLEMENTED, check_text, fine_sweeps
+from ..check.fine import read_fine_data
+from ..check.items import OFFICIAL_PARSER
 from ..extract.dc import GOVERNING_STATE
 from ..extract.corners import IBIS_COLUMN
-from ..check.fine import read_fine_data
 from ..extract.models import merged_file
 from ..extract.reduce import local_figure
 from ..ibis import parse_file
@@ -66,31 +70,56 @@ def local_rows(build, corner, model):
     return rows
 
 
-def iq_section(build, model):
-    """The IQ level of the model at each corner and each rule's result, checked afresh on the merged file."""
-    from ..check.checker import NOT_IMPLEMENTED, check_text, fine_sweeps
-    from ..check.items import OFFICIAL_PARSER
+def iq_results(build, model):
+    """Every result of the IQ check of the merged file, the fine way and the row way, as one frame with a
+    row per result."""
     path = merged_file(Path(build))
     ibis = parse_file(path)
     fine, sources = fine_sweeps(ibis, {IBIS_COLUMN[c]: Path(build) / MODELS / c for c in CORNERS})
-    check = check_text(path.read_text(), str(path), fine, sources)
-    columns = [IBIS_COLUMN[corner] for corner in CORNERS]
+    checks = {"fine": check_text(path.read_text(), str(path), fine, sources),
+              "rows": check_text(path.read_text(), str(path))}
+    records = []
+    for way, check in checks.items():
+        for result in check.results:
+            if result.scope not in ("header", f"model {model}"):
+                continue
+            for corner in CORNERS:
+                if result.column in (None, IBIS_COLUMN[corner]):
+                    records.append({"item": result.item.item, "rule": result.rule, "corner": corner, "way": way,
+                                    "status": result.status, "reason": result.reason})
+        for corner in CORNERS:
+            records.append({"item": "", "rule": "level", "corner": corner, "way": way,
+                            "status": check.model_level(model, IBIS_COLUMN[corner])[0], "reason": ""})
+    return pandas.DataFrame.from_records(records), checks
+
+
+def iq_section(build, model):
+    """The IQ level of the model at each corner and each rule's result, checked afresh on the merged file
+    with the windows of iv-points found on each corner's fine sweep and on the rows."""
+    frame, checks = iq_results(build, model)
+    table = frame.pivot_table(index=["item", "rule"], columns=["corner", "way"], values="status",
+                              aggfunc="first", sort=False)
+    order = [(corner, way) for corner in CORNERS for way in ("fine", "rows")]
     lines = ["", "## IQ check", "",
-             f"{OFFICIAL_PARSER} The rules are those of `ubis check`, with the inflection windows found on each "
-             f"corner's fine sweep. The merged file carries the same summary after [Notes], and "
-             f"`build/models/gpiov2_iq.md` gives every reason.", "",
-             "| Item | Rule | " + " | ".join(f"{c} ({IBIS_COLUMN[c]})" for c in CORNERS) + " |",
-             "|---|---|" + "---|" * len(CORNERS)]
-    for result in check.header_results():
-        lines.append(f"| {result.item.item} | {result.rule} | " + " | ".join([result.status] * len(CORNERS)) + " |")
-    scope = f"model {model}"
-    for rule in dict.fromkeys(r.rule for r in check.results if r.scope == scope):
-        results = [r for r in check.results if r.scope == scope and r.rule == rule]
-        cells = [next((r.status for r in results if r.column in (None, column)), "") for column in columns]
-        lines.append(f"| {results[0].item.item} | {rule} | " + " | ".join(cells) + " |")
-    levels = [check.model_level(model, column)[0] for column in columns]
-    lines.append("| Level | | " + " | ".join(levels) + " |")
-    exceptions = [r for r in check.results if r.scope == scope and r.status == "EXCEPTION"]
+             f"{OFFICIAL_PARSER} The rules are those of `ubis check`. Each corner has two columns. The fine "
+             f"one finds the windows of iv-points on the corner's fine sweep, as `ubis models` does, and the "
+             f"rows one on the resampled rows, as anyone without the sweeps checks the file. The merged file "
+             f"carries the fine way's summary after [Notes], and `build/models/gpiov2_iq.md` gives every "
+             f"reason.", "",
+             "| Item | Rule | " + " | ".join(f"{corner} ({IBIS_COLUMN[corner]}) {way}" for corner, way in order)
+             + " |",
+             "|---|---|" + "---|" * len(order)]
+    for (item, rule), statuses in table.iterrows():
+        lines.append(f"| {item} | {rule} | " + " | ".join(str(statuses.get(key, "")) for key in order) + " |")
+
+    # Reasons the two ways differ
+    reasons = frame[frame["rule"] == "iv-points"].pivot_table(index="corner", columns="way", values="reason",
+                                                                aggfunc="first", sort=False)
+    lines += ["", "The iv-points reasons, the fine way then the row way:", "",
+              "| Corner | Fine way | Row way |", "|---|---|---|"]
+    lines += [f"| {corner} | {reasons.loc[corner, 'fine']} | {reasons.loc[corner, 'rows']} |" for corner in CORNERS]
+
+    exceptions = [r for r in checks["fine"].results if r.scope == f"model {model}" and r.status == "EXCEPTION"]
     if exceptions:
         lines += ["", "The exceptions are documented in the file: " + "; ".join(
             f"at {r.column}, {r.reason}" for r in exceptions) + "."]

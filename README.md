@@ -206,7 +206,7 @@ much.
 | ngspice 45 | on the machine |
 | The sky130 kit | `$PDK_ROOT/sky130A` (netlist, combined models, gpiov2 Liberty) |
 | `signoff` | on the machine; the project's sign-off command |
-| Python 3.11 with NumPy, lark, matplotlib, pytest, pyibis-ami | installed by `make` from PyPI |
+| Python 3.11 with NumPy, SciPy, pandas, lark, matplotlib, pytest, pyibis-ami | installed by `make` from PyPI |
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in
@@ -214,6 +214,17 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item stands in
 
 The PyPI package named pybis is unrelated to IBIS, so the IBIS parser of
 pyibis-ami stands in as the peer parser in `tests/test_peer_parser.py`.
+
+The Python packages are used as follows.
+
+| Package | Where we use it |
+|---|---|
+| NumPy | Tables, sweeps and waveforms everywhere |
+| SciPy | `check/knees.py`, the knee finder's curvature maxima (`scipy.signal.find_peaks`) and the PCHIP resampling of table rows for the row way of iv-points (`scipy.interpolate.PchipInterpolator`) |
+| pandas | `report/sample.py`, the IQ table of the sample report, which pivots the results of the fine way and the row way by rule, corner and way |
+| lark | The IBIS grammar of `ibis/parser.py` |
+| matplotlib | The playback histograms of `report/histograms.py` |
+| pytest, pyibis-ami | The tests, and pyibis-ami's parser as the peer parser |
 
 ## Corners
 
@@ -232,10 +243,10 @@ test compares them with the locked `signoff/ubis.limits.toml`.
 |---|---|
 | `ubis_ledger/ibis/` | IBIS numbers, data model, lark grammar, parser, writer and edits |
 | `ubis_ledger/spice/` | Netlist preparation, deck rendering, the ngspice runner and raw reader, the substitution bound |
-| `ubis_ledger/extract/` | Corners, drive modes, DC sweeps, knees, row reduction, waveforms, C_comp, model assembly |
+| `ubis_ledger/extract/` | Corners, drive modes, DC sweeps, row reduction, waveforms, C_comp, model assembly |
 | `ubis_ledger/playback/` | Behavioural driver, switching coefficients, loads, timing and the playback bench |
-| `ubis_ledger/check/` | The IQ checker, its rules, level rule, `\|IQ` summary and `limits.toml` |
-| `ubis_ledger/report/` | Histograms and `make bench` |
+| `ubis_ledger/check/` | The IQ checker, its rules, the knee finder, the fine data reader, level rule, `\|IQ` summary and `limits.toml` |
+| `ubis_ledger/report/` | The sample report, histograms and `make bench` |
 | `decks/` | SPICE deck templates and `substitutions.toml` |
 | `signoff/` | `ubis.toml`, the locked `ubis.limits.toml` and `pending` |
 | `tests/` | Unit tests, `cases/` with the project's own inputs, `fixtures/` with files from elsewhere |

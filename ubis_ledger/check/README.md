@@ -59,9 +59,18 @@ The monotonic rule puts the pull-up side on the pad-voltage axis as Vcc less the
 
 ## Inflection windows
 
-An inflection is a local maximum of the discrete curvature, and its window runs from where the slope has moved 10% of the way across the knee to where it has moved 90% (`check/knees.py`). On a model `ubis models` extracted, `--fine` gives the sweep the table was cut from, and the windows are found on its points on the 100 mV lattice, as extraction found them. On a file from elsewhere they are found on the table's own rows.
+An inflection is a local maximum of the discrete curvature, and its window runs from where the slope has moved 10% of the way across the knee to where it has moved 90% (`check/knees.py`). A maximum counts when the curvature falls to half of it on both sides before a higher one. A knee whose curvature does not fall to half before an end of the table gets a window that runs to that end, so a knee cut off by the sweep range is counted and not dropped.
 
-The row method does not suit a table whose rows were cut unevenly. Our merged file has 100 rows placed where the curve bends, and on those rows the curvature peaks wherever the row spacing changes, so windows of one or two rows appear and the rule fails every column of the merged file that `.ci/run` built at 4f95315. With the fine sweeps the same file passes.
+There are two ways to find the windows.
+
+| Way | When | Points the knee finder sees |
+|---|---|---|
+| Fine | `--fine` gives the sweep a model of `ubis models` was cut from | The sweep's points on the 100 mV lattice, as extraction found them |
+| Row | Any file without its sweeps, so every file from elsewhere | The table's rows resampled by SciPy's PCHIP, a shape-preserving cubic, onto a step that divides 100 mV and is no coarser than the closest rows. The slopes are taken 100 mV apart at every resampled point |
+
+Taking the slopes one fine step apart at every resampled point gives the row way the same curvature scale as the fine way, while the windows move with the data and not with where the rows or a lattice fall. On the rows themselves the curvature peaks wherever the spacing changes, which made windows of one or two rows on our merged file. A table whose closest rows would need more than 200,000 resampled points fails iv-points with that reason.
+
+With `--fine`, the report also sets the windows of the two ways side by side and marks those whose ends lie more than 100 mV apart. On the CI sample the two ways agree on 15 of 22 windows. The other seven, with their reasons, are listed in `tests/cases/check/row_way_differences.toml`, which `tests/test_sample.py` holds the build to. The row way fails iv-points on our merged file in every column, with 3 to 4 windows short of 10 rows, because extraction fills only the windows it finds on the 100 mV lattice (`signoff/pending`, row `check:row_way_windows`).
 
 ## Levels
 
