@@ -70,7 +70,7 @@ There are two ways to find the windows.
 
 Taking the slopes one fine step apart at every resampled point gives the row way the same curvature scale as the fine way, while the windows move with the data and not with where the rows or a lattice fall. On the rows themselves the curvature peaks wherever the spacing changes, which made windows of one or two rows on our merged file. A table whose closest rows would need more than 200,000 resampled points fails iv-points with that reason.
 
-With `--fine`, the report also sets the windows of the two ways side by side and marks those whose ends lie more than 100 mV apart. On the CI sample the two ways agree on 15 of 22 windows. The other seven, with their reasons, are listed in `tests/cases/check/row_way_differences.toml`, which `tests/test_sample.py` holds the build to. The row way fails iv-points on our merged file in every column, with 3 to 4 windows short of 10 rows, because extraction fills only the windows it finds on the 100 mV lattice (`signoff/pending`, row `check:row_way_windows`).
+With `--fine`, the report also sets the windows of the two ways side by side and marks those whose ends lie more than 100 mV apart. On the CI sample that the clean `.ci/run` at 908c204 built, the two ways agree on 15 of 22 windows. The other seven, with their reasons, are listed in `tests/cases/check/row_way_differences.toml`, which `tests/test_sample.py` holds the build to. The row way fails iv-points on our merged file in every column, with 3 to 4 windows short of 10 rows, because extraction fills only the windows it finds on the 100 mV lattice (`signoff/pending`, row `check:row_way_windows`).
 
 ## Levels
 
