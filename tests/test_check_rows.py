@@ -120,6 +120,17 @@ def test_knee_near_the_end_fails_iv_points_on_sparse_rows():
     assert "to -0.650 V" in result.reason
 
 
+# Known miss of the row way on sparse rows
+@pytest.mark.xfail(strict=True, reason="PCHIP keeps a table monotonic but not convex, so between rows volts "
+                                       "apart it bends in an S where the rows are straight, and the row way "
+                                       "finds windows there (ubis_ledger/check/README.md, Known limits)")
+def test_windows_of_sparse_rows_lie_at_their_one_bend():
+    x = np.array([-3.3, 0.0, 3.3, 6.6])
+    y = np.array([-40e-3, 0.0, 40e-3, 60e-3])
+    windows = row_windows(x, y)
+    assert windows and all(window.low <= 3.3 <= window.high for window in windows)
+
+
 # Resampling
 def test_resampling_step_divides_the_fine_step_and_is_no_coarser_than_the_closest_rows():
     x = np.array([0.0, 0.5, 0.53, 1.0])

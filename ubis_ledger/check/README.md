@@ -70,7 +70,7 @@ There are two ways to find the windows.
 
 Taking the slopes one fine step apart at every resampled point gives the row way the same curvature scale as the fine way, while the windows move with the data and not with where the rows or a lattice fall. On the rows themselves the curvature peaks wherever the spacing changes, which made windows of one or two rows on our merged file. A table whose closest rows would need more than 200,000 resampled points fails iv-points with that reason.
 
-With `--fine`, the report also sets the windows of the two ways side by side and marks those whose ends lie more than 100 mV apart. On the CI sample that the clean `.ci/run` at 908c204 built, the two ways agree on 15 of 22 windows. The other seven, with their reasons, are listed in `tests/cases/check/row_way_differences.toml`, which `tests/test_sample.py` holds the build to. The row way fails iv-points on our merged file in every column, with 3 to 4 windows short of 10 rows, because extraction fills only the windows it finds on the 100 mV lattice (`signoff/pending`, row `check:row_way_windows`).
+With `--fine`, the report also sets the windows of the two ways side by side and marks those whose ends lie more than 100 mV apart. On the CI sample that the clean `.ci/run` at 908c204 built, 15 of the fine way's 19 windows have a row-way window whose ends lie within 100 mV of theirs. The seven differences, four of them windows that only one way finds, are listed with their reasons in `tests/cases/check/row_way_differences.toml`, which `tests/test_sample.py` holds the build to. The row way fails iv-points on our merged file in every column, with 3 to 4 windows short of 10 rows, because extraction fills only the windows it finds on the 100 mV lattice (`signoff/pending`, row `check:row_way_windows`).
 
 ## Levels
 
@@ -85,3 +85,11 @@ The summary is a block of comment lines put directly after the [Notes] block, as
 The annotated text is then checked again. The lines the summary added must have no tab and no line over 80 characters. The input's own tabs and long lines are not held against the summary, because the format rule has already judged them and the summary records its result and reason. The annotated text must parse, and apart from the summary it must read the same as the original. If any of these fails, the copy is not written and the command fails. The summary lines are not wrapped where they carry a component or model name, so a name too long for the summary shows up here.
 
 The edits that change model data (subset, merge and scale) remove the summary, because it no longer describes the file.
+
+## Known limits
+
+PCHIP keeps a table monotonic where its rows are, but not convex. Between rows that lie volts apart it bends in an S where the rows themselves are straight, and the row way finds windows there. The four rows of [Pulldown] in `tests/cases/ibis/comment_hash.ibs` bend only at 3.3 V, yet the row way gives a window from 0.057 V to 0.749 V that holds no row. Such a table still fails iv-points, since it has too few rows at its real bend, but the window the reason names is the interpolant's. `test_windows_of_sparse_rows_lie_at_their_one_bend` in `tests/test_check_rows.py` is the case, marked as an expected failure. We tried linear resampling in its place on the CI sample of 908c204. It put the windows of sparse rows at their bends, but every row of our reduced tables is a corner of the line through them, so it found 47 windows against the fine way's 19, and 23 of them held one row.
+
+The order rule compares magnitudes, so two columns of opposite sign at a voltage read as an order fault, and the reason does not point at the sign. The [Pullup] rows at 0 V of four models in the DDR4 fixture are such a case.
+
+The rules take Vcc from [Voltage Range] when a model gives it, even where it also gives [Pullup Reference], to which the IBIS specification refers the [Pullup] table.
