@@ -173,12 +173,18 @@ and took these times.
 | 9bcab82 | 1791 | 18.0 | 684 |
 | 4f95315 | 1769 | 16.3 | 762 |
 | f7d5f12 | 2639 | 25.0 | 1093 |
+| 6388b27 | 2201 | 22.3 | 808 |
 
 The run at f7d5f12 wrote the same playback figures as the one at 4f95315, and
 its file layer changes cost no simulation. Its ngspice runs took 3369 s in all,
 41% more than the same runs of `make models` at 5517109 on four other cores
 earlier that day (2393 s), so the machine was slower for it, and we did not
 find why.
+
+The run at 6388b27 wrote the same merged file and the same playback figures as
+the one at 908c204. Its ngspice runs took 2462 s in all against 1803 s at
+4f95315. Other work ran unpinned on the machine during it, and may have shared
+its two cores.
 
 On the day of the run at 4f95315, `make models` of the commit before the
 shared grid (ff853c4) took 13.7 minutes on the same cores. Most of the

@@ -1,6 +1,6 @@
 # dm110_fast sample results
 
-Written by `ubis report` from the build of `.ci/run on a clean clone at 4f95315, held to two cores`, at commit 4f95315, with ngspice-45, on 2026-12-20. Run the same to renew it.
+Written by `ubis report` from the build of `.ci/run on a clean clone at 6388b27, held to two cores`, at commit 6388b27, with ngspice-45, on 2026-12-20. Run the same to renew it.
 
 ## Playback
 
@@ -22,21 +22,29 @@ These cases miss the time bound. They stand in `signoff/pending` and are left ou
 
 ## IQ check
 
-IBISCHK, the official IBIS parser, was not run, because it is not on this machine. ubis-ledger's own parser stands in for item 2.1. The rules are those of `ubis check`, with the inflection windows found on each corner's fine sweep. The merged file carries the same summary after [Notes], and `build/models/gpiov2_iq.md` gives every reason.
+IBISCHK, the official IBIS parser, was not run, because it is not on this machine. ubis-ledger's own parser stands in for item 2.1. The rules are those of `ubis check`. Each corner has two columns. The fine one finds the windows of iv-points on the corner's fine sweep, as `ubis models` does, and the rows one on the resampled rows, as anyone without the sweeps checks the file. The merged file carries the fine way's summary after [Notes], and `build/models/gpiov2_iq.md` gives every reason.
 
-| Item | Rule | tt (typ) | ss (min) | ff (max) |
-|---|---|---|---|---|
-| 2.1 | parse | PASS | PASS | PASS |
-| format | format | PASS | PASS | PASS |
-| 5.1.1 | order | PASS | PASS | PASS |
-| 5.1.2 | ccomp | PASS | PASS | PASS |
-| 5.1.3 | temperature | PASS | PASS | PASS |
-| 5.1.4 | voltage | PASS | PASS | PASS |
-| 4.3.4 sweep | sweep | PASS | PASS | PASS |
-| 4.3.4 monotonic | monotonic | EXCEPTION | EXCEPTION | PASS |
-| 5.3.14 | iv-points | PASS | PASS | PASS |
-| 5.4.2 | vt-points | PASS | PASS | PASS |
-| Level | | 1 | 1 | 1 |
+| Item | Rule | tt (typ) fine | tt (typ) rows | ss (min) fine | ss (min) rows | ff (max) fine | ff (max) rows |
+|---|---|---|---|---|---|---|---|
+| 2.1 | parse | PASS | PASS | PASS | PASS | PASS | PASS |
+| format | format | PASS | PASS | PASS | PASS | PASS | PASS |
+| 5.1.1 | order | PASS | PASS | PASS | PASS | PASS | PASS |
+| 5.1.2 | ccomp | PASS | PASS | PASS | PASS | PASS | PASS |
+| 5.1.3 | temperature | PASS | PASS | PASS | PASS | PASS | PASS |
+| 5.1.4 | voltage | PASS | PASS | PASS | PASS | PASS | PASS |
+| 4.3.4 sweep | sweep | PASS | PASS | PASS | PASS | PASS | PASS |
+| 4.3.4 monotonic | monotonic | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION | PASS | PASS |
+| 5.3.14 | iv-points | PASS | FAIL | PASS | FAIL | PASS | FAIL |
+| 5.4.2 | vt-points | PASS | PASS | PASS | PASS | PASS | PASS |
+|  | level | 1 | 1 | 1 | 1 | 1 | 1 |
+
+The iv-points reasons, the fine way then the row way:
+
+| Corner | Fine way | Row way |
+|---|---|---|
+| tt | 7 windows from the fine sweep, least 10 rows in [Pulldown] -0.631 to -0.523 V | 3 of 7 windows from the resampled table rows hold fewer than 10 rows, least 2 rows in [Pulldown] -0.919 to -0.793 V |
+| ss | 6 windows from the fine sweep, least 10 rows in [Pulldown] -0.826 to -0.621 V | 3 of 6 windows from the resampled table rows hold fewer than 10 rows, least 8 rows in [Pulldown] -1.142 to -0.959 V |
+| ff | 6 windows from the fine sweep, least 10 rows in [Pulldown] -0.493 to -0.374 V | 4 of 8 windows from the resampled table rows hold fewer than 10 rows, least 5 rows in [Pulldown] -0.733 to -0.621 V |
 
 The exceptions are documented in the file: at typ, the pull-up side falls 0.1 mA below its peak, at pad -1.3 V, documented as up to 0.101 mA; at min, the pull-up side falls 1.02 mA below its peak, at pad -1 V, documented as up to 1.02 mA; the pull-down side falls 0.101 mA below its peak, at pad 5.1 V, documented as up to 0.101 mA.
 
@@ -105,20 +113,20 @@ Run seconds are each ngspice process's wall time, one thread each.
 
 | Corner | Pass | Points | Runs | Run seconds |
 |---|---|---|---|---|
-| tt | coarse | 582 | 3 | 152 |
-| tt | fine | 157 | 3 | 76 |
-| tt | dc_check | 30 | 3 | 46 |
-| tt | waveforms | 5430 | 6 | 261 |
-| tt | ccomp | 216 | 2 | 25 |
-| ss | coarse | 573 | 3 | 182 |
-| ss | fine | 201 | 3 | 77 |
-| ss | dc_check | 30 | 3 | 42 |
-| ss | waveforms | 4329 | 5 | 228 |
-| ss | ccomp | 1 | 1 | 8 |
-| ff | coarse | 648 | 3 | 236 |
-| ff | fine | 140 | 3 | 79 |
-| ff | dc_check | 30 | 3 | 108 |
-| ff | waveforms | 4835 | 5 | 273 |
-| ff | ccomp | 1 | 1 | 10 |
+| tt | coarse | 582 | 3 | 294 |
+| tt | fine | 157 | 3 | 105 |
+| tt | dc_check | 30 | 3 | 74 |
+| tt | waveforms | 5430 | 6 | 303 |
+| tt | ccomp | 216 | 2 | 35 |
+| ss | coarse | 573 | 3 | 235 |
+| ss | fine | 201 | 3 | 133 |
+| ss | dc_check | 30 | 3 | 66 |
+| ss | waveforms | 4329 | 5 | 272 |
+| ss | ccomp | 1 | 1 | 13 |
+| ff | coarse | 648 | 3 | 348 |
+| ff | fine | 140 | 3 | 87 |
+| ff | dc_check | 30 | 3 | 175 |
+| ff | waveforms | 4835 | 5 | 310 |
+| ff | ccomp | 1 | 1 | 12 |
 
 Histograms of the three playback errors per corner are drawn under `build/report/`.
