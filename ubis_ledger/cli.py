@@ -305,7 +305,8 @@ def parser():
     check.add_argument("--report", help="the Markdown report, a path (default build/check/STEM_iq.md)")
     check.add_argument("--fine", action="append", default=[], metavar="COLUMN=DIR",
                        help="the fine sweeps of a column, DIR/MODEL_dc.npz as ubis models writes them, "
-                            "for example typ=build/models/tt")
+                            "for example typ=build/models/tt; without it iv-points finds its windows on the "
+                            "resampled table rows")
     check.set_defaults(func=command_check)
 
     edit = verbs.add_parser("edit", help="edit an IBIS file into a new file")

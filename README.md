@@ -84,6 +84,9 @@ sweep, and writes the `|IQ` summary after [Notes] and a report beside the file.
 IBISCHK is not on this machine, so our own parser stands in for it, and every
 summary says so. Where a table combined with its clamp falls as the pad voltage
 rises, a comment before the table documents it with the fall measured.
+Without the sweeps, as anyone else checks the file, iv-points finds its windows
+on the table's rows resampled by PCHIP, and the merged file fails it in every
+column (`signoff/pending`, row `check:row_way_windows`).
 `ubis_ledger/check/README.md` gives the rules and the level rule.
 
 C_comp is the one value that does not follow corner order. Its min and max
