@@ -75,10 +75,11 @@ def knee_windows(x, y, share=KNEE_SHARE, span=1):
     maxima, _ = find_peaks(np.concatenate(([-np.inf], kappa, [-np.inf])), height=share * peak)
     windows = []
     for i in maxima - 1:
-        start = _base(kappa, i, -1)
-        stop = _base(kappa, i, 1)
-        if start is None or stop is None:
+        left = _base(kappa, i, -1)
+        right = _base(kappa, i, 1)
+        if left is None or right is None:
             continue
+        (start, open_start), (stop, open_stop) = left, right
 
         # kappa[k] sits on point k + span, between slopes k and k + span
         before = slope[start]
@@ -91,23 +92,17 @@ def knee_windows(x, y, share=KNEE_SHARE, span=1):
         segment = slice(start, stop + span + 1)
         progress = (slope[segment] - before) / (after - before)
         positions = middle[segment]
-        low = x[0] if _open(kappa, i, -1) else _crossing(positions, progress, WINDOW_LOW)
-        high = x[-1] if _open(kappa, i, 1) else _crossing(positions, progress, WINDOW_HIGH, last=True)
+        low = x[0] if open_start else _crossing(positions, progress, WINDOW_LOW)
+        high = x[-1] if open_stop else _crossing(positions, progress, WINDOW_HIGH, last=True)
         if low is None or high is None or high <= low:
             continue
         windows.append(Window(low, high, x[i + span]))
     return windows
 
 
-def _open(kappa, i, direction):
-    """True when the curvature beside a maximum stays above half of it up to the end of the curve."""
-    side = kappa[:i][::-1] if direction < 0 else kappa[i + 1:]
-    return not np.any(side <= PROMINENCE * kappa[i])
-
-
 def _base(kappa, i, direction):
-    """The curvature minimum beside a maximum, past the point where it falls to half, or the end of the
-    curve when it never falls to half.
+    """The curvature minimum beside a maximum, past the point where it falls to half, and False; or the end
+    of the curve and True when it never falls to half.
 
     None when the curvature rises above the maximum before it falls to half.
     """
@@ -115,13 +110,13 @@ def _base(kappa, i, direction):
     k = i
     while kappa[k] > half:
         if not 0 <= k + direction < len(kappa):
-            return k
+            return k, True
         k += direction
         if kappa[k] > kappa[i]:
             return None
     while 0 <= k + direction < len(kappa) and kappa[k + direction] < kappa[k]:
         k += direction
-    return k
+    return k, False
 
 
 def _crossing(positions, progress, level, last=False):

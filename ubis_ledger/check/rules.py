@@ -570,6 +570,10 @@ def inflection_windows(table, column, fine=None):
     return row_windows(*points)
 
 
+def rows_inside(window, x):
+    return 0 if window is None else int(np.count_nonzero(window.contains(x)))
+
+
 @dataclass(frozen=True)
 class WindowPair:
     column: str
@@ -619,10 +623,6 @@ def compare_ways(model, fine):
     return pairs
 
 
-def rows_inside(window, x):
-    return 0 if window is None else int(np.count_nonzero(window.contains(x)))
-
-
 def rule_iv_points(model, fine=None):
     """Item 5.3.14: at least the limit's rows inside every inflection window of every I-V table column.
 
@@ -652,8 +652,7 @@ def rule_iv_points(model, fine=None):
                 missing.append(f"[{name}] {error}")
                 continue
             for window in windows:
-                rows = int(np.count_nonzero(window.contains(points[0])))
-                counts.append((rows, f"[{name}] {window.low:.3f} to {window.high:.3f} V"))
+                counts.append((rows_inside(window, points[0]), f"[{name}] {window.low:.3f} to {window.high:.3f} V"))
         where = "the fine sweep" if sweeps is not None else "the resampled table rows"
         short = [entry for entry in counts if entry[0] < needed]
         least = min(counts) if counts else None
