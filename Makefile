@@ -25,8 +25,11 @@ test: setup
 	$(PYTHON) -m pytest -q
 
 # The sample comes first, because tests/test_sample.py checks what it wrote.
+# The playback at tt leaves its transistor runs in build/cache, where the
+# planted faults of signoff read them.
 check: models
 	$(PYTHON) -m pytest -q
+	$(PYTHON) -m ubis_ledger.cli playback --model dm110_fast --corner tt
 	signoff run signoff/ubis.toml
 
 bench: setup $(NETLIST)

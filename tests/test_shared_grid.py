@@ -3,17 +3,18 @@ import pytest
 
 from ubis_ledger.extract import waveforms
 from ubis_ledger.extract.assemble import (TABLE_HEADING, TABLE_ORDER, WAVEFORM_HEADING, build_file, build_model,
-                                          merged_notes, shared_tables)
+                                          merged_notes, printed_falls, shared_tables)
 from ubis_ledger.extract.ccomp import CComp
 from ubis_ledger.extract.corners import Corner
 from ubis_ledger.extract.dc import AXES, LATTICE, DCResult, ExtractionError, Validation
 from ubis_ledger.check.knees import Window
+from ubis_ledger.check.rules import rule_monotonic
 from ubis_ledger.extract.models import corner_file, write_merged
 from ubis_ledger.extract.modes import drive_mode
 from ubis_ledger.extract.reduce import ReductionError, local_figure, resample
 from ubis_ledger.extract.waveforms import (Edge, Fixture, extract_waveforms, shared_rows, transition_window,
                                            written_times)
-from ubis_ledger.ibis import parse_file, write_text
+from ubis_ledger.ibis import Number, parse_file, write_text
 from ubis_ledger.spice.setup import Setup
 
 CORNERS = [
@@ -149,7 +150,7 @@ def fake_currents(corner):
             "high": {s: (s * LATTICE - 0.93 * corner.vddio) / 10 for s in steps}}
 
 
-def fake_run_all(taus, made):
+def fake_run_all(taus, made, folders):
     def run_all(runs, quiet=False):
         for run in runs:
             currents = fake_currents(run.corner)
@@ -161,13 +162,14 @@ def fake_run_all(taus, made):
             run.plots = {"out.raw": [{"time": t, "v(pad)": start + (end - start) * settling}]}
             run.seconds = 1.0
             made.append((run.corner.name, run.edge, run.fixture.name, run.window))
+            folders.append(run.folder)
         return runs
     return run_all
 
 
-def extract(monkeypatch, tmp_path, taus):
+def extract(monkeypatch, tmp_path, taus, folders=None):
     made = []
-    monkeypatch.setattr(waveforms, "run_all", fake_run_all(taus, made))
+    monkeypatch.setattr(waveforms, "run_all", fake_run_all(taus, made, [] if folders is None else folders))
     setups = {c.name: Setup("* header", tmp_path / "netlist.sp", tmp_path / "runs") for c in CORNERS}
     currents = {c.name: fake_currents(c) for c in CORNERS}
     return extract_waveforms(drive_mode("dm110_fast"), CORNERS, setups, currents, quiet=True), made
@@ -190,8 +192,15 @@ def test_window_doubles_at_every_corner_when_one_corner_has_not_settled(monkeypa
     assert {c: cost.runs for c, cost in costs.items()} == {"tt": 6, "ss": 6, "ff": 6}
 
 
+def test_rerun_at_a_longer_window_has_a_folder_of_its_own(monkeypatch, tmp_path):
+    folders = []
+    extract(monkeypatch, tmp_path, TAU, folders)
+    assert len(folders) == 18 and len(set(folders)) == 18
+    assert tmp_path / "runs" / "dm110_fast" / "ss" / "tran_rising_vddio_50ns" in folders
+
+
 def test_corner_that_never_settles_fails(monkeypatch, tmp_path):
-    with pytest.raises(ExtractionError, match="ss/tran_rising_gnd: not within 1%"):
+    with pytest.raises(ExtractionError, match="ss/tran_rising_gnd_800ns: not within 1%"):
         extract(monkeypatch, tmp_path, dict(TAU, ss=200e-9))
 
 
@@ -236,18 +245,27 @@ def corner_model(corner, tables):
     return build_model(drive_mode("dm110_fast"), corner, tables[corner.name], edges, ccomp), ccomp
 
 
-def test_three_single_corner_files_merge_into_one(tmp_path):
+def merged_sample(tmp_path, factor=1.0):
+    """The merged file of three corners. A factor other than 1 scales every I-V current as it is written, as
+    a faulty writer would, while the falls documented are those of the tables extraction gave."""
     results = {corner.name: corner_result(corner) for corner in CORNERS}
     tables = shared_tables(results, CORNERS)
     mode = drive_mode("dm110_fast")
-    ccomps = {}
+    ccomps, falls = {}, {mode.name: {}}
     for corner in CORNERS:
         model, ccomps[corner.name] = corner_model(corner, tables)
+        falls[mode.name][corner.column] = printed_falls(mode, corner, tables[corner.name])
+        for table in model.tables.values():
+            for row in table.rows:
+                row.typ = Number.of(row.typ.value * factor)
         path = corner_file(corner.name, tmp_path)
         path.parent.mkdir(parents=True)
         path.write_text(write_text(build_file(path.name, [mode], corner, [model], ccomps[corner.name])))
+    return parse_file(write_merged(tmp_path, CORNERS, [mode], ccomps, falls)), tables
 
-    merged = parse_file(write_merged(tmp_path, CORNERS, [mode], ccomps))
+
+def test_three_single_corner_files_merge_into_one(tmp_path):
+    merged, tables = merged_sample(tmp_path)
     model = merged.model("dm110_fast")
     assert merged.header["File Name"] == "gpiov2.ibs"
     assert "typ column holds tt" in " ".join(merged.header["Notes"])
@@ -262,3 +280,13 @@ def test_three_single_corner_files_merge_into_one(tmp_path):
 
     # C_comp follows value order: ff (-40 C) is the smallest here and ss (100 C) the largest
     assert model.c_comp.values() == pytest.approx((0.625e-12, 0.56e-12, 0.7e-12))
+
+
+def test_writer_error_is_not_documented_as_a_fall(tmp_path):
+    good = merged_sample(tmp_path / "good")[0].model("dm110_fast")
+    scaled = merged_sample(tmp_path / "scaled", factor=1000.0)[0].model("dm110_fast")
+    assert good.notes == scaled.notes
+    assert {result.status for result in rule_monotonic(good)} == {"EXCEPTION"}
+    failed = rule_monotonic(scaled)
+    assert {result.status for result in failed} == {"FAIL"}
+    assert all("more than the" in result.reason for result in failed)

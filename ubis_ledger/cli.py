@@ -40,10 +40,14 @@ def command_prep(args):
 
 def command_models(args):
     from .extract.models import extract_all
-    written, merged, wall = extract_all(samples(args.sample), Path(args.build))
+    from .spice.runner import use_kept_runs
+    if args.rewrite:
+        use_kept_runs()
+    written, merged, wall = extract_all(samples(args.sample), Path(args.build), rewrite=args.rewrite)
     for name, (path, costs) in written.items():
         minutes = sum(c["run_seconds"] for c in costs) / 60
-        print(f"{name}: {path} ({minutes:.1f} minutes of ngspice runs)")
+        made = "kept ngspice runs that took" if args.rewrite else "ngspice runs"
+        print(f"{name}: {path} ({made} {minutes:.1f} minutes)")
     print(f"tt, ss and ff merged: {merged}")
     print(f"models written in {wall / 60:.1f} minutes")
     return 0
@@ -267,6 +271,9 @@ def parser():
     models = verbs.add_parser("models", help="extract and write the models")
     models.add_argument("--sample", default="ci", help="ci, all, or model names joined by commas (default ci)")
     models.add_argument("--build", default="build", help="the build folder, a path (default build)")
+    models.add_argument("--rewrite", action="store_true",
+                        help="write the files again from the runs kept in the build folder, running no ngspice; "
+                             "a run that is missing or whose deck has changed is an error")
     models.set_defaults(func=command_models)
 
     playback = verbs.add_parser("playback", help="play the written models back against the transistors")
@@ -275,7 +282,12 @@ def parser():
     playback.add_argument("--corner", default=None, help="tt, ss or ff (default SIGNOFF_CORNER, else tt)")
     playback.add_argument("--build", default="build", help="the build folder, a path (default build)")
     playback.add_argument("--signoff", action="store_true",
-                          help="take the header and netlist from signoff's environment")
+                          help="take the header and netlist from signoff's environment, and judge nothing")
+    playback.add_argument("--fresh", action="store_true",
+                          help="make every transistor run afresh, in place of reading build/cache")
+    playback.add_argument("--config", default="signoff/ubis.toml",
+                          help="the sign-off configuration whose [[spec]] rows bound the figures, a path "
+                               "(default %(default)s)")
     playback.set_defaults(func=command_playback)
 
     bench = verbs.add_parser("bench", help="time the sample's steps against the budget")

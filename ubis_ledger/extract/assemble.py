@@ -107,13 +107,22 @@ def model_notes(modes, corner, ccomp):
     ])
 
 
-def document_dips(ibis_file):
+def printed_falls(mode, corner, tables):
+    """{side: (fall, pad) or None} of one corner's tables as the file prints them, measured before they go
+    into a [Model], so that what the comments document comes from extraction and not from the writer."""
+    model = Model(mode.name, mode.model_type, voltage_range=single(corner.vddio),
+                  tables={name: IVTable(table_rows(x, y, TABLE_HEADING)) for name, (x, y) in tables.items()})
+    return measured_falls(model, "typ")
+
+
+def document_dips(ibis_file, falls):
     """A comment before [Pullup] or [Pulldown] for each column whose combined I-V curve falls as the pad
-    rises, giving the largest fall measured on the table; returns how many were written."""
+    rises, giving the largest fall that extraction measured; falls is {model: {column: {side: found}}}.
+    Returns how many were written."""
     written = 0
     for model in ibis_file.models:
-        for column in ("typ", "min", "max"):
-            for side, found in measured_falls(model, column).items():
+        for column, sides in falls.get(model.name, {}).items():
+            for side, found in sides.items():
                 if found is None:
                     continue
                 fall, where = found

@@ -10,7 +10,7 @@ from ..check.fine import save_fine_data
 from ..ibis import parse_file, write_text
 from ..ibis.edits import merge, set_header
 from ..spice.setup import Setup, kit_header
-from .assemble import build_file, build_model, document_dips, merged_notes, shared_tables
+from .assemble import build_file, build_model, document_dips, merged_notes, printed_falls, shared_tables
 from .ccomp import check_ccomp_by_ramp, extract_ccomp
 from .corners import corners as kit_corners
 from .dc import Pass, extract_dc
@@ -58,12 +58,13 @@ def side_by_side(jobs):
     return {label: results[label] for label in jobs}
 
 
-def extract_all(mode_names, build=BUILD, quiet=False):
+def extract_all(mode_names, build=BUILD, quiet=False, rewrite=False):
     """The three corners on one grid per table and waveform, written as three single-corner files and
     merged into one.
 
     The DC passes and C_comp of the corners run side by side, then the waveforms of all corners share the
-    pool, then the checks made at one corner. The process-wide run limit keeps the cores shared.
+    pool, then the checks made at one corner. The process-wide run limit keeps the cores shared. A rewrite
+    reads every run kept in the build folder instead and leaves costs.json as the runs left it.
     """
     netlist = netlist_path(build)
     if not netlist.exists():
@@ -91,6 +92,7 @@ def extract_all(mode_names, build=BUILD, quiet=False):
     check = next(corner for corner in chosen if corner.name == CHECK_CORNER)
     models = {corner.name: [] for corner in chosen}
     costs = {corner.name: [] for corner in chosen}
+    falls = {mode.name: {} for mode in modes}
     for mode in modes:
         results = {corner.name: first[corner.name][mode.name][0] for corner in chosen}
         tables = shared_tables(results, chosen)
@@ -114,6 +116,7 @@ def extract_all(mode_names, build=BUILD, quiet=False):
             if checked:
                 wave_cost = merge_costs(wave_cost, halving_cost)
                 ccomp_cost = merge_costs(ccomp_cost, ramp_cost)
+            falls[mode.name][corner.column] = printed_falls(mode, corner, tables[corner.name])
             models[corner.name].append(build_model(mode, corner, tables[corner.name], edges[corner.name], ccomp))
             costs[corner.name] += [dict(asdict(p), model=mode.name, corner=corner.name)
                                    for p in dc.passes + [wave_cost, ccomp_cost]]
@@ -130,11 +133,12 @@ def extract_all(mode_names, build=BUILD, quiet=False):
     for corner in chosen:
         out = corner_file(corner.name, build)
         out.write_text(write_text(build_file(out.name, modes, corner, models[corner.name], ccomps[corner.name])))
-        (out.parent / "costs.json").write_text(json.dumps(costs[corner.name], indent=1) + "\n")
+        if not rewrite:
+            (out.parent / "costs.json").write_text(json.dumps(costs[corner.name], indent=1) + "\n")
         written[corner.name] = (out, costs[corner.name])
         if not quiet:
             print(f"wrote {out}", file=sys.stderr, flush=True)
-    merged = write_merged(build, chosen, modes, ccomps)
+    merged = write_merged(build, chosen, modes, ccomps, falls)
     if not quiet:
         print(f"wrote {merged}", file=sys.stderr, flush=True)
     check_merged(build, chosen, quiet)
@@ -164,12 +168,13 @@ def check_merged(build, chosen, quiet=False):
     return check
 
 
-def write_merged(build, chosen, modes, ccomps):
-    """The single-corner files read back and joined by the merge edit, tt under typ, ss min and ff max."""
+def write_merged(build, chosen, modes, ccomps, falls):
+    """The single-corner files read back and joined by the merge edit, tt under typ, ss min and ff max.
+    The falls that extraction measured are documented before the tables they concern."""
     by_column = {corner.column: corner for corner in chosen}
     parsed = {column: parse_file(corner_file(corner.name, build)) for column, corner in by_column.items()}
     ibis = merge(parsed["typ"], parsed["min"], parsed["max"])
-    dips = document_dips(ibis)
+    dips = document_dips(ibis, falls)
     notes = merged_notes(modes, by_column, {column: ccomps[corner.name] for column, corner in by_column.items()},
                          dips > 0)
     ibis = set_header(ibis, {"File Name": MERGED_NAME, "Notes": notes})

@@ -154,7 +154,9 @@ def extract_waveforms(mode, corners, setups, currents, quiet=False):
     found = {}
     runs_made = []
     for attempt in range(WINDOW_DOUBLINGS + 1):
-        runs = [edge_run(mode, corner, setups[corner.name], edge, fixture_named(mode, corner, name), window)
+        # A rerun gets a folder of its own, so that the first run stays kept for ubis models --rewrite.
+        runs = [edge_run(mode, corner, setups[corner.name], edge, fixture_named(mode, corner, name), window,
+                         f"_{window * 1e9:.0f}ns" if attempt else "")
                 for (edge, name), window in pending.items() for corner in corners]
         run_all(runs, quiet)
         runs_made += runs

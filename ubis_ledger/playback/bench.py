@@ -16,6 +16,7 @@ from ..ibis import parse_file
 from ..spice.deck import pwl_pairs, render_deck, source_pwl
 from ..spice.runner import Run, run_all
 from ..spice.setup import Setup, kit_header, signoff_header
+from .bounds import BoundsError, miss_lines, read_bounds
 from .driver import driver_subckt
 from .loads import Load, fixture_load, playback_loads
 from .offgrid import offgrid_points
@@ -108,9 +109,10 @@ def read_vmeas(model, column):
 
 
 class Bench:
-    def __init__(self, mode, corner, model, column, setup, folder):
+    def __init__(self, mode, corner, model, column, setup, folder, cache=None, fresh=False):
         self.mode, self.corner, self.model, self.column = mode, corner, model, column
         self.setup, self.folder = setup, folder
+        self.cache, self.fresh = cache, fresh
         self.vddio = read_supply(model, column)
         if abs(self.vddio - corner.vddio) > 1e-9:
             raise PlaybackError(f"[Model] {model.name} was written for VDDIO {self.vddio} V, "
@@ -121,6 +123,12 @@ class Bench:
 
     def label(self, name):
         return f"{self.mode.name}/{self.corner.name}/{name}"
+
+    def transistor(self, run):
+        """A transistor run, which may be read from the cache or stored there."""
+        run.cache = self.cache
+        run.reuse = not self.fresh
+        return run
 
     def behaviour_tran(self, name, edge, load, window):
         ku, kd = switching_sources(self.switching[edge])
@@ -140,7 +148,7 @@ class Bench:
             "pad": pad, "load": load.text, "probes": probes, "tstep": f"{TIME_STEP:.3g}",
             "tstop": f"{window:.4g}", "tmax": f"{MAX_STEP:.3g}",
             "trtol": f"{TRUNCATION:g}"})
-        run = Run(self.label(name), self.folder / name, deck)
+        run = self.transistor(Run(self.label(name), self.folder / name, deck))
         run.probe = load.probe
         return run
 
@@ -160,8 +168,8 @@ class Bench:
     def transistor_dc(self, state, points):
         """A fresh quasi-static ramp pair through the off-grid points."""
         name = f"spice_ramp_{state}"
-        return ramp_run(self.label(name), self.folder / name, self.setup,
-                        state_pad(self.mode, self.corner, state), points)
+        return self.transistor(ramp_run(self.label(name), self.folder / name, self.setup,
+                                        state_pad(self.mode, self.corner, state), points))
 
     def transistor_check(self, state, points):
         """True DC at ten of the off-grid points, to hold the ramp pair to."""
@@ -171,7 +179,7 @@ class Bench:
             "label": self.label(name), "header": self.setup.header, "netlist": self.setup.netlist,
             "pad": state_pad(self.mode, self.corner, state), "points": pwl_pairs(range(len(chosen)), chosen),
             "last": len(chosen) - 1, "probes": ""})
-        run = Run(self.label(name), self.folder / name, deck)
+        run = self.transistor(Run(self.label(name), self.folder / name, deck))
         run.chosen = chosen
         return run
 
@@ -322,8 +330,14 @@ class Bench:
             # relative to the local current only where a driver carries it
             driving = state != "tri" and 0 <= pad <= self.vddio and spice != 0
             local = error / abs(spice) * 100 if driving else float("nan")
-            rows.append(CurrentRow(table, state, pad, spice, ibis, error / largest * 100, local))
+            rows.append(CurrentRow(table, state, pad, spice, ibis, current_percent(spice, ibis, largest), local))
         return rows
+
+
+def current_percent(spice, ibis, largest):
+    """The playback current figure: the model's error as a share of the governing table's largest
+    current, in percent."""
+    return abs(ibis - spice) / largest * 100
 
 
 def vmeas_margins(voltage, vmeas, rising):
@@ -359,23 +373,26 @@ def listed_misses(model, corner, path=PENDING):
     return misses
 
 
-def split_misses(rows, misses):
-    """Rows the gate judges, and rows listed as misses; a listed case that now passes is an error."""
-    judged, listed = [], []
+def split_misses(rows, misses, bound):
+    """Rows the gate judges, rows listed as misses, and listed rows that now pass, which are an error once
+    the figures are printed."""
+    judged, listed, passing = [], [], []
     found = set()
     for row in rows:
         case = f"{row['load']}_{row['edge']}"
         if case in misses:
             found.add(case)
-            if row["ratio"] <= 1.0:
-                raise PlaybackError(f"the listed miss {case} now passes (ratio {row['ratio']:.3f}); "
-                                    "remove its row from signoff/pending")
-            listed.append(row)
+            (passing if row["ratio"] <= bound else listed).append(row)
         else:
             judged.append(row)
     if found != misses:
         raise PlaybackError(f"signoff/pending lists {', '.join(sorted(misses - found))}, which the bench never ran")
-    return judged, listed
+    return judged, listed, passing
+
+
+def passing_text(model, corner, row):
+    return (f"the listed miss {model} {corner} {row['load']}_{row['edge']} now passes (ratio {row['ratio']:.3f}); "
+            f"remove its row from signoff/pending")
 
 
 def resolve_corner(name):
@@ -394,6 +411,11 @@ def playback_main(args):
     corner = resolve_corner(corner_name)
     build = Path(args.build)
     names = [args.model] if args.model else samples(args.sample)
+    try:
+        bounds = read_bounds(args.config)
+    except BoundsError as error:
+        raise PlaybackError(str(error)) from None
+    cache = None
     if signoff:
         header, netlist = signoff_header()
         folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve() / "runs"
@@ -401,6 +423,7 @@ def playback_main(args):
         header = kit_header(corner)
         netlist = (build / "netlist" / "sky130_fd_io__top_gpiov2.sp").resolve()
         folder = (build / "playback" / corner.name / "runs").resolve()
+        cache = (build / "cache").resolve()
         if not netlist.exists():
             raise FileNotFoundError(f"{netlist} is missing; run 'ubis prep' first")
     setup = Setup(header, netlist, folder)
@@ -414,15 +437,17 @@ def playback_main(args):
     runs = []
     for name in names:
         mode = drive_mode(name)
-        bench = Bench(mode, corner, ibis.model(name), corner.column, setup, folder / name)
+        bench = Bench(mode, corner, ibis.model(name), corner.column, setup, folder / name, cache, args.fresh)
         runs += bench.plan()
         benches.append(bench)
     run_all(runs)
 
-    report = {}
+    report, passing = {}, []
     for bench in benches:
-        times, listed = split_misses([asdict(r) for r in bench.time_rows()],
-                                     listed_misses(bench.mode.name, corner.name))
+        times, listed, now_passing = split_misses([asdict(r) for r in bench.time_rows()],
+                                                  listed_misses(bench.mode.name, corner.name),
+                                                  bounds["time_ratio"].high)
+        passing += [passing_text(bench.mode.name, corner.name, row) for row in now_passing]
         report[bench.mode.name] = {
             "time": times,
             "listed_misses": listed,
@@ -436,10 +461,23 @@ def playback_main(args):
     out.mkdir(parents=True, exist_ok=True)
     (out / "playback.json").write_text(json.dumps(report, indent=1) + "\n")
     print_report(report, corner, time.monotonic() - start)
+    if cache is not None:
+        cached = sum(run.source == "cached" for run in runs)
+        made = sum(run.source == "ran" and run.cache is not None for run in runs)
+        print(f"transistor runs: {cached} read from {cache}, {made} made afresh")
 
     from ..report.histograms import draw_corner
     draw_corner(report, corner.name, build / "report")
-    return 0
+
+    # Judged here only, since signoff judges its own bench.
+    misses = [] if signoff else miss_lines(report, corner.name, bounds)
+    for line in misses:
+        print(line)
+    if passing:
+        raise PlaybackError("; ".join(passing))
+    if not signoff and not misses:
+        print(f"playback of corner {corner.name} meets its bounds")
+    return 1 if misses else 0
 
 
 def print_report(report, corner, seconds):

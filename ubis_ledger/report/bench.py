@@ -108,7 +108,8 @@ def bench_main(args):
 
     playback_wall, playback_cpu = 0.0, 0.0
     for corner in ("tt", "ss", "ff"):
-        wall, cpu = timed([python, "-m", "ubis_ledger.cli", "playback", "--corner", corner, "--build", str(build)])
+        wall, cpu = timed([python, "-m", "ubis_ledger.cli", "playback", "--corner", corner, "--build", str(build),
+                           "--fresh"])
         playback_wall += wall
         playback_cpu += cpu
     rows.append(("Playback", playback_cpu, playback_wall))
@@ -129,5 +130,5 @@ def bench_main(args):
     for cost in costs:
         print(f"  {cost['model']} {cost['corner']} {cost['name']}: {cost['points']} points in {cost['runs']} runs, "
               f"{cost['run_seconds'] / 60:.1f} run minutes")
-    print("The signoff faults (10 CPU minutes in the budget) are not built yet and are not timed.")
+    print("The signoff faults (10 CPU minutes in the budget) run inside signoff run and are not timed here.")
     return 0

@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -8,6 +9,7 @@ from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .cache import KEY_FILE, CacheError, cached_run, deck_key, kept_run, store, write_kept
 from .raw import RawError, read_raw
 
 SPICEINIT = """set ngbehavior=hsa
@@ -24,6 +26,7 @@ class RunError(Exception):
 
 _slots = None
 _slots_lock = threading.Lock()
+_kept_only = False
 
 
 def workers():
@@ -42,6 +45,12 @@ def slots():
         return _slots
 
 
+def use_kept_runs(flag=True):
+    """From now on every run must be found kept in its folder with an unchanged deck, and none is made."""
+    global _kept_only
+    _kept_only = flag
+
+
 @dataclass
 class Run:
     label: str
@@ -50,6 +59,9 @@ class Run:
     outputs: tuple = ("out.raw",)
     plots: dict = field(default_factory=dict)
     seconds: float = 0.0
+    cache: Path | None = None
+    reuse: bool = True
+    source: str = "ran"
 
 
 def ngspice_path():
@@ -57,9 +69,40 @@ def ngspice_path():
 
 
 def execute(run):
-    """One ngspice process, one thread, in the run's own folder."""
+    """One ngspice process, one thread, in the run's own folder.
+
+    A run kept in its folder (under use_kept_runs) or found in its cache is read instead. A finished run
+    leaves its key in the folder and, with a cache, a copy there.
+    """
     folder = Path(run.folder)
+    try:
+        key = deck_key(run.deck, SPICEINIT, ngspice_path(), folder)
+    except CacheError as error:
+        raise RunError(f"{run.label}: {error}") from None
+
+    if _kept_only:
+        found, reason = kept_run(folder, key, run.outputs)
+        if found is None:
+            raise RunError(f"{run.label}: no kept run to read, since {reason}; run ubis models without --rewrite")
+        run.plots, run.seconds = found
+        run.source = "kept"
+        return run
+
+    if run.cache is not None and run.reuse:
+        plots, reason = cached_run(run.cache, key, run.outputs)
+        if plots is not None:
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / "deck.sp").write_text(run.deck)
+            for name in run.outputs:
+                shutil.copyfile(Path(run.cache) / key / name, folder / name)
+            run.plots = plots
+            run.source = "cached"
+            return run
+        if reason:
+            print(f"  {run.label}: {reason}; running it afresh", file=sys.stderr, flush=True)
+
     folder.mkdir(parents=True, exist_ok=True)
+    (folder / KEY_FILE).unlink(missing_ok=True)
     for name in run.outputs:
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -82,6 +125,9 @@ def execute(run):
             run.plots[name] = read_raw(folder / name)
         except RawError as error:
             raise RunError(f"{run.label}: ngspice gave no data ({error})")
+    write_kept(folder, key, run.seconds)
+    if run.cache is not None:
+        store(run.cache, key, folder, run.outputs)
     return run
 
 
@@ -108,7 +154,12 @@ def run_all(runs, quiet=False):
             if error:
                 failures.append(error)
             if not quiet:
-                state = "FAILED" if error else f"{run.seconds:6.1f} s"
+                if error:
+                    state = "FAILED"
+                elif run.source == "ran":
+                    state = f"{run.seconds:6.1f} s"
+                else:
+                    state = f"{run.source:>8}"
                 print(f"  [{done}/{len(runs)}] {run.label:<48} {state}   "
                       f"({time.monotonic() - start:.0f} s so far)", file=sys.stderr, flush=True)
     if failures:
