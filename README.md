@@ -83,7 +83,9 @@ rules of `ubis check`, finding the inflection windows on each corner's fine
 sweep, and writes the `|IQ` summary after [Notes] and a report beside the file.
 IBISCHK is not on this machine, so our own parser stands in for it, and every
 summary says so. Where a table combined with its clamp falls as the pad voltage
-rises, a comment before the table documents it with the fall measured.
+rises, a comment before the table documents it with the fall measured. We
+measure it on the tables as extraction hands them to the writer, so a table
+that the writer spoils shows as a fall that is not documented.
 Without the sweeps, as anyone else checks the file, iv-points finds its windows
 on the table's rows resampled by PCHIP, and the merged file fails it in every
 column (`signoff/pending`, row `check:row_way_windows`).
@@ -110,12 +112,33 @@ also prints the least Ku and Kd of every edge. The latest figures, C_comp
 against the kit's Liberty, and the cost of each pass are in
 `doc/sample_report.md`.
 
+`ubis playback` takes its bounds from the `[[spec]]` rows of
+`signoff/ubis.toml` and the locked limits it includes. For each model and
+figure past its bound it prints one line that starts with `playback miss:` and
+names the worst case and how many cases miss, and it then exits with 1. Under
+signoff (`--signoff`) it judges nothing, since signoff judges the figures it
+prints.
+
+`ubis playback` keeps its transistor runs in `build/cache/`, one folder per run
+named by a SHA-256 hash of the rendered deck, of the contents of the files the
+deck includes (the prepared netlist and the kit's combined library, but not
+the model files that the library reads in turn), of the ngspice settings and
+of the banner of `ngspice -v`. No path enters the hash, so a copy of the
+project finds the runs. A changed netlist or deck misses the cache, and an
+entry that cannot be read is run again and replaced. `--fresh` runs every deck
+again. The signoff bench never reads the cache.
+
+Each run folder of `ubis models` keeps the same hash in `deck.key`.
+`ubis models --rewrite` writes the files again from those runs without
+ngspice, and stops at the first run that is missing or whose deck or netlist
+has changed.
+
 ## Commands
 
 | Command | Needs ngspice and the kit | What it does |
 |---|---|---|
 | `make models` | yes | Installs the Python packages, prepares the netlist and writes the CI sample |
-| `make check` | yes | The test command: writes the sample afresh, runs the tests, then `signoff run signoff/ubis.toml` |
+| `make check` | yes | The test command: writes the sample afresh, runs the tests, plays it back at tt to fill `build/cache/`, then runs `signoff run signoff/ubis.toml` |
 | `make bench` | yes | Times the file layer on the large cases, then each step of the sample beside the architecture's budget |
 | `make models-all` | yes | Every built drive mode (only dm110_fast so far) |
 
@@ -130,8 +153,8 @@ Every verb of `ubis` prints its options with `--help`.
 | `edit scale` | no | `ubis edit scale vendor.ibs --model out --table Pulldown --column typ --factor 1e-3 -o fixed.ibs` | Multiplies one column, or writes it with another scale letter |
 | `edit header` | no | `ubis edit header gpiov2.ibs --set "File Rev=1.1" -o gpiov2_1v1.ibs` | Sets header keywords |
 | `prep` | the kit | `ubis prep` | Writes the prepared netlist |
-| `models` | yes | `ubis models --sample ci` | Extracts the models and writes them, checked, under `build/models/` |
-| `playback` | yes | `ubis playback --model dm110_fast --corner tt` | Plays the written models back against the transistors |
+| `models` | yes | `ubis models --sample ci` | Extracts the models and writes them, checked, under `build/models/`; `--rewrite` writes them again from the kept runs |
+| `playback` | yes | `ubis playback --model dm110_fast --corner tt` | Plays the written models back against the transistors, and exits with 1 when a figure misses its bound |
 | `report` | no, it reads the build | `ubis report` | Writes `doc/sample_report.md` from the build |
 | `bench` | yes, but not with `--files-only` | `ubis bench --files-only` | What `make bench` runs |
 
@@ -147,6 +170,25 @@ the project imports, prints `signoff/pending` and calls `make check`.
 
 The CI sample is the dm110_fast model (DM=110, SLOW=0) at the tt, ss and ff
 corners, written as one three-corner file.
+
+## Planted faults
+
+`signoff run signoff/ubis.toml` plants four faults, each a patch under
+`tests/faults/`, in a copy of the project and its build. Each fault's command
+must pass on a clean copy and, on the patched one, exit non-zero and print the
+words in the last column. The three writer faults patch `build_model` in
+`extract/assemble.py`, where `ubis models` puts extraction's tables and edges
+into a [Model], and their build step rewrites the files from the kept runs.
+Their playback reads the transistor runs that `make check` left in
+`build/cache/`. long_pulldown changes the netlist, so its playback runs the
+transistors afresh.
+
+| Fault | What the patch does | Build step | Command | Must print |
+|---|---|---|---|---|
+| swapped_edges | Puts the rising edges under [Falling Waveform] and the reverse | `ubis models --rewrite` | `ubis playback --model dm110_fast --corner tt` | `playback miss: time_ratio` |
+| milliamps | Writes the I-V currents in mA as plain numbers, read as A | `ubis models --rewrite` | the same playback | `playback miss: current_pct` |
+| pulldown_sign | Negates [Pulldown] | `ubis models --rewrite` | `ubis check` on `build/models/gpiov2.ibs` with the fine sweeps | the monotonic rule's FAIL line |
+| long_pulldown | Doubles L of the nfet in `sky130_fd_io__com_pddrvr_unit_2_5` (0.6 um to 1.2 um) in `decks/substitutions.toml` | `ubis prep` | the same playback | `playback miss: current_pct` |
 
 ## Cost
 
@@ -251,14 +293,14 @@ test compares them with the locked `signoff/ubis.limits.toml`.
 | Path | Contents |
 |---|---|
 | `ubis_ledger/ibis/` | IBIS numbers, data model, lark grammar, parser, writer and edits |
-| `ubis_ledger/spice/` | Netlist preparation, deck rendering, the ngspice runner and raw reader, the substitution bound |
+| `ubis_ledger/spice/` | Netlist preparation, deck rendering, the ngspice runner, its run keys and cache, the raw reader, the substitution bound |
 | `ubis_ledger/extract/` | Corners, drive modes, DC sweeps, row reduction, waveforms, C_comp, model assembly |
-| `ubis_ledger/playback/` | Behavioural driver, switching coefficients, loads, timing and the playback bench |
+| `ubis_ledger/playback/` | Behavioural driver, switching coefficients, loads, timing, the bounds and the playback bench |
 | `ubis_ledger/check/` | The IQ checker, its rules, the knee finder, the fine data reader, level rule, `\|IQ` summary and `limits.toml` |
 | `ubis_ledger/report/` | The sample report, histograms and `make bench` |
 | `decks/` | SPICE deck templates and `substitutions.toml` |
 | `signoff/` | `ubis.toml`, the locked `ubis.limits.toml` and `pending` |
-| `tests/` | Unit tests, `cases/` with the project's own inputs, `fixtures/` with files from elsewhere |
+| `tests/` | Unit tests, `cases/` with the project's own inputs, `fixtures/` with files from elsewhere, `faults/` with the planted faults |
 | `doc/` | The design review table and short result reports |
 
 ## Known limits
