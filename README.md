@@ -190,6 +190,22 @@ transistors afresh.
 | pulldown_sign | Negates [Pulldown] | `ubis models --rewrite` | `ubis check` on `build/models/gpiov2.ibs` with the fine sweeps | the monotonic rule's FAIL line |
 | long_pulldown | Doubles L of the nfet in `sky130_fd_io__com_pddrvr_unit_2_5` (0.6 um to 1.2 um) in `decks/substitutions.toml` | `ubis prep` | the same playback | `playback miss: current_pct` |
 
+The clean `.ci/run` at a07c64b, held to two cores, caught all four in 348 s.
+The patched copies gave these figures.
+
+| Fault | Worst case | Figure | Bound |
+|---|---|---|---|
+| swapped_edges | thevenin falling, never crosses Vmeas (7 of 7 cases miss) | time ratio 267.7 | 1.0 |
+| swapped_edges | falling edge in the file's timing load | reference margin -0.597 | at least 0.1 |
+| milliamps | [Pullup] high at -7.6013 V, -9107 A against -9.107 A (291 of 400 points miss) | current 6328% | 3% |
+| pulldown_sign | [Pulldown] with [GND Clamp], at pad 11 V | falls of 724, 511 and 1300 mA in typ, min and max, against none, 0.101 mA and none documented | no fall beyond the documented one |
+| long_pulldown | [Pulldown] low at 10.9512 V, 5.943 A against 5.581 A (108 of 400 points miss) | current 54.07% | 3% |
+| long_pulldown | line falling, 5105.7 ps against 6325.8 ps (2 of 7 cases miss) | time ratio 3.857 | 1.0 |
+
+The fresh transistor runs of long_pulldown ended without an ngspice error. L of
+1.2 um at W of 5 um lies in bin 36 of the kit's tt model of
+`sky130_fd_pr__nfet_g5v0d10v5` (L 1 to 2 um, W 5 to 7 um).
+
 ## Cost
 
 `make bench` at commit c66e4a4 on 2026-12-20, held to six cores with taskset,
@@ -207,8 +223,15 @@ All three steps that simulate are over their share. We cut work where it cost
 no accuracy: ramp pairs in place of true DC (about 4 s a point at ff), windows
 of 25 ns for the edges that the fixture helps, and 20 ns for the playback loads.
 What is left comes from the tighter transient limits that the step-halving run
-asked for and from the true DC checks of the ramp pairs. The budget's 10
-minutes for faults are not spent yet, since the faults are not built.
+asked for and from the true DC checks of the ramp pairs.
+
+In the clean `.ci/run` at a07c64b the faults took 348 s and the playback at tt
+that fills `build/cache/` for them 306 s. `signoff run signoff/ubis.toml --only
+faults` on the same tree, build and two cores measured the faults at 12.5 CPU
+minutes, nearly all of it the fresh playback of long_pulldown, and the playback
+at tt took 12.4 CPU minutes there. Together that is 25 CPU minutes against the
+budget's 10, since the cache must be filled before signoff copies the project,
+and long_pulldown runs the whole playback of one model and corner.
 
 Clean `.ci/run`s, each held to two cores with taskset, ended in SIGNOFF PASS
 and took these times.
@@ -219,6 +242,7 @@ and took these times.
 | 4f95315 | 1769 | 16.3 | 762 |
 | f7d5f12 | 2639 | 25.0 | 1093 |
 | 6388b27 | 2201 | 22.3 | 808 |
+| a07c64b | 2668 | 19.0 | 824 |
 
 The run at f7d5f12 wrote the same playback figures as the one at 4f95315, and
 its file layer changes cost no simulation. Its ngspice runs took 3369 s in all,
@@ -230,6 +254,11 @@ The run at 6388b27 wrote the same merged file and the same playback figures as
 the one at 908c204. Its ngspice runs took 2462 s in all against 1803 s at
 4f95315. Other work ran unpinned on the machine during it, and may have shared
 its two cores.
+
+The run at a07c64b is the first with the playback at tt that fills the cache
+and with the four faults, which took 306 s and 348 s of its `make check`. It
+wrote the same merged file and the same signoff playback figures as the one at
+6388b27.
 
 On the day of the run at 4f95315, `make models` of the commit before the
 shared grid (ff853c4) took 13.7 minutes on the same cores. Most of the
