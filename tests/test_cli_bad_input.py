@@ -253,3 +253,22 @@ def test_forbidden_file_is_refused_alike_by_every_verb(single, tmp_path, capsys,
     lines = {refused([*verb, "-o", out], capsys, tmp_path, [out, tmp_path / "build"]) for verb in verbs}
     assert len(lines) == 1
     assert lines.pop().startswith(f"ubis: {bad} {found}")
+
+
+def test_playback_without_its_bounds_stops_with_one_line(tmp_path, capsys):
+    assert cli.main(["playback", "--corner", "tt"]) == 2
+    lines = capsys.readouterr().err.strip().splitlines()
+    assert lines == ["ubis: signoff/ubis.toml is missing; playback takes its bounds from the [[spec]] rows there"]
+
+
+@pytest.mark.parametrize("error", ("TimingError", "SwitchingError"))
+def test_playback_bench_error_stops_with_one_line(monkeypatch, capsys, error):
+    from ubis_ledger.playback import bench, switching, timing
+    kind = getattr(timing, error, None) or getattr(switching, error)
+
+    def failing(args):
+        raise kind("load does not suit this edge")
+
+    monkeypatch.setattr(bench, "playback_main", failing)
+    assert cli.main(["playback", "--corner", "tt"]) == 2
+    assert capsys.readouterr().err.strip().splitlines() == ["ubis: load does not suit this edge"]

@@ -13,6 +13,9 @@ from .extract.ramp import RampError
 from .ibis.edits import iq_summary_lines
 from .ibis.errors import IbisEditError, IbisError, IbisParseError, IbisWriteError
 from .playback.bench import PlaybackError
+from .playback.bounds import CONFIGURATION
+from .playback.switching import SwitchingError
+from .playback.timing import TimingError
 from .spice.deck import DeckError
 from .spice.prep import PrepError
 from .spice.runner import RunError
@@ -23,7 +26,7 @@ class UsageError(Exception):
 
 
 ERRORS = (CheckError, CornerError, DeckError, ExtractionError, FineDataError, IbisError, LimitsError, ModeError,
-          PlaybackError, PrepError, RampError, RunError, RuntimeError, UsageError)
+          PlaybackError, PrepError, RampError, RunError, RuntimeError, SwitchingError, TimingError, UsageError)
 
 KIT_NETLIST = "libs.ref/sky130_fd_io/spice/sky130_fd_io.spice"
 
@@ -285,7 +288,7 @@ def parser():
                           help="take the header and netlist from signoff's environment, and judge nothing")
     playback.add_argument("--fresh", action="store_true",
                           help="make every transistor run afresh, in place of reading build/cache")
-    playback.add_argument("--config", default="signoff/ubis.toml",
+    playback.add_argument("--config", default=str(CONFIGURATION),
                           help="the sign-off configuration whose [[spec]] rows bound the figures, a path "
                                "(default %(default)s)")
     playback.set_defaults(func=command_playback)

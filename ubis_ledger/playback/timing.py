@@ -7,7 +7,7 @@ ALLOWANCE_FLOOR = 2e-12
 MARGIN_SHARE = 0.10
 
 
-class TimingError(Exception):
+class TimingError(ValueError):
     pass
 
 
@@ -76,10 +76,10 @@ def worst(items, key):
     """The item with the largest figure; ties keep the first."""
     items = list(items)
     if not items:
-        raise ValueError("no figures to take the worst of")
+        raise TimingError("no figures to take the worst of")
     for item in items:
         if not np.isfinite(key(item)):
-            raise ValueError(f"figure {key(item)} is not a finite number")
+            raise TimingError(f"figure {key(item)} is not a finite number")
     best = items[0]
     for item in items[1:]:
         if key(item) > key(best):
