@@ -201,3 +201,35 @@ def test_fixture_file_level_and_findings():
     found = {(r.rule, r.status) for r in check.results}
     assert ("temperature", "FAIL") in found
     assert ("ccomp", "FAIL") in found
+
+
+FIXTURE_LEVELS = {
+    "ansys-pyaedt-ddr4.ibs": ("1", {"ANSYS_DDR4_v001": "2"},
+                              {"4.3.4 sweep", "5.1.1", "5.1.2", "5.1.3", "5.2.5", "5.2.6", "5.2.7", "5.2.8",
+                               "5.3.14", "5.4.2"}),
+    "ansys-pyaedt-pcieg5-32gt.ibs": ("1", {"Spec_Model": "1"}, {"3.1.2", "5.1.2", "5.2.5", "5.2.6", "5.2.7", "5.2.8"}),
+    "pybert-example-rx.ibs": ("1", {"Example_Rx": "2"}, {"5.1.2", "5.1.3", "5.2.5", "5.2.6", "5.2.7", "5.2.8",
+                                                        "5.3.14"}),
+}
+
+
+@pytest.mark.parametrize("name", FIXTURE_LEVELS)
+def test_fixture_levels_and_failed_items(name):
+    path = FIXTURE.parent / name
+    check = check_text(path.read_text(), str(path))
+    overall, components, failed = FIXTURE_LEVELS[name]
+    assert check.overall()[0] == overall
+    assert {c.name: check.component_level(c.name)[0] for c in check.ibis_file.components} == components
+    assert {r.item.item for r in check.failed()} == failed
+
+
+def test_summary_lists_every_item_of_levels_one_and_two(tmp_path):
+    from ubis_ledger.check.checker import summary_lines
+    from ubis_ledger.check.items import ITEMS
+    check = check_text(FIXTURE.read_text(), str(FIXTURE))
+    lines = summary_lines(check)
+    listed = {line.split()[1] for line in lines if line.startswith("|IQ   ") and len(line.split()) > 2}
+    numbers = {item.item.split()[0] for item in ITEMS if item.level == 2}
+    assert numbers <= listed | {"4.3.4"}
+    assert any("2.1 PASS" in line and "format" in line for line in lines)
+    assert any("Not implemented at level 3" in line for line in lines)

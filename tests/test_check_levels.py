@@ -1,15 +1,16 @@
 import pytest
 
-from ubis_ledger.check.items import EXCEPTION, FAIL, ITEMS, NA, PASS, Item, Result, combined_status, level_of, \
-    sheet_items
+from ubis_ledger.check.items import EXCEPTION, FAIL, ITEMS, NA, PASS, RULE_ITEMS, Item, Result, combined_status, \
+    level_of, sheet_items
 
 MODEL = sheet_items("model")
 HEADER_PASS = [Result("parse", PASS, "read"), Result("format", PASS, "clean")]
 
 
 def every_model_rule(status, column=None):
-    rules = [item.rule for item in MODEL if item.implemented and item.sheet == "model"]
-    return [Result(rule, status, "case", "model m", column) for rule in rules]
+    items = [item for item in MODEL if item.implemented and item.sheet == "model"]
+    return [Result(item.rule, status, "case", "model m", column,
+                   number=item.item if len(RULE_ITEMS[item.rule]) > 1 else None) for item in items]
 
 
 def implemented_everywhere():
@@ -18,11 +19,37 @@ def implemented_everywhere():
             for i in ITEMS]
 
 
-def test_level_one_when_level_two_is_not_implemented():
-    level, not_run = level_of(MODEL, HEADER_PASS + every_model_rule(PASS))
+def passing_results(status=PASS, rules=None, documented=False):
+    """A result of every implemented item of ITEMS, PASS, or status for the rules named."""
+    results = []
+    for item in ITEMS:
+        if not item.implemented:
+            continue
+        scope = {"header": "header", "component": "component c", "model": "model m"}[item.sheet]
+        chosen = status if rules is None or item.rule in rules else PASS
+        number = item.item if len(RULE_ITEMS[item.rule]) > 1 else None
+        results.append(Result(item.rule, chosen, "case", scope, documented=documented, number=number))
+    return results
+
+
+def test_every_level_two_item_passing_reaches_level_two_and_no_further():
+    level, not_run = level_of(ITEMS, passing_results())
+    assert level == "2"
+    assert {item.level for item in not_run} == {3}
+
+
+def test_level_one_when_one_level_two_item_is_not_implemented():
+    items = [Item(i.item, i.level, i.sheet, i.description, i.source, None if i.item == "3.3.1" else i.rule)
+             for i in ITEMS]
+    level, not_run = level_of(items, passing_results())
     assert level == "1"
-    assert {item.item for item in not_run} >= {"5.2.5", "double-count"}
-    assert all(item.level == 2 for item in not_run)
+    assert [item.item for item in not_run] == ["3.3.1"]
+
+
+@pytest.mark.parametrize("documented, level", [(True, "2X"), (False, "1")])
+def test_overshoot_exception_gives_2x_only_when_documented(documented, level):
+    results = passing_results(EXCEPTION, {"overshoot"}, documented)
+    assert level_of(ITEMS, results)[0] == level
 
 
 @pytest.mark.parametrize("header", [
@@ -117,7 +144,7 @@ def test_documented_dip_of_a_file_carries_the_x_suffix():
     check = check_text(path.read_text(), str(path))
     assert {r.status for r in check.results if r.rule == "monotonic"} == {EXCEPTION}
     others = [r for r in check.results if r.rule != "monotonic"]
-    passing = [Result(r.rule, PASS, r.reason, r.scope, r.column) for r in others]
+    passing = [Result(r.rule, PASS, r.reason, r.scope, r.column, number=r.number) for r in others]
     monotonic = [r for r in check.results if r.rule == "monotonic"]
     items = [Item(i.item, i.level, i.sheet, i.description, i.source, i.rule or "order") for i in ITEMS]
     assert level_of(items, passing + monotonic)[0] == "4X"

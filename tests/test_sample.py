@@ -175,8 +175,43 @@ def test_merged_file_carries_its_iq_summary_after_notes():
 def test_sample_has_a_level_at_every_corner_and_no_failed_rule(name):
     check = checked_sample()
     assert check.failed() == []
+    assert check.overall()[0] == "2X"
     for corner in CORNERS:
-        assert check.model_level(name, IBIS_COLUMN[corner])[0] in ("1", "1X")
+        assert check.model_level(name, IBIS_COLUMN[corner])[0] == "2X"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_single_corner_file_has_level_2x_and_no_failed_rule(corner):
+    from ubis_ledger.check.checker import check_text, fine_sweeps
+    path = BUILD / corner / f"gpiov2_{corner}.ibs"
+    fine, sources = fine_sweeps(single(corner), {"typ": BUILD / corner})
+    check = check_text(path.read_text(), str(path), fine, sources)
+    assert check.failed() == []
+    assert check.overall()[0] == "2X"
+
+
+def with_clamps_added(model):
+    """A copy whose [Pullup] and [Pulldown] carry their clamp's current again, as the study's double_clamp."""
+    import copy
+    from ubis_ledger.check.rules import SIDES, table_points
+    added = copy.deepcopy(model)
+    for driver, clamp in SIDES.values():
+        for column in COLUMNS:
+            x, y = table_points(model.tables[clamp], column)
+            for row in added.tables[driver].rows:
+                value = getattr(row, column).value
+                if value is not None:
+                    setattr(row, column, Number.of(value + float(np.interp(row.x.value, x, y)), 12))
+    return added
+
+
+@pytest.mark.parametrize("name", CI_SAMPLE)
+def test_double_count_passes_the_sample_and_fails_it_with_the_clamps_added_back(name):
+    from ubis_ledger.check.double_count import rule_double_count
+    model = merged().model(name)
+    assert {r.column: r.status for r in rule_double_count(model)} == dict.fromkeys(COLUMNS, "PASS")
+    assert {r.column: r.status for r in rule_double_count(with_clamps_added(model))} == \
+        dict.fromkeys(COLUMNS, "FAIL")
 
 
 @pytest.mark.parametrize("corner", CORNERS)

@@ -9,10 +9,13 @@ from ..ibis import IbisError, parse_text, write_text
 from ..ibis.edits import IQ_WORD, is_iq_line, remove_iq_summary
 from ..ibis.keywords import DEFAULT_COMMENT, keyword_key
 from ..ibis.parser import comment_marks, read_text
+from .component import component_results, component_scope
+from .double_count import rule_double_count
 from .fine import read_fine_data
 from .items import COLUMNS, EXCEPTION, FAIL, ITEMS, NA, OFFICIAL_PARSER, PASS, combined_status, \
     level_of, sheet_items
 from .limits import LIMITS, limit
+from .overshoot import rule_overshoot
 from .rules import compare_ways, model_results, parsed, rule_format, rule_parse
 
 WIDTH = int(limit("format", "line_length"))
@@ -54,8 +57,12 @@ class FileCheck:
         found = {r.column for r in self.results if r.scope == f"model {name}" and r.column}
         return [column for column in COLUMNS if column in found]
 
-    def component_level(self):
-        return level_of(sheet_items("component"), self.header_results())
+    def component_results(self, name):
+        """The header's results and the component's own, among them those of the selectors its pins name."""
+        return self.header_results() + [r for r in self.results if r.scope == f"component {name}"]
+
+    def component_level(self, name):
+        return level_of(sheet_items("component"), self.component_results(name))
 
 
 def write_file(path, text):
@@ -95,8 +102,11 @@ def check_parsed(text, source, parse_result, ibis_file, fine=None, fine_sources=
         unknown = sorted(set(fine) - {model.name for model in ibis_file.models})
         if unknown:
             raise CheckError(f"fine sweeps given for {', '.join(unknown)}, which the file does not hold")
+        results += component_results(ibis_file)
         for model in ibis_file.models:
             results += model_results(model, fine.get(model.name))
+            results += rule_overshoot(ibis_file, model)
+            results += rule_double_count(model)
     pairs = {name: compare_ways(ibis_file.model(name), sweeps) for name, sweeps in fine.items()}
     return FileCheck(source, results, ibis_file, dict(fine_sources or {}), pairs)
 
@@ -151,6 +161,20 @@ def summary_mark(ibis_file):
     return ibis_file.header["Comment Char"][0]
 
 
+def item_lines(mark, sheet, results):
+    """One line for each implemented item of a sheet with its result, and the reason of each FAIL or
+    EXCEPTION below it."""
+    lines = []
+    for item in (i for i in ITEMS if i.sheet == sheet and i.implemented):
+        found = [r for r in results if r.answers(item)]
+        lines.append(f"{mark}   {item.item:<16} {item.rule:<12} {result_text(found)}")
+        for result in found:
+            if result.status in (FAIL, EXCEPTION):
+                where = f"{result.column}: " if result.column else ""
+                lines += [f"{mark}     {part}" for part in wrapped(where + result.reason, f"{mark}     ")]
+    return lines
+
+
 def summary_lines(check):
     """The IQ block, each line the comment character in force and IQ. Lines that carry a model or
     component name are not wrapped, so a name too long for the line length shows up in the re-check."""
@@ -164,16 +188,13 @@ def summary_lines(check):
     lines.append(f"{mark} File header: " + ", ".join(f"{r.item.item} {r.status}" for r in header))
     if check.ibis_file is not None:
         for component in check.ibis_file.components:
-            lines += [f"{mark} [Component] {component.name}", f"{mark}   level {check.component_level()[0]}"]
+            level = check.component_level(component.name)[0]
+            lines += [f"{mark} [Component] {component.name}", f"{mark}   level {level}"]
+            scoped = [r for r in check.results if r.scope == component_scope(component)]
+            lines += item_lines(mark, "component", scoped)
         for model in check.ibis_file.models:
             lines += [f"{mark} [Model] {model.name}", f"{mark}   {level_line(check, model.name)}"]
-            for item in (i for i in ITEMS if i.sheet == "model" and i.implemented):
-                results = [r for r in check.results if r.scope == f"model {model.name}" and r.rule == item.rule]
-                lines.append(f"{mark}   {item.item:<16} {item.rule:<12} {result_text(results)}")
-                for result in results:
-                    if result.status in (FAIL, EXCEPTION):
-                        where = f"{result.column}: " if result.column else ""
-                        lines += [f"{mark}     {part}" for part in wrapped(where + result.reason, f"{mark}     ")]
+            lines += item_lines(mark, "model", [r for r in check.results if r.scope == f"model {model.name}"])
     for result in header:
         if result.status == FAIL or result.rule == "format":
             lines += [f"{mark}   {part}" for part in wrapped(f"{result.rule}: {result.reason}", f"{mark}   ")]
@@ -301,7 +322,7 @@ def report_markdown(check, command=None, annotation=None):
             f"| Overall | {overall} | | | |"]
     if check.ibis_file is not None:
         for component in check.ibis_file.components:
-            out.append(f"| [Component] {cell(component.name)} | {check.component_level()[0]} | | | |")
+            out.append(f"| [Component] {cell(component.name)} | {check.component_level(component.name)[0]} | | | |")
         for model in check.ibis_file.models:
             columns = check.model_columns(model.name)
             per = [check.model_level(model.name, c)[0] if c in columns else "" for c in COLUMNS]

@@ -33,23 +33,28 @@ ITEMS = (
          "parse"),
     Item("format", 1, "header", "No tab and no line over 80 characters", f'{SLIDES}, "Paste into the IBIS file"',
          "format"),
-    Item("3.1.1", 2, "component", "[Package] must have typ/min/max values", f"{CHECKLIST}, 3.1.1"),
-    Item("3.1.2", 2, "component", "[Package] parasitics must be reasonable", f"{CHECKLIST}, 3.1.2"),
-    Item("3.2.1", 2, "component", "[Pin] section complete", f"{CHECKLIST}, 3.2.1"),
-    Item("3.3.1", 2, "component", "[Diff Pin] referenced pin models matched", f"{CHECKLIST}, 3.3.1"),
-    Item("4.1", 2, "component", "[Model Selector] entries have reasonable descriptions", f"{CHECKLIST}, 4.1"),
-    Item("4.2", 2, "component", "Default [Model Selector] entries are consistent", f"{CHECKLIST}, 4.2"),
+    Item("3.1.1", 2, "component", "[Package] must have typ/min/max values", f"{CHECKLIST}, 3.1.1", "package"),
+    Item("3.1.2", 2, "component", "[Package] parasitics must be reasonable", f"{CHECKLIST}, 3.1.2", "package"),
+    Item("3.2.1", 2, "component", "[Pin] section complete", f"{CHECKLIST}, 3.2.1", "pins"),
+    Item("3.3.1", 2, "component", "[Diff Pin] referenced pin models matched", f"{CHECKLIST}, 3.3.1", "diff-pin"),
+    Item("4.1", 2, "component", "[Model Selector] entries have reasonable descriptions", f"{CHECKLIST}, 4.1",
+         "selector"),
+    Item("4.2", 2, "component", "Default [Model Selector] entries are consistent", f"{CHECKLIST}, 4.2",
+         "selector"),
     Item("5.1.1", 2, "model", "[Model] parameters have correct typ/min/max order", f"{CHECKLIST}, 5.1.1",
          "order"),
     Item("5.1.2", 2, "model", "[Model] C_comp is reasonable", f"{CHECKLIST}, 5.1.2", "ccomp"),
     Item("5.1.3", 2, "model", "[Temperature Range] is reasonable", f"{CHECKLIST}, 5.1.3", "temperature"),
     Item("5.1.4", 2, "model", "[Voltage Range] or [* Reference] is reasonable", f"{CHECKLIST}, 5.1.4",
          "voltage"),
-    Item("5.2.5", 2, "model", "[Model Spec] S_Overshoot subparameters complete", f"{CHECKLIST}, 5.2.5"),
-    Item("5.2.6", 2, "model", "[Model Spec] S_Overshoot subparameters track typ/min/max", f"{CHECKLIST}, 5.2.6"),
-    Item("5.2.7", 2, "model", "[Model Spec] D_Overshoot_* subparameters complete", f"{CHECKLIST}, 5.2.7"),
+    Item("5.2.5", 2, "model", "[Model Spec] S_Overshoot subparameters complete", f"{CHECKLIST}, 5.2.5",
+         "overshoot"),
+    Item("5.2.6", 2, "model", "[Model Spec] S_Overshoot subparameters track typ/min/max", f"{CHECKLIST}, 5.2.6",
+         "overshoot"),
+    Item("5.2.7", 2, "model", "[Model Spec] D_Overshoot_* subparameters complete", f"{CHECKLIST}, 5.2.7",
+         "overshoot"),
     Item("5.2.8", 2, "model", "[Model Spec] D_Overshoot_* subparameters track typ/min/max",
-         f"{CHECKLIST}, 5.2.8"),
+         f"{CHECKLIST}, 5.2.8", "overshoot"),
     Item("5.3.14", 2, "model", "Point distributions in I-V tables are sufficient", f"{CHECKLIST}, 5.3.14",
          "iv-points"),
     Item("5.4.2", 2, "model", "V-T tables have reasonable point distribution", f"{CHECKLIST}, 5.4.2",
@@ -59,7 +64,7 @@ ITEMS = (
     Item("4.3.4 monotonic", 2, "model", "Combined I-V curves are monotonic or documented", f"{SLIDES}, 4.3.4",
          "monotonic"),
     Item("double-count", 2, "model", "No clamp current counted twice in [Pullup] or [Pulldown]",
-         "the project's own"),
+         "the project's own", "double-count"),
     Item("3.2.2", 3, "component", "[Pin] RLC parasitics are present and reasonable", f"{CHECKLIST}, 3.2.2"),
     Item("3.3.2", 3, "component", "[Diff Pin] Vdiff and Tdelay_* complete and reasonable", f"{CHECKLIST}, 3.3.2"),
     Item("5.2.1", 3, "model", "[Model] Vinl and Vinh reasonable", f"{CHECKLIST}, 5.2.1"),
@@ -76,18 +81,23 @@ ITEMS = (
          "IBIS Quality Checklist Rev. 2.0, the IQ levels"),
 )
 
-RULE_ITEMS = {item.rule: item for item in ITEMS if item.implemented}
+RULE_ITEMS = {rule: [item for item in ITEMS if item.rule == rule]
+              for rule in dict.fromkeys(item.rule for item in ITEMS if item.implemented)}
+ITEM_BY_NUMBER = {item.item: item for item in ITEMS}
 LEVELS = (1, 2, 3, 4)
 
 
 @dataclass(frozen=True)
 class Result:
+    """One rule's finding. A rule that answers several items, such as package for 3.1.1 and 3.1.2, names
+    the item in number."""
     rule: str
     status: str
     reason: str
     scope: str = "header"
     column: str = None
     documented: bool = False
+    number: str = None
 
     def __post_init__(self):
         if self.status not in STATUSES:
@@ -96,10 +106,18 @@ class Result:
             raise ValueError(f"{self.rule!r} is not a rule of the checker")
         if self.column not in (None, *COLUMNS):
             raise ValueError(f"{self.column!r} is not a column")
+        numbers = [item.item for item in RULE_ITEMS[self.rule]]
+        if self.number is None and len(numbers) > 1:
+            raise ValueError(f"a result of {self.rule} must name one of its items {', '.join(numbers)}")
+        if self.number is not None and self.number not in numbers:
+            raise ValueError(f"{self.number!r} is not an item of {self.rule}")
 
     @property
     def item(self):
-        return RULE_ITEMS[self.rule]
+        return ITEM_BY_NUMBER[self.number] if self.number else RULE_ITEMS[self.rule][0]
+
+    def answers(self, item):
+        return self.rule == item.rule and self.number in (None, item.item)
 
 
 def sheet_items(sheet):
@@ -142,7 +160,7 @@ def level_of(items, results, column=None):
                 not_run.append(item)
                 passed = False
                 continue
-            status = combined_status([r for r in chosen if r.rule == item.rule])
+            status = combined_status([r for r in chosen if r.answers(item)])
             if status == FAIL:
                 passed = False
             marked |= status == EXCEPTION

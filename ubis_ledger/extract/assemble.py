@@ -76,7 +76,10 @@ JOIN = "\0"
 
 
 def wrapped(paragraphs):
-    return [line.replace(JOIN, " ") for paragraph in paragraphs for line in textwrap.wrap(paragraph, NOTE_WIDTH)]
+    """Paragraphs wrapped to the notes' width. A keyword name is joined to the word before it, since a line
+    of [Notes] that starts with a bracket would read as a keyword."""
+    return [line.replace(JOIN, " ") for paragraph in paragraphs
+            for line in textwrap.wrap(paragraph.replace(" [", JOIN + "["), NOTE_WIDTH)]
 
 
 def corner_text(corner):
@@ -92,7 +95,23 @@ def modes_text(modes):
 LIMITS = [
     "Die-level model: the package values are zero because no package is modelled.",
     "Vinl and Vinh are not given, because the input thresholds are not extracted yet.",
+    "S_overshoot and D_overshoot are not given in [Model Spec], because the overshoot limits of the input are "
+    "not extracted yet.",
 ]
+DRIVES = {("strong", "strong"): "push-pull", ("strong", "5k"): "strong pull-up, 5 kohm pull-down",
+          ("5k", "strong"): "5 kohm pull-up, strong pull-down", ("5k", "5k"): "5 kohm pull-up and pull-down",
+          ("none", "strong"): "open drain", ("strong", "none"): "open source"}
+
+
+def mode_description(mode):
+    """The [Model Selector] entry's description, which an EDA tool shows when the user picks a model."""
+    slew = "slow" if mode.slow else "fast"
+    return f"DM={mode.dm} SLOW={mode.slow}, {DRIVES[(mode.pullup, mode.pulldown)]}, {slew} slew"
+
+
+def selector_text(modes):
+    return (f"The drive mode is chosen by [Model Selector] {SELECTOR} on pin PAD, one [Model] for each mode. "
+            f"Its first entry, {modes[0].name}, is the default.")
 
 
 def model_notes(modes, corner, ccomp):
@@ -103,6 +122,7 @@ def model_notes(modes, corner, ccomp):
         f"The netlist has no layout parasitics, so C_comp lacks the bond pad's own capacitance "
         f"({ccomp.farads * 1e12:.3f} pF here against {corner.pad_capacitance_pf:.3f} pF for PAD in the kit's "
         f"Liberty of the same corner).",
+        selector_text(modes),
         *LIMITS,
     ])
 
@@ -118,7 +138,8 @@ def printed_falls(mode, corner, tables):
 def document_dips(ibis_file, falls):
     """A comment before [Pullup] or [Pulldown] for each column whose combined I-V curve falls as the pad
     rises, giving the largest fall that extraction measured; falls is {model: {column: {side: found}}}.
-    Returns how many were written."""
+    A comment the table already carries, as the merge brings the typ file's, is not written again. Returns
+    how many falls are documented."""
     written = 0
     for model in ibis_file.models:
         for column, sides in falls.get(model.name, {}).items():
@@ -131,7 +152,9 @@ def document_dips(ibis_file, falls):
                 table = SIDES[side][0]
                 note = model.notes.get(table, Note())
                 lines = tuple(f"| {line}" for line in textwrap.wrap(sentence, NOTE_WIDTH))
-                model.notes[table] = Note(note.comments + lines, note.remark)
+                carried = any(note.comments[k:k + len(lines)] == lines for k in range(len(note.comments)))
+                if not carried:
+                    model.notes[table] = Note(note.comments + lines, note.remark)
                 written += 1
     return written
 
@@ -157,6 +180,7 @@ def merged_notes(modes, corners, ccomps, dips=False):
         "corners, as IBIS asks, so they do not follow corner order.",
         f"The netlist has no layout parasitics, so C_comp lacks the bond pad's own capacitance ({values} pF "
         f"at {names} against {liberty} pF for PAD in the kit's Liberty of the same corners).",
+        selector_text(modes),
         *LIMITS,
         *([DIPS_NOTE] if dips else []),
     ])
@@ -197,7 +221,9 @@ def build_model(mode, corner, tables, edges, ccomp):
     )
 
 
-def build_file(file_name, modes, corner, models, ccomp):
+def build_file(file_name, modes, corner, models, ccomp, falls=None):
+    """One corner's file. falls is {model: {side: found}} of this corner, as printed_falls measured it, and
+    each fall is documented before its table."""
     header = {
         "IBIS Ver": IBIS_VERSION,
         "Comment Char": "|_char",
@@ -214,5 +240,8 @@ def build_file(file_name, modes, corner, models, ccomp):
         Pin("VDDIO", "VDDIO", "POWER"),
         Pin("VSSIO", "VSSIO", "GND"),
     ])
-    selector = ModelSelector(SELECTOR, [(mode.name, f"DM={mode.dm} SLOW={mode.slow}") for mode in modes])
-    return IbisFile(header, [component], [selector], list(models), [])
+    selector = ModelSelector(SELECTOR, [(mode.name, mode_description(mode)) for mode in modes])
+    ibis = IbisFile(header, [component], [selector], list(models), [])
+    if falls and document_dips(ibis, {name: {"typ": sides} for name, sides in falls.items()}):
+        header["Notes"] = header["Notes"] + wrapped([DIPS_NOTE])
+    return ibis

@@ -132,7 +132,9 @@ def extract_all(mode_names, build=BUILD, quiet=False, rewrite=False):
     ccomps = {corner.name: first[corner.name][modes[0].name][1] for corner in chosen}
     for corner in chosen:
         out = corner_file(corner.name, build)
-        out.write_text(write_text(build_file(out.name, modes, corner, models[corner.name], ccomps[corner.name])))
+        corner_falls = {mode.name: falls[mode.name][corner.column] for mode in modes}
+        out.write_text(write_text(build_file(out.name, modes, corner, models[corner.name], ccomps[corner.name],
+                                             corner_falls)))
         if not rewrite:
             (out.parent / "costs.json").write_text(json.dumps(costs[corner.name], indent=1) + "\n")
         written[corner.name] = (out, costs[corner.name])

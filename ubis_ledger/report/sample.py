@@ -81,7 +81,7 @@ def iq_results(build, model):
     records = []
     for way, check in checks.items():
         for result in check.results:
-            if result.scope not in ("header", f"model {model}"):
+            if result.scope not in ("header", f"model {model}") and not result.scope.startswith("component "):
                 continue
             for corner in CORNERS:
                 if result.column in (None, IBIS_COLUMN[corner]):
@@ -122,9 +122,11 @@ def iq_section(build, model):
     exceptions = [r for r in checks["fine"].results if r.scope == f"model {model}" and r.status == "EXCEPTION"]
     if exceptions:
         lines += ["", "The exceptions are documented in the file: " + "; ".join(
-            f"at {r.column}, {r.reason}" for r in exceptions) + "."]
-    lines += ["", "Level 2 is not claimed, because these level-2 items are not implemented yet: "
-              + ", ".join(item.item for item in NOT_IMPLEMENTED if item.level == 2) + "."]
+            f"{r.item.item} at {r.column or 'every corner'}, {r.reason}" for r in exceptions) + "."]
+    level = min(item.level for item in NOT_IMPLEMENTED)
+    lines += ["", f"Level {level} is not claimed, because these level-{level} items are not implemented yet: "
+              + ", ".join(item.item for item in NOT_IMPLEMENTED if item.level == level) + ". The items of the "
+              "full IQ specification that the checklist form does not list were not read."]
     return lines
 
 

@@ -85,7 +85,14 @@ IBISCHK is not on this machine, so our own parser stands in for it, and every
 summary says so. Where a table combined with its clamp falls as the pad voltage
 rises, a comment before the table documents it with the fall measured. We
 measure it on the tables as extraction hands them to the writer, so a table
-that the writer spoils shows as a fall that is not documented.
+that the writer spoils shows as a fall that is not documented. Each
+single-corner file documents its own falls in the same way.
+[Notes] also says that the package is die level and that S_overshoot and
+D_overshoot are not given until release 3 extracts them. With the fine sweeps,
+the sample model stands at level 2X at every corner, in the merged file and in
+each single-corner file, and no rule fails, as `tests/test_sample.py` checks
+on every build. The X stands for the documented falls and the documented
+absence of the overshoot limits.
 Without the sweeps, as anyone else checks the file, iv-points finds its windows
 on the table's rows resampled by PCHIP, and the merged file fails it in every
 column (`signoff/pending`, row `check:row_way_windows`).

@@ -2,9 +2,9 @@
 
 ## Design
 
-`ubis check` gives an IBIS file its IBIS Quality (IQ) level. It reads the file with ubis-ledger's own parser, runs one function per rule on the header and on each [Model], and applies the level rule of the checklist form of IQ Rev. 2.0 to the results. IBISCHK, the official IBIS parser, is not on this machine, so it was never run. Our parser stands in for item 2.1, and every report and every IQ summary says so.
+`ubis check` gives an IBIS file its IBIS Quality (IQ) level. It reads the file with ubis-ledger's own parser, runs one function per rule on the header, on each [Component] and on each [Model], and applies the level rule of the checklist form of IQ Rev. 2.0 to the results. Every item of levels 1 and 2 of the checklist form has a rule, so level 2 can be earned, and no item of level 3 has one yet. IBISCHK, the official IBIS parser, is not on this machine, so it was never run. Our parser stands in for item 2.1, and every report and every IQ summary says so.
 
-Each rule returns PASS, FAIL, NA or EXCEPTION with a one-line reason. Rules that look at one corner's data give one result per column (typ, min, max), so a model has a level for each column as well as its own. Every limit a rule uses is in `limits.toml`, with its source by title and section, or marked as the project's own with its reason. A limit from a reference may add how we read it, and the report's Limits table shows that reading. Extraction reads the knee and row limits from the same file.
+Each rule returns PASS, FAIL, NA or EXCEPTION with a one-line reason. Rules that look at one corner's data give one result per column (typ, min, max), so a model has a level for each column as well as its own. A rule that answers two or more items of the checklist, such as package for 3.1.1 and 3.1.2, gives one result for each. Every limit a rule uses is in `limits.toml`, with its source by title and section, or marked as the project's own with its reason. A limit from a reference may add how we read it, and the report's Limits table shows that reading. Extraction reads the knee and row limits from the same file.
 
 ## Normal use
 
@@ -39,6 +39,12 @@ A file that does not parse gets the same line from `ubis check` as from `ubis fm
 | monotonic | 2004 slides, 4.3.4 | 2 | [Pullup] plus [POWER Clamp], and [Pulldown] plus [GND Clamp], never fall as the pad voltage rises | column |
 | iv-points | 5.3.14 | 2 | At least 10 rows inside every inflection window of every I-V table | column |
 | vt-points | 5.4.2 | 2 | At least 10 rows from the first past 10% of a waveform's swing to the last short of 90% | column |
+| package | 3.1.1, 3.1.2 | 2 | [Package] gives typ, min and max of R_pkg, L_pkg and C_pkg (3.1.1), each at or above 0 and below 10 ohm, 100 nH and 100 pF, in min <= typ <= max order (3.1.2) | component |
+| pins | 3.2.1 | 2 | Every pin listed once, naming a [Model] or [Model Selector] of the file, or POWER, GND or NC | component |
+| diff-pin | 3.3.1 | 2 | Both pins of each [Diff Pin] pair name the same model, or the file explains why not | component |
+| selector | 4.1, 4.2 | 2 | Every entry names a [Model] once and describes it in words of its own (4.1). The default names a [Model] of the file, and selectors that choose among the same models share their default (4.2) | component |
+| overshoot | 5.2.5 to 5.2.8 | 2 | On a model with an input, S_overshoot_high and S_overshoot_low (5.2.5) and D_overshoot_high, D_overshoot_low and D_overshoot_time (5.2.7) given, and each kind tracking the columns (5.2.6, 5.2.8) | model |
+| double-count | the project's own | 2 | Less than half of the clamp's current in [Pullup] or [Pulldown] beyond the rail | column |
 
 The order rule compares min with typ and typ with max, or min with max when typ is NA, where the driver conducts. That is from 0 V to the smaller Vcc of the two columns, on the table's rows in that range and its two ends, with each column interpolated on its own rows. It takes a difference below 50 uA as leakage, or below one part in a million of the largest current compared where that is more. A FAIL names the table, the voltage and the typ, min and max values there, and says which of them were interpolated. A column whose rows do not reach both ends of the range fails. Clamp tables are left out, because hot leakage puts the slow column above the fast one at low bias in a correct model. The monotonic rule takes a fall smaller than one part in a million of the curve's largest current as none.
 
@@ -57,6 +63,23 @@ The monotonic rule puts the pull-up side on the pad-voltage axis as Vcc less the
 
 `ubis models` writes such a comment before [Pullup] or [Pulldown] for each column whose combined curve falls, with the fall it measured on the written table.
 
+The package rule takes a package of zero as a die-level model. It passes 3.1.1 and 3.1.2 only when [Notes] or the comments of the [Package] say "die level", "die-level" or "bare die", as the checklist's own example does with its comment "Bare Die, RLC set to 0", and then min and max may be NA. An undocumented package of zero fails 3.1.2. The reference documents give no numbers for reasonable values, so the bounds are the project's own, taken from the same item of the IBIS Quality Specification Version 3.0 (`limits.toml`).
+
+The diff-pin rule passes pairs whose two pins name the same [Model] or [Model Selector]. Pairs that name different ones are an EXCEPTION when the row carries a remark, or a comment of the [Diff Pin] or the [Notes] text names both models, and a FAIL otherwise. A row without two pins, or a pin that [Pin] does not list or that is POWER, GND or NC, fails.
+
+The selector rule judges the selectors that a component's pins name with that component. Selectors that no pin names are judged in the header. A description fails 4.1 when it is empty, only repeats the model's name, or is shared by two entries of one selector, since then it cannot help the user choose. The first entry is the default (IBIS specification, [Model Selector]). It fails 4.2 when it names no [Model] of the file, or when two selectors that choose among the same models default to different ones.
+
+The overshoot rule applies to Input and I/O model types, and gives NA for the others, since the limits belong to the receiver. A high limit must lie above Vcc and a low one below ground in every column, and a high limit must not move against the supply from one column to another, as with S_overshoot_high 3.6, 3.9, 3.3 V on [Voltage Range] 3.3, 3.0, 3.6 V. D_overshoot_high must be no lower than S_overshoot_high and D_overshoot_low no higher than S_overshoot_low, since the dynamic limits are the larger overshoot tolerated for a short time, and D_overshoot_time must be above 0. An NA min or max takes typ. When a file gives neither S_overshoot_high nor S_overshoot_low, or none of the three D_overshoot subparameters, the two items of that kind are an EXCEPTION if [Notes] or the model's comments say so in a sentence that names S_overshoot or D_overshoot and says it is "not given", "not available", "not extracted", "absent", "omitted" or the like, and a FAIL if not. Half a kind, such as S_overshoot_high alone, fails. `ubis models` writes this sentence into [Notes] until release 3 extracts the limits.
+
+```
+S_overshoot and D_overshoot are not given in [Model Spec], because the
+overshoot limits of the input are not extracted yet.
+```
+
+The double-count rule is the project's own. IBIS defines [Pullup] and [Pulldown] without the clamp currents, so a driver table that still holds its clamp's current counts it twice once the simulator adds the clamp. Beyond the rail, below ground for [Pulldown] with [GND Clamp] and above Vcc for [Pullup] with [POWER Clamp], the rule fits the driver's rows by a parabola in the distance past the rail plus a multiple of the clamp's current at the same pad voltages. The multiple is the share of the clamp's current that the driver carries, and it must stay below 0.5. A parabola follows a channel that bends smoothly past the rail, while a diode clamp's turn-on does not fit one. A side is NA when a table is missing, when fewer than 5 of the driver's rows lie beyond the rail within the clamp table, or when the clamp conducts less than 1 mA there. A pull-up side with data but no Vcc fails. `tests/test_sample.py` holds our merged file to PASS in every column, and to FAIL with each clamp added back to its driver's rows.
+
+We read the text of the items 3.1.1 to 3.3.1, 4.1, 4.2 and 5.2.5 to 5.2.8 in the IBIS Quality Specification Version 3.0 (2023), which keeps the numbers and titles of the checklist form of Rev. 2.0 for them. The Rev. 2.0 specification itself was not read, and no item that the checklist form does not list is checked. Parts of items 3.2.1, 5.2.5 and 5.2.7 ask for agreement with a data sheet. There is none for the kit's pad, so these parts are not checked.
+
 ## Inflection windows
 
 An inflection is a local maximum of the discrete curvature, and its window runs from where the slope has moved 10% of the way across the knee to where it has moved 90% (`check/knees.py`). A maximum counts when the curvature falls to half of it on both sides before a higher one. A knee whose curvature does not fall to half before an end of the table gets a window that runs to that end, so a knee cut off by the sweep range is counted and not dropped.
@@ -74,9 +97,9 @@ With `--fine`, the report also sets the windows of the two ways side by side and
 
 ## Levels
 
-The IQ level is the highest level whose checks all pass, and FAIL when none does. The checks of a level are the items of that level in the checklist form of IQ Rev. 2.0 (IBIS Quality Checklist Rev. 2.0, DesignCon 2010 IBIS Summit), its two curve checks, the sweep and monotonic rules of Using the IBIS Quality Checklist (2004), and the project's double-count rule. NA counts as passing. A documented EXCEPTION counts as passing and adds the X suffix, and an undocumented one is a FAIL. A level that holds an item without a rule is not claimed, so every model stands at level 1 until the level-2 items in `signoff/pending` are built. Level 4 lists no item of the checklist form and rests on the full IQ specification, which was not read.
+The IQ level is the highest level whose checks all pass, and FAIL when none does. The checks of a level are the items of that level in the checklist form of IQ Rev. 2.0 (IBIS Quality Checklist Rev. 2.0, DesignCon 2010 IBIS Summit), its two curve checks, the sweep and monotonic rules of Using the IBIS Quality Checklist (2004), and the project's double-count rule. NA counts as passing. A documented EXCEPTION counts as passing and adds the X suffix, and an undocumented one is a FAIL. A level that holds an item without a rule is not claimed, so no file gets beyond level 2 until the level-3 items have rules. Level 4 lists no item of the checklist form and rests on the full IQ specification, which was not read.
 
-A column's level counts the results of that column and those that hold for the whole model. A model's level counts all of them with the header's, and the file's level all sheets together.
+A column's level counts the results of that column and those that hold for the whole model. A model's level counts all of them with the header's, a component's level its own results, those of the selectors its pins name and the header's, and the file's level all sheets together.
 
 ## The IQ summary
 
@@ -93,3 +116,7 @@ PCHIP keeps a table monotonic where its rows are, but not convex. Between rows t
 The order rule compares magnitudes, so two columns of opposite sign at a voltage read as an order fault, and the reason does not point at the sign. The [Pullup] rows at 0 V of four models in the DDR4 fixture are such a case.
 
 The rules take Vcc from [Voltage Range] when a model gives it, even where it also gives [Pullup Reference], to which the IBIS specification refers the [Pullup] table.
+
+The double-count fit needs a sweep that reaches well past the clamp's turn-on. The DDR4 fixture sweeps its drivers only 1.2 V past the rail, where its clamps barely bend. With a clamp added back to a driver, the rule finds a share of -0.70 to 0.78, so it fails only the pull-down of `ansys_ddr4_r48` in every column. `test_clamp_added_back_to_a_ddr4_fixture_driver_fails` in `tests/test_check_double_count.py` lists the other three as expected failures. On tables with fewer than 5 rows past the rail, such as our hand-written cases, the rule gives NA.
+
+The selector rule cannot read free-text descriptions, so it does not judge the checklist's own example of 4.2, selectors of one part whose defaults give different impedances. It judges only selectors that choose among the same models.
