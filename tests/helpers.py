@@ -23,3 +23,23 @@ def triple(typ, low=None, high=None):
 def simple_model(tables, ccomp=1e-12, rising=(), falling=()):
     return Model(name="case", model_type="I/O", c_comp=triple(ccomp), voltage_range=triple(3.3),
                  tables={k: table(v) for k, v in tables.items()}, rising=list(rising), falling=list(falling))
+
+
+def with_clamps_added(model, sides=("pull-down", "pull-up")):
+    """A copy whose [Pulldown] or [Pullup] carries its clamp's current again on its own rows, as the study's
+    double_clamp variant does."""
+    import copy
+
+    import numpy as np
+
+    from ubis_ledger.check.rules import SIDES, table_points
+    added = copy.deepcopy(model)
+    for side in sides:
+        driver, clamp = SIDES[side]
+        for column in ("typ", "min", "max"):
+            x, y = table_points(model.tables[clamp], column)
+            for row in added.tables[driver].rows:
+                value = getattr(row, column).value
+                if value is not None:
+                    setattr(row, column, Number.of(value + float(np.interp(row.x.value, x, y)), 12))
+    return added

@@ -7,6 +7,8 @@ from ubis_ledger.check.limits import limit
 from ubis_ledger.ibis.model import IVTable, Model, Row, Triple
 from ubis_ledger.ibis.numbers import Number
 
+from helpers import with_clamps_added
+
 VCC = 3.3
 NUDGE = 1e-6
 
@@ -111,21 +113,6 @@ def test_clamp_read_at_the_driver_pad_voltages_with_its_own_reference():
     assert clamp == pytest.approx(np.interp(0.5 - past, VOLTAGE, -clamp_at(VOLTAGE)))
 
 
-def with_clamp_added(model, side):
-    """A copy whose driver table of one side carries its clamp's current again, on the driver's own rows."""
-    import copy
-    from ubis_ledger.check.rules import SIDES, table_points
-    added = copy.deepcopy(model)
-    driver, clamp = SIDES[side]
-    for column in ("typ", "min", "max"):
-        x, y = table_points(model.tables[clamp], column)
-        for row in added.tables[driver].rows:
-            value = getattr(row, column).value
-            if value is not None:
-                setattr(row, column, Number.of(value + float(np.interp(row.x.value, x, y)), 12))
-    return added
-
-
 # The DDR4 fixture sweeps its drivers only to -Vcc of 1.2 V, where its clamps
 # barely bend, so the fit can hardly tell them from the channel. With a clamp
 # added back, the share found is -0.70 to 0.78 (this test), and only the
@@ -145,4 +132,4 @@ def test_clamp_added_back_to_a_ddr4_fixture_driver_fails(name, side):
     path = Path(__file__).parent / "fixtures" / "ibis" / "ansys-pyaedt-ddr4.ibs"
     model = parse_file(path).model(name)
     assert {r.status for r in rule_double_count(model)} == {PASS}
-    assert {r.status for r in rule_double_count(with_clamp_added(model, side))} == {FAIL}
+    assert {r.status for r in rule_double_count(with_clamps_added(model, [side]))} == {FAIL}

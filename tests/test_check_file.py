@@ -115,6 +115,7 @@ def test_check_writes_report_and_annotated_copy(tmp_path, capsys):
     assert out.exists() and iq_lines(out.read_text())
     assert report.read_text().startswith("# IQ check of ff.ibs\n\n" + OFFICIAL_PARSER)
     assert "IQ level of ff.ibs: 1" in printed.out
+    assert "IQ level of [Component] " in printed.out
     assert code == (1 if "FAIL " in printed.out else 0)
 
 

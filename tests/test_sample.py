@@ -14,6 +14,8 @@ from ubis_ledger.playback.switching import fixture_of, waveform_points
 from ubis_ledger.report.sample import local_rows
 from ubis_ledger.spice.runner import Run, execute, run_all
 
+from helpers import with_clamps_added
+
 BUILD = Path(__file__).parents[1] / "build" / "models"
 CORNERS = ("tt", "ss", "ff")
 COLUMNS = ("typ", "min", "max")
@@ -188,21 +190,6 @@ def test_single_corner_file_has_level_2x_and_no_failed_rule(corner):
     check = check_text(path.read_text(), str(path), fine, sources)
     assert check.failed() == []
     assert check.overall()[0] == "2X"
-
-
-def with_clamps_added(model):
-    """A copy whose [Pullup] and [Pulldown] carry their clamp's current again, as the study's double_clamp."""
-    import copy
-    from ubis_ledger.check.rules import SIDES, table_points
-    added = copy.deepcopy(model)
-    for driver, clamp in SIDES.values():
-        for column in COLUMNS:
-            x, y = table_points(model.tables[clamp], column)
-            for row in added.tables[driver].rows:
-                value = getattr(row, column).value
-                if value is not None:
-                    setattr(row, column, Number.of(value + float(np.interp(row.x.value, x, y)), 12))
-    return added
 
 
 @pytest.mark.parametrize("name", CI_SAMPLE)

@@ -88,6 +88,8 @@ def command_check(args):
     check, again = run_check(source, directories, args.out, report, command)
     for line in result_lines(check):
         print(line)
+    for component in check.ibis_file.components:
+        print(f"IQ level of [Component] {component.name}: {check.component_level(component.name)[0]}")
     for name in check.model_names():
         print(f"IQ level of [Model] {name}: {level_line(check, name)}")
     print(f"IQ level of {source.name}: {check.overall()[0]} (IBISCHK was not run; ubis-ledger's parser stands in "

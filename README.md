@@ -90,8 +90,8 @@ single-corner file documents its own falls in the same way.
 [Notes] also says that the package is die level and that S_overshoot and
 D_overshoot are not given until release 3 extracts them. With the fine sweeps,
 the sample model stands at level 2X at every corner, in the merged file and in
-each single-corner file, and no rule fails, as `tests/test_sample.py` checks
-on every build. The X stands for the documented falls and the documented
+each single-corner file, and no rule fails (the `.ci/run` at 8f3e790), as
+`tests/test_sample.py` checks on every build. The X stands for the documented falls and the documented
 absence of the overshoot limits.
 Without the sweeps, as anyone else checks the file, iv-points finds its windows
 on the table's rows resampled by PCHIP, and the merged file fails it in every
@@ -250,6 +250,7 @@ and took these times.
 | f7d5f12 | 2639 | 25.0 | 1093 |
 | 6388b27 | 2201 | 22.3 | 808 |
 | a07c64b | 2668 | 19.0 | 824 |
+| 8f3e790 | 3415 | 25.0 | 978 |
 
 The run at f7d5f12 wrote the same playback figures as the one at 4f95315, and
 its file layer changes cost no simulation. Its ngspice runs took 3369 s in all,
@@ -266,6 +267,13 @@ The run at a07c64b is the first with the playback at tt that fills the cache
 and with the four faults, which took 306 s and 348 s of its `make check`. It
 wrote the same merged file and the same signoff playback figures as the one at
 6388b27.
+
+The run at 8f3e790 is the first on the machine we have now, and every step
+took longer than at a07c64b (`make models` 25.0 against 19.0 minutes, the
+playback at tt 414 against 306 s, the faults 445 against 348 s). The ngspice
+runs of its `make models` took 2700 s in all, within the range of the runs
+above (1803 to 3369 s). So `make check` now ends 3 minutes short of the hour
+that CI allows.
 
 On the day of the run at 4f95315, `make models` of the commit before the
 shared grid (ff853c4) took 13.7 minutes on the same cores. Most of the

@@ -1,6 +1,6 @@
 # dm110_fast sample results
 
-Written by `ubis report` from the build of `.ci/run on a clean clone at 6388b27, held to two cores`, at commit 6388b27, with ngspice-45, on 2026-12-20. Run the same to renew it.
+Written by `ubis report` from the build of `.ci/run on a clean clone at 8f3e790, held to two cores`, at commit 8f3e790, with ngspice-45, on 2026-12-21. Run the same to renew it.
 
 ## Playback
 
@@ -28,6 +28,12 @@ IBISCHK, the official IBIS parser, was not run, because it is not on this machin
 |---|---|---|---|---|---|---|---|
 | 2.1 | parse | PASS | PASS | PASS | PASS | PASS | PASS |
 | format | format | PASS | PASS | PASS | PASS | PASS | PASS |
+| 3.1.1 | package | PASS | PASS | PASS | PASS | PASS | PASS |
+| 3.1.2 | package | PASS | PASS | PASS | PASS | PASS | PASS |
+| 3.2.1 | pins | PASS | PASS | PASS | PASS | PASS | PASS |
+| 3.3.1 | diff-pin | NA | NA | NA | NA | NA | NA |
+| 4.1 | selector | PASS | PASS | PASS | PASS | PASS | PASS |
+| 4.2 | selector | PASS | PASS | PASS | PASS | PASS | PASS |
 | 5.1.1 | order | PASS | PASS | PASS | PASS | PASS | PASS |
 | 5.1.2 | ccomp | PASS | PASS | PASS | PASS | PASS | PASS |
 | 5.1.3 | temperature | PASS | PASS | PASS | PASS | PASS | PASS |
@@ -36,7 +42,12 @@ IBISCHK, the official IBIS parser, was not run, because it is not on this machin
 | 4.3.4 monotonic | monotonic | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION | PASS | PASS |
 | 5.3.14 | iv-points | PASS | FAIL | PASS | FAIL | PASS | FAIL |
 | 5.4.2 | vt-points | PASS | PASS | PASS | PASS | PASS | PASS |
-|  | level | 1 | 1 | 1 | 1 | 1 | 1 |
+| 5.2.5 | overshoot | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION |
+| 5.2.6 | overshoot | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION |
+| 5.2.7 | overshoot | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION |
+| 5.2.8 | overshoot | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION | EXCEPTION |
+| double-count | double-count | PASS | PASS | PASS | PASS | PASS | PASS |
+|  | level | 2X | 1 | 2X | 1 | 2X | 1 |
 
 The iv-points reasons, the fine way then the row way:
 
@@ -46,9 +57,9 @@ The iv-points reasons, the fine way then the row way:
 | ss | 6 windows from the fine sweep, least 10 rows in [Pulldown] -0.826 to -0.621 V | 3 of 6 windows from the resampled table rows hold fewer than 10 rows, least 8 rows in [Pulldown] -1.142 to -0.959 V |
 | ff | 6 windows from the fine sweep, least 10 rows in [Pulldown] -0.493 to -0.374 V | 4 of 8 windows from the resampled table rows hold fewer than 10 rows, least 5 rows in [Pulldown] -0.733 to -0.621 V |
 
-The exceptions are documented in the file: at typ, the pull-up side falls 0.1 mA below its peak, at pad -1.3 V, documented as up to 0.101 mA; at min, the pull-up side falls 1.02 mA below its peak, at pad -1 V, documented as up to 1.02 mA; the pull-down side falls 0.101 mA below its peak, at pad 5.1 V, documented as up to 0.101 mA.
+The exceptions are documented in the file: 4.3.4 monotonic at typ, the pull-up side falls 0.1 mA below its peak, at pad -1.3 V, documented as up to 0.101 mA; 4.3.4 monotonic at min, the pull-up side falls 1.02 mA below its peak, at pad -1 V, documented as up to 1.02 mA; the pull-down side falls 0.101 mA below its peak, at pad 5.1 V, documented as up to 0.101 mA; 5.2.5 at every corner, no S_overshoot_high or S_overshoot_low, and the file says they are not given; 5.2.6 at every corner, no S_overshoot_high or S_overshoot_low, and the file says they are not given; 5.2.7 at every corner, no D_overshoot_high, D_overshoot_low or D_overshoot_time, and the file says they are not given; 5.2.8 at every corner, no D_overshoot_high, D_overshoot_low or D_overshoot_time, and the file says they are not given.
 
-Level 2 is not claimed, because these level-2 items are not implemented yet: 3.1.1, 3.1.2, 3.2.1, 3.3.1, 4.1, 4.2, 5.2.5, 5.2.6, 5.2.7, 5.2.8, double-count.
+Level 3 is not claimed, because these level-3 items are not implemented yet: 3.2.2, 3.3.2, 5.2.1, 5.2.2, 5.2.3, 5.2.9, 5.2.10, 5.2.11, 5.2.12, 5.2.13. The items of the full IQ specification that the checklist form does not list were not read.
 
 ## Switching coefficients
 
@@ -113,20 +124,20 @@ Run seconds are each ngspice process's wall time, one thread each.
 
 | Corner | Pass | Points | Runs | Run seconds |
 |---|---|---|---|---|
-| tt | coarse | 582 | 3 | 294 |
-| tt | fine | 157 | 3 | 105 |
-| tt | dc_check | 30 | 3 | 74 |
-| tt | waveforms | 5430 | 6 | 303 |
-| tt | ccomp | 216 | 2 | 35 |
-| ss | coarse | 573 | 3 | 235 |
-| ss | fine | 201 | 3 | 133 |
-| ss | dc_check | 30 | 3 | 66 |
-| ss | waveforms | 4329 | 5 | 272 |
-| ss | ccomp | 1 | 1 | 13 |
-| ff | coarse | 648 | 3 | 348 |
-| ff | fine | 140 | 3 | 87 |
-| ff | dc_check | 30 | 3 | 175 |
-| ff | waveforms | 4835 | 5 | 310 |
-| ff | ccomp | 1 | 1 | 12 |
+| tt | coarse | 582 | 3 | 266 |
+| tt | fine | 157 | 3 | 89 |
+| tt | dc_check | 30 | 3 | 63 |
+| tt | waveforms | 5430 | 6 | 417 |
+| tt | ccomp | 216 | 2 | 45 |
+| ss | coarse | 573 | 3 | 266 |
+| ss | fine | 201 | 3 | 112 |
+| ss | dc_check | 30 | 3 | 54 |
+| ss | waveforms | 4329 | 5 | 343 |
+| ss | ccomp | 1 | 1 | 11 |
+| ff | coarse | 648 | 3 | 305 |
+| ff | fine | 140 | 3 | 114 |
+| ff | dc_check | 30 | 3 | 153 |
+| ff | waveforms | 4835 | 5 | 447 |
+| ff | ccomp | 1 | 1 | 14 |
 
 Histograms of the three playback errors per corner are drawn under `build/report/`.

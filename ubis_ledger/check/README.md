@@ -76,7 +76,7 @@ S_overshoot and D_overshoot are not given in [Model Spec], because the
 overshoot limits of the input are not extracted yet.
 ```
 
-The double-count rule is the project's own. IBIS defines [Pullup] and [Pulldown] without the clamp currents, so a driver table that still holds its clamp's current counts it twice once the simulator adds the clamp. Beyond the rail, below ground for [Pulldown] with [GND Clamp] and above Vcc for [Pullup] with [POWER Clamp], the rule fits the driver's rows by a parabola in the distance past the rail plus a multiple of the clamp's current at the same pad voltages. The multiple is the share of the clamp's current that the driver carries, and it must stay below 0.5. A parabola follows a channel that bends smoothly past the rail, while a diode clamp's turn-on does not fit one. A side is NA when a table is missing, when fewer than 5 of the driver's rows lie beyond the rail within the clamp table, or when the clamp conducts less than 1 mA there. A pull-up side with data but no Vcc fails. `tests/test_sample.py` holds our merged file to PASS in every column, and to FAIL with each clamp added back to its driver's rows.
+The double-count rule is the project's own. IBIS defines [Pullup] and [Pulldown] without the clamp currents, so a driver table that still holds its clamp's current counts it twice once the simulator adds the clamp. Beyond the rail, below ground for [Pulldown] with [GND Clamp] and above Vcc for [Pullup] with [POWER Clamp], the rule fits the driver's rows by a parabola in the distance past the rail plus a multiple of the clamp's current at the same pad voltages. The multiple is the share of the clamp's current that the driver carries, and it must stay below 0.5. A parabola follows a channel that bends smoothly past the rail, while a diode clamp's turn-on does not fit one. A side is NA when a table is missing, when fewer than 5 of the driver's rows lie beyond the rail within the clamp table, or when the clamp conducts less than 1 mA there. A pull-up side with data but no Vcc fails. On our merged file from the `.ci/run` at 8f3e790 the shares are -0.05 to -0.03, and 0.95 to 0.97 with each clamp added back to its driver's rows. `tests/test_sample.py` holds every build to PASS in each column, and to FAIL with the clamps added back.
 
 We read the text of the items 3.1.1 to 3.3.1, 4.1, 4.2 and 5.2.5 to 5.2.8 in the IBIS Quality Specification Version 3.0 (2023), which keeps the numbers and titles of the checklist form of Rev. 2.0 for them. The Rev. 2.0 specification itself was not read, and no item that the checklist form does not list is checked. Parts of items 3.2.1, 5.2.5 and 5.2.7 ask for agreement with a data sheet. There is none for the kit's pad, so these parts are not checked.
 
