@@ -115,7 +115,7 @@ def test_clamp_read_at_the_driver_pad_voltages_with_its_own_reference():
 
 # The DDR4 fixture sweeps its drivers only to -Vcc of 1.2 V, where its clamps
 # barely bend, so the fit can hardly tell them from the channel. With a clamp
-# added back, the share found is -0.70 to 0.78 (this test), and only the
+# added back, the rule at 8f3e790 finds a share of -0.70 to 0.78, and only the
 # pull-down of ansys_ddr4_r48 fails in every column.
 MISSED = pytest.mark.xfail(strict=True, reason="listed miss: on the DDR4 fixture, swept only 1.2 V past the rail, "
                                                "double-count does not find this clamp added back in every column")

@@ -3,6 +3,7 @@ import re
 from ..ibis.keywords import DEFAULT_COMMENT, PACKAGE_NAMES, RESERVED_MODEL_NAMES, keyword_key
 from .items import EXCEPTION, FAIL, NA, PASS, Result
 from .limits import limit
+from .rules import names_text
 
 RESERVED = {name.lower() for name in RESERVED_MODEL_NAMES}
 UNITS = {"R_pkg": ("ohm", 1.0, "r_high"), "L_pkg": ("nH", 1e-9, "l_high"), "C_pkg": ("pF", 1e-12, "c_high")}
@@ -32,11 +33,6 @@ def comment_text(lines, mark):
 def comment_mark(ibis_file):
     setting = ibis_file.header.get("Comment Char")
     return setting[0] if setting else DEFAULT_COMMENT
-
-
-def names_text(names):
-    names = list(names)
-    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def plural(count, word, words=None):

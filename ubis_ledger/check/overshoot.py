@@ -1,8 +1,8 @@
 import re
 
-from .component import notes_text, text_of
+from .component import notes_text
 from .items import COLUMNS, EXCEPTION, FAIL, NA, PASS, Result
-from .rules import model_scope, reference, supplies
+from .rules import model_scope, names_text, reference, supplies
 
 STATIC = ("S_overshoot_high", "S_overshoot_low")
 DYNAMIC = ("D_overshoot_high", "D_overshoot_low", "D_overshoot_time")
@@ -24,7 +24,7 @@ def takes_input(model):
 def documented_absence(ibis_file, model):
     """{"S": bool, "D": bool}: whether [Notes] or the model's comments say that limit is not given."""
     comments = [line.strip()[1:] for note in model.notes.values() for line in note.comments]
-    text = " ".join([notes_text(ibis_file), *comments, *(text_of(n.remark) for n in model.notes.values())])
+    text = " ".join([notes_text(ibis_file), *comments, *(note.remark for note in model.notes.values())])
     sentences = re.split(r"(?<=[.!?])\s+", " ".join(text.split()))
     return {kind: any(pattern.search(s) and ABSENT.search(s) for s in sentences) for kind, pattern in NAMES.items()}
 
@@ -43,10 +43,6 @@ def given(model, names):
     return found
 
 
-def either(names):
-    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} or {names[-1]}"
-
-
 def absent_results(names, numbers, found, documented, scope):
     """Both items of one kind when its subparameters are not all given."""
     complete, track = numbers
@@ -56,10 +52,10 @@ def absent_results(names, numbers, found, documented, scope):
         return [Result("overshoot", FAIL, reason, scope, number=complete),
                 Result("overshoot", FAIL, f"{reason}, so there is nothing complete to track", scope, number=track)]
     if documented:
-        reason = f"no {either(names)}, and the file says they are not given"
+        reason = f"no {names_text(names, 'or')}, and the file says they are not given"
         return [Result("overshoot", EXCEPTION, reason, scope, documented=True, number=complete),
                 Result("overshoot", EXCEPTION, reason, scope, documented=True, number=track)]
-    reason = f"no {either(names)}, and the file does not say why"
+    reason = f"no {names_text(names, 'or')}, and the file does not say why"
     return [Result("overshoot", FAIL, reason, scope, number=complete),
             Result("overshoot", FAIL, reason, scope, number=track)]
 
@@ -100,8 +96,8 @@ def rule_overshoot(ibis_file, model):
     D_overshoot_high, D_overshoot_low and D_overshoot_time, are complete when each is given. They track
     typ, min and max when in every column the high limit lies above Vcc and the low one below ground, a high
     limit never moves against the supply from one column to another, and the dynamic limits are no tighter
-    than the static ones, as IBIS tolerates them only for D_overshoot_time. A kind the file leaves out
-    entirely is an EXCEPTION when [Notes] or the model's comments say it is not given, else FAIL."""
+    than the static ones, since they are the larger overshoot tolerated for D_overshoot_time. A kind the file
+    leaves out entirely is an EXCEPTION when [Notes] or the model's comments say it is not given, else FAIL."""
     scope = model_scope(model)
     if not takes_input(model):
         reason = f"Model_type {model.model_type} has no input, which the overshoot limits belong to"
@@ -112,31 +108,29 @@ def rule_overshoot(ibis_file, model):
     results = []
 
     # S_overshoot
+    vcc, ground = rails(model)
+    placed = set(vcc) == set(COLUMNS)
     if len(static) < len(STATIC):
         results += absent_results(STATIC, ("5.2.5", "5.2.6"), static, documented["S"], scope)
     else:
-        vcc, ground = rails(model)
-        if set(vcc) != set(COLUMNS):
-            reason = "no [Voltage Range] or [Pullup Reference] to hold S_overshoot to"
-            results += [Result("overshoot", PASS, "S_overshoot_high and S_overshoot_low given", scope,
-                               number="5.2.5"), Result("overshoot", FAIL, reason, scope, number="5.2.6")]
-        else:
+        results.append(Result("overshoot", PASS, "S_overshoot_high and S_overshoot_low given", scope,
+                              number="5.2.5"))
+        if placed:
             problems = [p for name, values in static.items() for p in beyond_rails(name, values, vcc, ground)]
             problems += tracking_problems("S_overshoot_high", static["S_overshoot_high"], vcc)
-            results.append(Result("overshoot", PASS, "S_overshoot_high and S_overshoot_low given", scope,
-                                  number="5.2.5"))
-            results.append(Result("overshoot", FAIL, "; ".join(problems), scope, number="5.2.6") if problems else
-                           Result("overshoot", PASS, "S_overshoot beyond the rails in every column and moving "
-                                                     "with Vcc", scope, number="5.2.6"))
+        else:
+            problems = ["no [Voltage Range] or [Pullup Reference] to hold S_overshoot to"]
+        results.append(Result("overshoot", FAIL, "; ".join(problems), scope, number="5.2.6") if problems else
+                       Result("overshoot", PASS, "S_overshoot beyond the rails in every column and moving "
+                                                 "with Vcc", scope, number="5.2.6"))
 
     # D_overshoot
     if len(dynamic) < len(DYNAMIC):
         results += absent_results(DYNAMIC, ("5.2.7", "5.2.8"), dynamic, documented["D"], scope)
         return results
-    vcc, ground = rails(model)
     results.append(Result("overshoot", PASS, "D_overshoot_high, D_overshoot_low and D_overshoot_time given",
                           scope, number="5.2.7"))
-    if set(vcc) != set(COLUMNS):
+    if not placed:
         results.append(Result("overshoot", FAIL, "no [Voltage Range] or [Pullup Reference] to hold D_overshoot "
                                                  "to", scope, number="5.2.8"))
         return results

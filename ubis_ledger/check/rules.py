@@ -254,9 +254,9 @@ def capacitances(model):
     return given | split_c_comp(model)
 
 
-def names_text(names):
+def names_text(names, word="and"):
     names = list(names)
-    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} {word} {names[-1]}"
 
 
 def picofarads_text(values):

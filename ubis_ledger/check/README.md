@@ -117,6 +117,6 @@ The order rule compares magnitudes, so two columns of opposite sign at a voltage
 
 The rules take Vcc from [Voltage Range] when a model gives it, even where it also gives [Pullup Reference], to which the IBIS specification refers the [Pullup] table.
 
-The double-count fit needs a sweep that reaches well past the clamp's turn-on. The DDR4 fixture sweeps its drivers only 1.2 V past the rail, where its clamps barely bend. With a clamp added back to a driver, the rule finds a share of -0.70 to 0.78, so it fails only the pull-down of `ansys_ddr4_r48` in every column. `test_clamp_added_back_to_a_ddr4_fixture_driver_fails` in `tests/test_check_double_count.py` lists the other three as expected failures. On tables with fewer than 5 rows past the rail, such as our hand-written cases, the rule gives NA.
+The double-count fit needs a sweep that reaches well past the clamp's turn-on. The DDR4 fixture sweeps its drivers only 1.2 V past the rail, where its clamps barely bend. With a clamp added back to a driver, the rule at 8f3e790 finds a share of -0.70 to 0.78, so it fails only the pull-down of `ansys_ddr4_r48` in every column. `test_clamp_added_back_to_a_ddr4_fixture_driver_fails` in `tests/test_check_double_count.py` lists the other three as expected failures. On tables with fewer than 5 rows past the rail, such as our hand-written cases, the rule gives NA.
 
 The selector rule cannot read free-text descriptions, so it does not judge the checklist's own example of 4.2, selectors of one part whose defaults give different impedances. It judges only selectors that choose among the same models.
